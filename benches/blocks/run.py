@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Run one block bench (a plain ngspice deck in benches/blocks/) at one corner of the specification.
+
+    python3 benches/blocks/run.py benches/blocks/ea_ac.sp tt
+
+Block benches are the designers' first-cut benches of a leaf cell on its own; the regulator's
+rows are judged by the decks in benches/ through signoff. The header written here loads the
+same model files, in the same order, that signoff's run header loads for the corner
+(process, resistor and capacitor parameters, temperature, supply), so a block bench and the
+sign-off see the same devices. The run folder is build/blocks/DECK_CORNER/; its log is run.log.
+A deck's `.include cells/...` lines are pointed at the project's cells/.
+"""
+import os
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+# name: (process, temp, vdd, res/cap) -- the five corners of signoff/shrivo.limits.toml
+CORNERS = {
+    "tt": ("tt", 27, 3.3, "nom"),
+    "ss_cold": ("ss", -40, 3.0, "high"),
+    "ss_hot": ("ss", 125, 3.0, "high"),
+    "ff_cold": ("ff", -40, 3.6, "low"),
+    "ff_hot": ("ff", 125, 3.6, "low"),
+}
+
+
+def header(corner):
+    proc, temp, vdd, rc = CORNERS[corner]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                       "libs.tech", "combined")
+    if not os.path.isdir(kit):
+        sys.exit(f"run.py: kit not found at {kit}")
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[rc]
+    c = os.path.join(kit, "continuous")
+    lines = [f"* block bench at {corner}: {proc}, {vdd} V, {temp} C"]
+    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                        "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {c}/parameters_fet_{proc}.spice", f".include {c}/parameters_res_{rc}.spice",
+              f".include {c}/parameters_cap_{rc}.spice"]
+    lines += [f".include {c}/models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{proc}.spice", f".include {kit}/corners/{proc}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice"]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3 or sys.argv[2] not in CORNERS:
+        sys.exit(f"usage: run.py DECK CORNER  (CORNER one of {' '.join(CORNERS)})")
+    deck, corner = sys.argv[1], sys.argv[2]
+    with open(deck) as f:
+        body = f.read().splitlines()[1:]  # the deck's title line is replaced by the header's
+    body = [l.replace(".include cells/", f".include {ROOT}/cells/") for l in body]
+    run = os.path.join(ROOT, "build", "blocks", f"{os.path.splitext(os.path.basename(deck))[0]}_{corner}")
+    os.makedirs(run, exist_ok=True)
+    with open(os.path.join(run, "run.sp"), "w") as f:
+        f.write(header(corner) + "\n".join(body) + "\n")
+    with open(os.path.join(run, "run.log"), "w") as log:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(run, "run.log")) as f:
+        text = f.read()
+    printed = [l for l in text.splitlines() if " = " in l and not l.startswith(("Note", "Warning"))]
+    print("\n".join(printed))
+    bad = p.returncode != 0 or "error" in text.lower() and "no error" not in text.lower()
+    if bad:
+        print(f"run.py: ngspice reported an error; see {os.path.relpath(run, ROOT)}/run.log", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
