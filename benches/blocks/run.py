@@ -60,7 +60,7 @@ def main():
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(run, "run.log")) as f:
         text = f.read()
-    printed = [l for l in text.splitlines() if " = " in l and not l.startswith(("Note", "Warning"))]
+    printed = [l for l in text.splitlines() if " = " in l and not l.startswith(("Note", "Warning", "Doing"))]
     print("\n".join(printed))
     bad = p.returncode != 0 or "error" in text.lower() and "no error" not in text.lower()
     if bad:
