@@ -1,0 +1,119 @@
+loopcore_tian: the core loop (shrivo_ea, shrivo_buf, shrivo_track, shrivo_pass) with an ideal divider
+* Two copies of the same loop in one netlist: copy a takes Tian's voltage injection (vpa ac 1), copy b
+* his current injection (ipb ac 1); one .ac gives both, so T is formed in one plot at each load.
+* Loading is kept: the break is between the divider tap (fbd, with C_ff) and the amplifier's fb pin.
+* Prints: vout_<load> (regulation, op), pm/ugf at 7 loads x 2 ESRs, then PSR at 32 mA, 3.0 V.
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_pass.spice
+* one copy of the loop; vout, the load and the output capacitor are outside (so alter reaches them)
+.subckt core vin vout fbd fbin vea vg
+XEA vin 0 vin ibea ref ss fbin vea shrivo_ea
+IBEA ibea 0 1u
+XBUF vin 0 vin ibbuf vea vg shrivo_buf
+IBBUF ibbuf 0 1u
+XTR vin vg vea shrivo_track
+XP vin vg vout shrivo_pass
+* ideal divider 2/3, 360 kOhm (5 uA at 1.8 V), C_ff estimate 0.5 pF (~2x the fb node's 0.25 pF)
+RTOP vout fbd 120k
+RBOT fbd 0 240k
+CFF vout fbd 0.5p
+* estimated wire loads of the top cell
+CWG vg 0 0.1p
+CWE vea 0 0.05p
+CWF fbin 0 0.05p
+VREF ref 0 1.2
+* soft-start input parked at vin (its devices off): the reference alone sets the loop
+VSS ss vin 0
+.ends core
+VIN vin 0 dc {vdd} ac 0
+* copy a: voltage injection
+XA vin vouta fbda fbina veaa vga core
+VPA fbda fbina dc 0 ac 1
+ILA vouta 0 dc 1m
+RESRA vouta ca 0.005
+COUTA ca 0 1u
+* copy b: current injection
+XB vin voutb fbdb fbinb veab vgb core
+VPB fbdb fbinb dc 0 ac 0
+IPB 0 fbinb dc 0 ac 1
+ILB voutb 0 dc 1m
+RESRB voutb cb 0.005
+COUTB cb 0 1u
+.nodeset v(vouta)=1.8 v(voutb)=1.8 v(vga)=2.2 v(vgb)=2.2 v(veaa)=1.2 v(veab)=1.2
+.option gmin=1e-15
+.control
+set num_threads=1
+save vouta voutb veaa vga fbina fbinb vpb#branch vin
+let pmmin = 1000
+* regulation at 0.1 / 1 / 10 / 40 mA (operating point of copy a)
+foreach il 1e-4 1e-3 1e-2 4e-2
+  alter @ila[dc] = $il
+  alter @ilb[dc] = $il
+  op
+  let vo = v(vouta)
+  let ve = v(veaa)
+  let vgg = v(vga)
+  echo "op at iload $il : vout $&vo vea $&ve vg $&vgg"
+  if abs(vo - 1.8) > 0.027
+    echo "ERROR: operating point check failed, vout $&vo at $il A"
+    quit 1
+  end
+end
+foreach esr 0.005 0.05
+  alter @resra[resistance] = $esr
+  alter @resrb[resistance] = $esr
+  foreach il 1e-4 3e-4 1e-3 3e-3 1e-2 3e-2 4e-2
+    alter @ila[dc] = $il
+    alter @ilb[dc] = $il
+    op
+    let vo = v(vouta)
+    if abs(vo - 1.8) > 0.027
+      echo "ERROR: operating point check failed, vout $&vo at $il A"
+      quit 1
+    end
+    ac dec 40 10 100meg
+    let vva = v(fbina)
+    let tv = -(vva + 1) / vva
+    let vib = vpb#branch
+    let ti = -vib / (1 + vib)
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180 / pi * cph(t)
+    meas ac ugf when tdb = 0 fall = 1
+    meas ac phu find tph at = ugf
+    let gdc = tdb[0]
+    let pm = 180 + phu
+    echo "loop iload=$il esr=$esr : pm_deg = $&pm ugf_hz = $&ugf gdc_db = $&gdc"
+    if pm < pmmin
+      let pmmin = pm
+    end
+    destroy
+  end
+end
+echo "pm_min_deg = $&pmmin"
+* PSR at 32 mA, 3.0 V, both ESRs (copy a, injection off); k = |v(vg)/v(vin)|
+alter vin dc = 3.0
+alter @vpa[acmag] = 0
+alter @vin[acmag] = 1
+alter @ila[dc] = 32e-3
+alter @ilb[dc] = 32e-3
+foreach esr 0.005 0.05
+  alter @resra[resistance] = $esr
+  alter @resrb[resistance] = $esr
+  op
+  let vo = v(vouta)
+  if abs(vo - 1.8) > 0.027
+    echo "ERROR: operating point check failed at 3.0 V, 32 mA: vout $&vo"
+    quit 1
+  end
+  ac lin 2 10k 20k
+  let p10 = -db(v(vouta)[0])
+  ac lin 2 2meg 3meg
+  let p2m = -db(v(vouta)[0])
+  let k2m = abs(v(vga)[0])
+  echo "psr esr=$esr : psr_10k_db = $&p10 psr_2m_db = $&p2m k_2m = $&k2m"
+end
+.endc
+.end

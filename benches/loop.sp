@@ -1,0 +1,69 @@
+Shrivo loop bench: phase margin by Tian's injection at fb (loading kept), {iload}, {esr}, {vdd}
+.include cells/shrivo_bias.spice
+.include cells/shrivo_ss.spice
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_pass.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_ilim.spice
+.include cells/shrivo_fb.spice
+.include cells/shrivo_ldo.spice
+.param vdd=3.3 esr=0.05 iload=0.01
+.include $ROOT/benches/fixture.spice
+vvin  VIN 0 dc {vdd}
+ven   EN  0 dc {vdd}
+iload VOUT 0 dc {iload}
+* Tian's current injection into the amplifier side of the probe xdut.vprb_fb (fb_div -> fb)
+iprb  0 xdut.fb dc 0 ac 0
+.control
+set num_threads=1
+op
+* operating point check (R9): VOUT within 1.5% of 1.8 V, bgood high, bias current in its band
+let vo = v(VOUT)
+let ibias = -vvin#branch - @iload[dc]
+let bg = v(xdut.bgood) - v(VIN)
+echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
+if abs(vo - 1.8) > 0.027
+  echo "ERROR: operating point check failed: VOUT is not regulating"
+  quit 3
+end
+if bg < -0.3
+  echo "ERROR: operating point check failed: bgood is low (bias not running)"
+  quit 3
+end
+if ibias < 20u
+  echo "ERROR: operating point check failed: regulator current out of its band"
+  quit 3
+end
+if ibias > 2m
+  echo "ERROR: operating point check failed: regulator current out of its band"
+  quit 3
+end
+* run 1: voltage injection; run 2: current injection (Tian et al.)
+alter @v.xdut.vprb_fb[acmag]=1
+ac dec 40 1 100Meg
+let vva = v(xdut.fb)
+alter @v.xdut.vprb_fb[acmag]=0
+alter @iprb[acmag]=1
+ac dec 40 1 100Meg
+let vib = v.xdut.vprb_fb#branch
+let tv = -(ac1.vva + 1)/ac1.vva
+let ti = -vib/(1 + vib)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm_deg = 180 + ph_ugf
+echo "pm_deg = $&pm_deg"
+meas ac gain_dc_db find tdb at=1
+* gain margin where the phase passes -180 degrees, printed only if it does inside the sweep
+let past = tph lt -180
+if vecmax(past) > 0
+  let gm_db = -vecmax(tdb*past - 1000*(1 - past))
+  echo "gm_db = $&gm_db"
+else
+  echo "loop phase stays above -180 degrees up to 100 MHz: no gain margin to print"
+end
+.endc
+.end

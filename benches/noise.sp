@@ -1,0 +1,47 @@
+Shrivo noise bench: output noise 10 Hz-100 kHz at 32 mA with a noiseless reference, and its largest contributors, {vdd}, {esr}
+.include cells/shrivo_bias.spice
+.include cells/shrivo_ss.spice
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_pass.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_ilim.spice
+.include cells/shrivo_fb.spice
+.include cells/shrivo_ldo.spice
+.param vdd=3.3 esr=0.05
+.include $ROOT/benches/fixture.spice
+vvin  VIN 0 dc {vdd}
+ven   EN  0 dc {vdd}
+iload VOUT 0 dc 32m
+.control
+set num_threads=1
+op
+* operating point check (R9): VOUT within 1.5% of 1.8 V, bgood high, bias current in its band
+let vo = v(VOUT)
+let ibias = -vvin#branch - 32m
+let bg = v(xdut.bgood) - v(VIN)
+echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
+if abs(vo - 1.8) > 0.027
+  echo "ERROR: operating point check failed: VOUT is not regulating"
+  quit 3
+end
+if bg < -0.3
+  echo "ERROR: operating point check failed: bgood is low (bias not running)"
+  quit 3
+end
+if ibias < 20u
+  echo "ERROR: operating point check failed: regulator current out of its band"
+  quit 3
+end
+if ibias > 2m
+  echo "ERROR: operating point check failed: regulator current out of its band"
+  quit 3
+end
+* the default sparse solver (KLU breaks .noise); VREF is an ideal source and makes no noise
+alter @vref[acmag]=1
+noise v(VOUT) vref dec 20 10 100k
+setplot noise2
+let noise_uvrms = 1e6*onoise_total
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

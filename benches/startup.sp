@@ -1,0 +1,44 @@
+Shrivo startup bench: EN rising with VIN present into 1 uF and the 0.1 mA load, {vdd}, {esr}
+.include cells/shrivo_bias.spice
+.include cells/shrivo_ss.spice
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_pass.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_ilim.spice
+.include cells/shrivo_fb.spice
+.include cells/shrivo_ldo.spice
+.param vdd=3.3 esr=0.05
+.include $ROOT/benches/fixture.spice
+vvin  VIN 0 dc {vdd}
+ven   EN  0 pwl(0 0 5u 0 5.1u {vdd})
+* the 0.1 mA minimum load as a resistor, so it draws nothing from a discharged output
+rload VOUT 0 18k
+.control
+set num_threads=1
+save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
+* bounded: at most 15,000 steps of 10 ns
+tran 10n 150u 0 10n
+meas tran v_pre find v(VOUT) at=4.9u
+if v_pre > 0.1
+  echo "ERROR: VOUT was not off before EN rose; the start-up case cannot be judged"
+  quit 3
+end
+let iin = -vvin#branch
+meas tran inrush_a max iin from=5u to=150u
+let inrush_ma = 1000*inrush_a
+* settling: the last time VOUT is outside 1.5% of 1.8 V, counted from EN's rise at 5 us
+let bad = abs(v(VOUT) - 1.8) gt 0.027
+let settle_us = 1e6*(vecmax(time*bad) - 5u)
+meas tran v_end find v(VOUT) at=149u
+* the limiter's output current into vea: it engaged if it passed 1 uA
+let ilim = abs(v.xdut.vprb_lim#branch)
+meas tran ilim_peak max ilim from=5u to=150u
+let limiter_engaged = ilim_peak gt 1u
+let limiter_peak_ua = 1e6*ilim_peak
+echo "settle_us = $&settle_us"
+echo "inrush_ma = $&inrush_ma"
+echo "limiter_engaged = $&limiter_engaged"
+echo "limiter_peak_ua = $&limiter_peak_ua"
+.endc
+.end

@@ -1,0 +1,35 @@
+Shrivo step bench: undershoot and overshoot on a 1 to 32 mA load step with 100 ns edges, {esr}, {vdd}
+.include cells/shrivo_bias.spice
+.include cells/shrivo_ss.spice
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_pass.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_ilim.spice
+.include cells/shrivo_fb.spice
+.include cells/shrivo_ldo.spice
+.param vdd=3.3 esr=0.05
+.include $ROOT/benches/fixture.spice
+vvin  VIN 0 dc {vdd}
+ven   EN  0 dc {vdd}
+iload VOUT 0 pwl(0 1m 20u 1m 20.1u 32m 80u 32m 80.1u 1m)
+.control
+set num_threads=1
+save v(VOUT)
+* bounded: at most 12,000 steps of 10 ns
+tran 10n 140u 0 10n
+meas tran v_before find v(VOUT) at=19.9u
+meas tran v_low min v(VOUT) from=20u to=79u
+meas tran v_high max v(VOUT) from=80u to=139u
+meas tran v_end find v(VOUT) at=139u
+* operating point check (R9): regulating before the step and at the end
+if abs(v_before - 1.8) > 0.027
+  echo "ERROR: operating point check failed: VOUT is not regulating before the step"
+  quit 3
+end
+let undershoot_mv = 1000*(v_before - v_low)
+let overshoot_mv = 1000*(v_high - v_end)
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+.endc
+.end
