@@ -108,11 +108,14 @@ foreach esr 0.005 0.05
     echo "ERROR: operating point check failed at 3.0 V, 32 mA: vout $&vo"
     quit 1
   end
-  ac lin 2 10k 20k
-  let p10 = -db(v(vouta)[0])
-  ac lin 2 2meg 3meg
-  let p2m = -db(v(vouta)[0])
-  let k2m = abs(v(vga)[0])
+  ac dec 20 1k 10meg
+  let vodb = db(v(vouta))
+  let vgk = mag(v(vga))
+  meas ac vo10 find vodb at = 10k
+  meas ac vo2m find vodb at = 2meg
+  meas ac k2m find vgk at = 2meg
+  let p10 = -vo10
+  let p2m = -vo2m
   echo "psr esr=$esr : psr_10k_db = $&p10 psr_2m_db = $&p2m k_2m = $&k2m"
 end
 .endc

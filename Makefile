@@ -1,0 +1,32 @@
+# Shrivo: the regulator's benches and its sign-off.
+#   make sim    the regulator's benches at tt through `signoff sim`, printing their figures
+#   make test   pytest, then `signoff run signoff/shrivo.toml`; prints signoff/pending; fails on
+#               SIGNOFF FAIL or ERROR
+#   make tables the gm/ID tables (sizing/gmid.py)
+#   make readme the README's table of results from the last sign-off run
+PYTHON ?= python3
+CONFIG := signoff/shrivo.toml
+BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
+
+.PHONY: sim test deps tables readme
+
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+
+sim: deps
+	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+	@echo "== signoff/pending"; cat signoff/pending
+	@rm -f build/signoff.log; mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	  last=$$(tail -n 1 build/signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: $$last"; exit 1;; esac
+
+tables: deps
+	$(PYTHON) sizing/gmid.py
+
+readme: deps
+	$(PYTHON) scripts/results_table.py

@@ -1,0 +1,26 @@
+track_rz: R_z of shrivo_track (M_z || R_p) and C_z against the pass current
+* The pass device at vout = 1.8 V sets I(vg). vea is driven by 1 V AC; at 10 kHz the branch reads
+* Z = 1/(j w C_z) + R_z (C_par's 16 MOhm there is negligible): R_z = Re(Z), C_z = -1/(w Im(Z)).
+.include cells/shrivo_track.spice
+.include cells/shrivo_pass.spice
+VIN vin 0 dc {vdd}
+VG vg 0 dc 2.2
+XP vin vg vout shrivo_pass
+VOUT vout 0 1.8
+XTR vin vg vea shrivo_track
+VEA vea 0 dc 1.2 ac 1
+.control
+set num_threads=1
+foreach v 2.60 2.53 2.42 2.33 2.28 2.20 2.16
+  alter vg dc = $v
+  op
+  let ipass = vout#branch
+  ac lin 1 10k 10k
+  let z = -1 / vea#branch
+  let rz = real(z)
+  let cz = -1 / (2 * pi * 1e4 * imag(z))
+  echo "track vg=$v : ipass_a = $&ipass rz_ohm = $&rz cz_f = $&cz"
+  destroy
+end
+.endc
+.end

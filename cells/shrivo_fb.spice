@@ -1,0 +1,122 @@
+* shrivo_fb: trimmed feedback divider of the Shrivo regulator.
+* Ports: vin gnd vout t0 t1 t2 t3 fb
+*   t0..t3  trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each code step raises VOUT 0.4 %.
+*   fb      the selected tap, to the error amplifier's fb input (no DC load).
+* Divider: 93 unit-equivalents of the shared res_high_po unit (w=0.69 l=10, ~4.9 kOhm): 456 kOhm,
+*   3.9 uA at 1.8 V (budget ~5 uA; units >= 1 kOhm). From gnd: 60 units, one quad (4 units in
+*   parallel, 0.25 unit), tap15, 15 quads with a tap above each (tap14 .. tap0), then 29 units to
+*   vout. Tap k sits at (60.25 + 0.25 (15 - k)) / 93 of vout: code 8 = 62/93 = 2/3 exactly; code 0
+*   = 64/93 (VOUT -3.125 %), code 15 = 60.25/93 (VOUT +2.90 %); steps 0.392-0.415 %, span 6.03 %.
+*   Every element is the same unit, so the ratios hold over process and temperature.
+*   Thermal noise at fb (code 8): R_top || R_bot = 31 || 62 units = 101 kOhm -> ~41 nV/rtHz.
+* Tree: 4 levels of 2:1 selectors (t0 at the taps .. t3 at fb), 30 switches, no DC current.
+*   Switch = PMOS W=20 L=0.5 in its own n-well tied to its tap-side node, gate 0 to close. Chosen by
+*   benches/blocks/fb_switch_noise.sp (W=4 L=0.5 each, Vds=0 at 1.2 V): a fully-on NMOS (gate at
+*   vin) reads only 0.46-0.58 of 4kT/R_on in .noise (tnoimod=1 of the kit), a transmission gate
+*   0.50-0.59 (its NMOS dominates), the PMOS in its own well 0.78-0.83 and no NMOS in the fb path.
+*   R_on of W=20: ~2.1 kOhm tt, ~4.8 kOhm ss_cold (1.2 V taps, |Vth| ~1.15 V there), so the
+*   4-switch path is 8-19 kOhm against the divider's 101 kOhm (8-19 % of its noise power).
+*   Limit: the PMOS opens when the taps are below ~|Vth| (VOUT < ~1.5 V, during the start); C_ff
+*   then carries the ratio capacitively (C_ff ~2x C(fb) is also ~2/3).
+* C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
+*   capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
+* Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases).
+
+* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; PMOS switches, well on the input side
+.subckt shrivo_fb_sel a b y s sb
+* path a: PMOS W=20 L=0.5, closed with its gate (s) at 0; well tied to a (no body effect);
+* R_on ~2.1 kOhm tt / 4.8 kOhm ss_cold at 1.2 V (fb_switch_noise.sp scaled from W = 4)
+XPA y s a a sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* path b: the same device, closed with sb at 0
+XPB y sb b b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends shrivo_fb_sel
+
+* trim-pin buffer: two minimum inverters, tp = pin level, tn = its complement
+.subckt shrivo_fb_buf t tp tn vin gnd
+* first inverter NMOS, minimum: drives only the second inverter
+XN1 tn t gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first inverter PMOS, 2x the NMOS width
+XP1 tn t vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second inverter NMOS, minimum: drives up to 16 switch gates (~0.5 pF), static signal
+XN2 tp tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second inverter PMOS, 2x the NMOS width
+XP2 tp tn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends shrivo_fb_buf
+
+* five divider units in series (the shared unit, w=0.69 l=10, ~4.9 kOhm each; body at gnd)
+.subckt shrivo_fb_r5 a b gnd
+* five identical units: every divider element is this unit, so the ratio is set by counts
+XR1 a m1 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XR2 m1 m2 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XR3 m2 m3 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XR4 m3 m4 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XR5 m4 b gnd sky130_fd_pr__res_high_po w=0.69 l=10
+.ends shrivo_fb_r5
+
+.subckt shrivo_fb vin gnd vout t0 t1 t2 t3 fb
+* --- divider, top: 29 units from vout to tap0 (5 x five + 4)
+* top string: 29 units (31 with the quads above code 8) sets tap 8 at 2/3 with the 62 below it
+XT1 vout nt1 gnd shrivo_fb_r5
+XT2 nt1 nt2 gnd shrivo_fb_r5
+XT3 nt2 nt3 gnd shrivo_fb_r5
+XT4 nt3 nt4 gnd shrivo_fb_r5
+XT5 nt4 nt5 gnd shrivo_fb_r5
+XTU1 nt5 nt6 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XTU2 nt6 nt7 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XTU3 nt7 nt8 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+XTU4 nt8 tap0 gnd sky130_fd_pr__res_high_po w=0.69 l=10
+* --- 15 quads between the taps: 4 units in parallel (m=4) = 0.25 unit, one 0.4 % step each
+XQ0 tap0 tap1 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ1 tap1 tap2 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ2 tap2 tap3 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ3 tap3 tap4 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ4 tap4 tap5 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ5 tap5 tap6 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ6 tap6 tap7 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ7 tap7 tap8 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ8 tap8 tap9 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ9 tap9 tap10 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ10 tap10 tap11 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ11 tap11 tap12 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ12 tap12 tap13 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ13 tap13 tap14 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ14 tap14 tap15 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+* --- bottom: one quad under tap15, then 60 units (12 x five) to gnd
+* bottom quad: the 0.25 unit that puts tap 8 at 62 units exactly
+XQB tap15 nb0 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XB1 nb0 nb1 gnd shrivo_fb_r5
+XB2 nb1 nb2 gnd shrivo_fb_r5
+XB3 nb2 nb3 gnd shrivo_fb_r5
+XB4 nb3 nb4 gnd shrivo_fb_r5
+XB5 nb4 nb5 gnd shrivo_fb_r5
+XB6 nb5 nb6 gnd shrivo_fb_r5
+XB7 nb6 nb7 gnd shrivo_fb_r5
+XB8 nb7 nb8 gnd shrivo_fb_r5
+XB9 nb8 nb9 gnd shrivo_fb_r5
+XB10 nb9 nb10 gnd shrivo_fb_r5
+XB11 nb10 nb11 gnd shrivo_fb_r5
+XB12 nb11 gnd gnd shrivo_fb_r5
+* --- trim-pin buffers (p = pin level, n = complement)
+XBUF0 t0 t0p t0n vin gnd shrivo_fb_buf
+XBUF1 t1 t1p t1n vin gnd shrivo_fb_buf
+XBUF2 t2 t2p t2n vin gnd shrivo_fb_buf
+XBUF3 t3 t3p t3n vin gnd shrivo_fb_buf
+* --- selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
+XS1_0 tap0 tap1 l1_0 t0p t0n shrivo_fb_sel
+XS1_1 tap2 tap3 l1_1 t0p t0n shrivo_fb_sel
+XS1_2 tap4 tap5 l1_2 t0p t0n shrivo_fb_sel
+XS1_3 tap6 tap7 l1_3 t0p t0n shrivo_fb_sel
+XS1_4 tap8 tap9 l1_4 t0p t0n shrivo_fb_sel
+XS1_5 tap10 tap11 l1_5 t0p t0n shrivo_fb_sel
+XS1_6 tap12 tap13 l1_6 t0p t0n shrivo_fb_sel
+XS1_7 tap14 tap15 l1_7 t0p t0n shrivo_fb_sel
+XS2_0 l1_0 l1_1 l2_0 t1p t1n shrivo_fb_sel
+XS2_1 l1_2 l1_3 l2_1 t1p t1n shrivo_fb_sel
+XS2_2 l1_4 l1_5 l2_2 t1p t1n shrivo_fb_sel
+XS2_3 l1_6 l1_7 l2_3 t1p t1n shrivo_fb_sel
+XS3_0 l2_0 l2_1 l3_0 t2p t2n shrivo_fb_sel
+XS3_1 l2_2 l2_3 l3_1 t2p t2n shrivo_fb_sel
+XS4 l3_0 l3_1 fb t3p t3n shrivo_fb_sel
+* --- C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
+XCFF fb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends shrivo_fb
