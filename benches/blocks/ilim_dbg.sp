@@ -35,9 +35,11 @@ save all
 alter Rload resistance = 36
 op
 print v(vout) v(vea) v(vg) v(xlim.rd) v(xlim.s) v(xlim.vt) v(xlim.t2) v(xlim.db) v(xlim.g6) v(xlim.vc) v(xlim.o1) vp#branch
+print @m.xlim.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlim.xmp6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmp7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmr.msky130_fd_pr__pfet_g5v0d10v5[id]
 alter Rload resistance = 1
 op
 print v(vout) v(vea) v(vg) v(xlim.rd) v(xlim.s) v(xlim.vt) v(xlim.t2) v(xlim.db) v(xlim.g6) v(xlim.vc) v(xlim.o1) vp#branch
+print @m.xlim.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlim.xmp6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmp7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmr.msky130_fd_pr__pfet_g5v0d10v5[id]
 quit
 
 set num_threads=1
