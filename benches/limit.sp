@@ -12,13 +12,14 @@ Shrivo limit bench: the load current at which VOUT has fallen 2% (limit_ma), and
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
-rload VOUT 0 180
+vil   VOUT nl 0
+rload nl 0 180
 .control
 set num_threads=1
 op
 * operating point check (R9): VOUT within 1.5% of 1.8 V, bgood high, bias current in its band
 let vo = v(VOUT)
-let ibias = -vvin#branch - v(VOUT)/180
+let ibias = -vvin#branch - vil#branch
 let bg = v(xdut.bgood) - v(VIN)
 echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
 if abs(vo - 1.8) > 0.027
@@ -37,9 +38,9 @@ if ibias > 2m
   echo "ERROR: operating point check failed: regulator current out of its band"
   quit 3
 end
-* load resistor from 180 Ohm (10 mA) down to 1 Ohm; the load current is VOUT / R
-dc rload 180 1 -0.25
-let iout = v(VOUT)/res-sweep
+* load resistor from 180 Ohm (10 mA) down to 1 Ohm in 1 Ohm steps (1.5 mA near the limit, interpolated); the load current is read from the 0 V probe vil
+dc rload 180 1 -1
+let iout = vil#branch
 let iout_ma = 1000*iout
 meas dc limit_a find iout when v(VOUT)=1.764 fall=1
 let limit_ma = 1000*limit_a

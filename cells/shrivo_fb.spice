@@ -9,26 +9,33 @@
 *   = 64/93 (VOUT -3.125 %), code 15 = 60.25/93 (VOUT +2.90 %); steps 0.392-0.415 %, span 6.03 %.
 *   Every element is the same unit, so the ratios hold over process and temperature.
 *   Thermal noise at fb (code 8): R_top || R_bot = 31 || 62 units = 101 kOhm -> ~41 nV/rtHz.
-* Tree: 4 levels of 2:1 selectors (t0 at the taps .. t3 at fb), 30 switches, no DC current.
-*   Switch = PMOS W=20 L=0.5 in its own n-well tied to its tap-side node, gate 0 to close. Chosen by
-*   benches/blocks/fb_switch_noise.sp (W=4 L=0.5 each, Vds=0 at 1.2 V): a fully-on NMOS (gate at
-*   vin) reads only 0.46-0.58 of 4kT/R_on in .noise (tnoimod=1 of the kit), a transmission gate
-*   0.50-0.59 (its NMOS dominates), the PMOS in its own well 0.78-0.83 and no NMOS in the fb path.
-*   R_on of W=20: ~2.1 kOhm tt, ~4.8 kOhm ss_cold (1.2 V taps, |Vth| ~1.15 V there), so the
-*   4-switch path is 8-19 kOhm against the divider's 101 kOhm (8-19 % of its noise power).
-*   Limit: the PMOS opens when the taps are below ~|Vth| (VOUT < ~1.5 V, during the start); C_ff
-*   then carries the ratio capacitively (C_ff ~2x C(fb) is also ~2/3).
+* Tree: 4 levels of 2:1 selectors (t0 at the taps .. t3 at fb), 30 transmission gates, no DC current.
+*   Each gate: PMOS W=20 L=0.5 in its own n-well tied to its tap-side node (gate 0 to close), and a
+*   W=2 L=0.5 NMOS (gate vin to close). The PMOS carries the regulating taps (~1.2 V): R_on of
+*   W=20 ~2.1 kOhm tt, ~4.8 kOhm ss_cold, so the 4-switch path is 8-19 kOhm against the divider's
+*   101 kOhm (8-19 % of its noise power). The NMOS is there for the start: a PMOS-only tree opens
+*   while the taps are below its |Vth| (VOUT < ~1.5 V), fb then followed VOUT through C_ff and the
+*   junctions (fb/VOUT ~1 instead of 2/3), and when the tree closed near 1.2 V of VOUT the loop
+*   pulled VOUT up by half as much again in a few us: 93 mA of inrush at tt (docs/failures.md).
+*   Noise: benches/blocks/fb_switch_noise.sp found a fully-on NMOS read at only 0.46-0.58 of
+*   4kT/R_on in .noise (the kit's tnoimod=1), so the NMOS share of the switch path reads low; the
+*   W=2 NMOS is kept narrow so the PMOS, read correctly, carries most of that path.
 * C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
 *   capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
 * Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases).
 
-* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; PMOS switches, well on the input side
+* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates
 .subckt shrivo_fb_sel a b y s sb
 * path a: PMOS W=20 L=0.5, closed with its gate (s) at 0; well tied to a (no body effect);
 * R_on ~2.1 kOhm tt / 4.8 kOhm ss_cold at 1.2 V (fb_switch_noise.sp scaled from W = 4)
 XPA y s a a sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* path b: the same device, closed with sb at 0
+* path a, NMOS half: W=2 L=0.5, closed with sb at vin; passes the taps below the PMOS's |Vth|
+* (VOUT < ~1.6 V, during the start and a limit's recovery); at 1.2 V taps it adds ~4 kOhm in
+* parallel, so the PMOS still carries most of the fb path's conductance
+XNA y sb a gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* path b: the same devices, closed with sb at 0 (PMOS) and s at vin (NMOS)
 XPB y sb b b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNB y s b gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends shrivo_fb_sel
 
 * trim-pin buffer: two minimum inverters, tp = pin level, tn = its complement

@@ -1,18 +1,99 @@
-* shrivo_ss: soft-start of the Shrivo regulator (first cut).
+* shrivo_ss: soft-start of the Shrivo regulator (R2).
 * Ports: vin gnd bgood ib ref fb ss. ss feeds the error amplifier's second reference input (the
 * lower of ref and ss sets the output), so VOUT follows the ramp up to 1.8 V.
-* First cut: the ramp current is 0.5 uA mirrored from the bias's 1 uA (ib) into 14.4 pF, 0 -> 1.2 V
-* in ~35 us at tt; ss is held at 0 while bgood is low (R3) and charges on to near vin afterwards, so
-* ss ends far above ref and ref alone sets the output.
-* Not built yet (listed in signoff/pending): the ramp current from VREF / R on res_high_po (R2), and
-* the clamp of ss to fb + ~50 mV; ref and fb are unused until then.
+* Function:
+*   Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
+*   units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
+*   follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
+*   Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
+*   Clamp (R2): ss is held to at most fb + ~30 mV. A PMOS pair compares fb (MPCB) with the lower of
+*   ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
+*   zone of 0.55 of the 1 uA tail (MNZ), is mirrored 1:10 (MND:MNS) into ss. Measured slope of the
+*   pair ~70 mV per e-fold (W=8 L=2 at 0.5 uA, benches/blocks/ss_clamp.sp), so the sink starts at
+*   ss - fb ~ 70 mV x ln(0.55/0.45) = 14 mV and equals the 0.5 uA ramp at ln(0.6/0.4) -> 28 mV: ss
+*   waits for fb. At the start the amplifier (equal ss and fb widths) sees those ~28 mV, ~4 uA of
+*   its 12 uA, so it brings vea down without railing. In regulation fb = ref against the wider MPCC:
+*   the fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
+*   current limit); ss then falls to fb + ~28 mV and VOUT comes back on a ramp.
+*   ss is held at 0 while bgood is low (R3); after start-up it charges on to vin, far above ref.
+* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 = 4 uA from vin.
+* Tables: sizing/tables/{pfet,nfet}_L2_tt.csv; junctions W*0.29 / 2*(W+0.29) a finger.
 .subckt shrivo_ss vin gnd bgood ib ref fb ss
-* diode of the 1 uA bias sink: L = 2 um for matching; 1 uA over 4 um is weak inversion (gm/ID ~ 20)
+* --- bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
 XMB ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ramp source: half the diode's W/L, 0.5 uA; ramp time C * 1.2 V / 0.5 uA = 35 us
-XMO ss ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ramp capacitor: 8 MIM units of 30 x 30 um at ~2 fF/um2, 14.4 pF
-XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+* 1 uA copy of the unit into the NMOS bias diode
+XMB1 vbn ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS bias diode: 1 uA in W=4 L=2 (0.25 uA/um, gm/ID 15, nfet_L2_tt)
+XMNB vbn vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- V-to-I: OTA (NMOS pair, PMOS mirror) and follower MX; r is forced to ref
+* OTA tail: half the diode, 0.5 uA
+XMOT ot vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair: 0.25 uA a side in W=8 L=2 (0.03 uA/um, weak inversion, gm/ID ~19); Vgs ~0.95 V at
+* ss_cold leaves the tail ~0.2 V above ground with ref at 1.2 V
+XMOA oa ref ot gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOB og r ot gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS mirror load, 0.25 uA in W=1 L=2 (gm/ID ~10): diode on the ref side, output og on the r side
+* (r below ref raises og, and with it r)
+XMOP1 oa oa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOP2 og oa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* compensation: og is the dominant pole, gm(OTA) ~5 uS / 1 pF -> 0.8 MHz; the r node
+* (67 kOhm x ~0.2 pF) sits above 10 MHz
+XCO og gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* follower: 1 uA at gm/ID ~15 (nfet_L1, W=4 L=1); og = 1.2 V + Vgs(with body) ~2.4 V at ss_cold,
+* below vin - 0.2 V at 3.0 V in
+XMX rd og r gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_ss: 25 x res_high_po w=0.69 l=100 (47.6 kOhm each at tt) = 1.19 MOhm: 1.0 uA at 1.2 V
+XR1 r r1 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR2 r1 r2 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR3 r2 r3 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR4 r3 r4 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR5 r4 r5 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR6 r5 r6 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR7 r6 r7 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR8 r7 r8 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR9 r8 r9 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR10 r9 r10 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR11 r10 r11 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR12 r11 r12 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR13 r12 r13 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR14 r13 r14 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR15 r14 r15 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR16 r15 r16 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR17 r16 r17 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR18 r17 r18 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR19 r18 r19 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR20 r19 r20 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR21 r20 r21 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR22 r21 r22 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR23 r22 r23 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR24 r23 r24 gnd sky130_fd_pr__res_high_po w=0.69 l=100
+XR25 r24 gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
+* ramp mirror: MPR two units (1 uA, the diode), MPO one unit (0.5 uA into ss), W=6 L=4 each
+* (0.08 uA/um, gm/ID ~13, pfet_L4_tt). L=4, not 2: MPO sits at Vsd ~2.5 V during the ramp against
+* the diode's ~1.2 V, and gds/ID of L=2 (0.06-0.09 /V) made the ramp 12 % fast at tt and 37 % at
+* ff_cold; L=4 (0.024-0.045 /V) brings that to ~5-10 %
+XMPR rd rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPO ss rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ramp capacitor: 9 MIM units of 30 x 28 um, 15.3 pF: T = 2 R_ss C_ss = 36 us at tt, an inrush of
+* 1 uF x 1.8 V / 36 us = 50 mA. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read
+* at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt, so the ramp is
+* 48 us at ss_hot (settling ~53 us against 60) and 27 us at ff_cold (67 mA against 100)
+XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9
+* --- clamp: ss <= fb + ~28 mV (see the header)
+* tail: one unit, 1 uA
+XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ss and fb devices: equal, W=8 L=2 (0.06 uA/um at 0.5 uA); ss drains to ground, fb into d
+XMCA gnd ss ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCB d fb ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ref device: four of the same fingers, so with fb = ref the fb side carries 1/5 of the tail
+XMCC gnd ref ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dead zone: 0.6 uA sink on d (0.6 of the NMOS diode's W=4): the fb side's first 0.6 uA goes here
+XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* the excess into the diode MND, mirrored 1:10 into ss by MNS (ten fingers of MND's size); the
+* high ratio makes the clamp sharp: 0.05 uA over the dead zone already sinks the whole ramp
+XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- reset while bgood is low (R3)
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
