@@ -12,8 +12,14 @@ Shrivo limit bench: the load current at which VOUT has fallen 2% (limit_ma), and
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
+* the load: a resistor whose value is the voltage of vrc, ramped down slowly in time (180 Ohm,
+* 10 mA, to 1 Ohm over 9 ms, then held). A slow transient and not a .dc sweep: the sweep needed
+* gmin stepping at every point and fell back on ngspice's transient operating point at the
+* limiter's onset (ss_hot, ff_hot); a transient follows the circuit from point to point. The
+* output capacitor's share, C dVOUT/dt, is ~0.5 mA (1 %) where VOUT falls fastest.
+vrc   rc 0 pwl(0 180 9m 1 10m 1)
 vil   VOUT nl 0
-rload nl 0 180
+bload nl 0 i = v(nl) / v(rc)
 .control
 set num_threads=1
 op
@@ -38,15 +44,17 @@ if ibias > 2m
   echo "ERROR: operating point check failed: regulator current out of its band"
   quit 3
 end
-* load resistor from 180 Ohm (10 mA) down to 1 Ohm in 1 Ohm steps (1.5 mA near the limit, interpolated); the load current is read from the 0 V probe vil
-dc rload 180 1 -1
+* the load ramps from 180 Ohm down to 1 Ohm; its current is read from the 0 V probe vil
+* bounded: at most 10,000 steps of 1 us
+save v(VOUT) vil#branch v(rc)
+tran 1u 10m 0 1u
 let iout = vil#branch
 let iout_ma = 1000*iout
-meas dc limit_a find iout when v(VOUT)=1.764 fall=1
+meas tran limit_a find iout when v(VOUT)=1.764 fall=1
 let limit_ma = 1000*limit_a
-meas dc short_a find iout at=1
+meas tran short_a find iout at=9.99m
 let short_ma = 1000*short_a
-meas dc vout_short find v(VOUT) at=1
+meas tran vout_short find v(VOUT) at=9.99m
 echo "limit_ma = $&limit_ma"
 echo "short_ma = $&short_ma"
 .endc

@@ -3,3 +3,100 @@
 Each entry: what failed or was tried, the figure (with the bench, corner and run that gave it),
 the cause, and the fix. Newest entries at the end of each section.
 
+
+Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of 2026-12-22 (commit
+1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b. Block benches
+are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
+bench at one corner.
+
+## Design failures
+
+### F1. The limiter leaked into vea below its limit (regulation lost at 125 C)
+- Figure: run 1, current_limit 32.5 mA at ss_hot (limit 40); output_accuracy 3.58 % at ss_hot and
+  3.51 % at tt 125 C with mismatch; psr, noise and 6 phase-margin runs at ss_hot stopped by their
+  operating-point check. benches/blocks/ldo_op.sp at ss_hot (1b2b9a2): VOUT 1.797 V at 0.1 mA,
+  1.768 V at 32 mA, 1.744 V at 40 mA, with the limiter sourcing 2.3 uA (32 mA) and 4.0 uA (40 mA)
+  into vea while its sense node sat 0.14 V below the threshold.
+- Cause: the comparator A2 is a weak-inversion pair; at 125 C (nUT ~48 mV) its vt side still
+  carried ~4 % of the tail 140 mV below the threshold, and the 1:15 mirror made that microamps.
+  The amplifier sinks it only with an input error of i / gm = 16-29 mV.
+- Fix: a dead zone, MNZ, a 0.5 uA sink on the vt side's diode node: nothing reaches the output
+  mirror until the vt side carries a quarter of the tail. ldo_op.sp at ss_hot (b6cad6b): VOUT
+  1.7999 V at 0.1 mA to 1.7997 V at 40 mA, limiter current < 1 nA; `signoff sim ... limit --corner
+  ss_hot`: limit 53.2 mA.
+
+### F2. The PMOS-only trim tree opened during the start (inrush at tt)
+- Figure: `signoff sim ... startup --corner tt` with the new soft-start (before the fix): inrush
+  95.3 mA at tt; benches/blocks/ss_start.sp at tt: fb/VOUT ~1 (not 2/3) below VOUT ~1.1 V, then
+  VOUT rising from 1.16 to 1.60 V in 5 us at 93 mA.
+- Cause: the tree's PMOS switches (gate 0 V) conduct only with the taps above their |Vth|; below
+  that fb followed VOUT through C_ff and the switches' junctions, so the loop raised VOUT only to
+  about ss, and when the tree closed it pulled VOUT up by half as much again at once.
+- Fix: each switch is a transmission gate (W=2 L=0.5 NMOS beside the W=20 PMOS). ss_start.sp at
+  tt: fb = 2/3 VOUT through the whole ramp, inrush 53-58 mA. Left open: with its gate at VIN, the
+  selected path's NMOS is a fully-on nfet_g5v0d10v5 in the fb path, which R9's fix rules out
+  (the kit reads its noise low); listed in signoff/pending.
+
+### F3. Soft-start ramp from the bias current (R2 not built)
+- Figure: run 1, startup_settle 145 us at ss_cold (limit 60); startup_inrush 105.6 mA at ff_cold
+  (limit 100).
+- Cause: the first cut mirrored the beta multiplier's current into the ramp capacitor, the spread
+  R2 warned of.
+- Fix: the R2 soft-start (cells/shrivo_ss.spice): VREF / R_ss on res_high_po through an OTA, a
+  2:1 mirror into 9 MIM units, and the clamp ss <= fb + ~38 mV. ss_start.sp (b6cad6b): ss_hot
+  settles at ~55 us after EN (VOUT 1.8008 V at 60 us, EN at 5 us), tt 57.7 mA peak.
+
+### F4. The ramp mirror's output conductance made the ramp fast
+- Figure: ss_start.sp, ramp 12 % fast at tt and 37 % at ff_cold against VREF / (2 R_ss C_ss).
+- Cause: MPO (L=2) sits at Vsd ~2.5 V during the ramp against the diode's ~1.2 V; gds/ID of
+  pfet L=2 is 0.06-0.09 /V (sizing/tables).
+- Fix: L=4 units (0.024-0.045 /V); ff_cold ramp then within ~5 % of the hand value.
+
+### F5. Narrow-width mirrors in the limiter (820 mA into 1 Ohm at ff_cold)
+- Figure: benches/blocks/ilim_short.sp at ff_cold (before the fix): 823 mA into 1 Ohm, the limiter
+  sourcing 8.0 uA; device listing: MP6 (W=2) 1.05 uA, MP7 (one W=30 device) 8.0 uA, a ratio of 7.7
+  not 15; Vth 1.036 V against 1.097 V. The A2 tail (one W=6 device against a W=3 diode) carried
+  1.45 uA for 1.7 uA.
+- Cause: narrow-width Vth shift between a W=2 diode and a W=30 output in moderate inversion; the
+  8 uA full scale was below the amplifier's sink, so the amplifier won.
+- Fix: every mirror in the limiter of equal fingers (m=), or the diode's width at twice its length
+  for a half current. ilim_short.sp at ff_cold: 89 mA into 1 Ohm (1:15), 94 mA (1:10); tt 70 mA.
+
+## Attempts at missed limits
+
+### A1. startup_inrush at ff_cold (limit 100 mA): open
+The soft-start's ramp time is 2 R_ss C_ss; over the corners R C reads 1.33x (ss_hot) to 0.74x
+(ff_cold) of tt (res_high_po w=0.69 l=100 and MIM 30 x 30 read at each corner), a 1.79:1 spread.
+Settling at ss_hot needs the ramp at most ~52 us there, which puts it at ~29 us (~62 mA) at
+ff_cold, where the limit is ~86 mA; the start's first turn-on adds a kick of 20-35 mA. All on
+benches/blocks/ss_start.sp:
+1. Clamp of equal pair, 0.7 dead zone, 1:4 (onset 61 mV, clamp ~110 mV, benches/blocks/ss_clamp.sp
+   at tt): the amplifier railed at the start; ff_cold peak 127 mA (C_ss 16.2 pF).
+2. The amplifier's ss devices at twice the width (a built-in ss offset of 37 mV, ea_ss.sp), C_ss
+   15.3 pF and L=4 ramp mirror: ff_cold 93.7 mA; but the offset sat above the clamp's onset, the
+   clamp slowed the ramp, and ss_hot had VOUT at 1.775 V at 60 us: settling over the limit. Dropped.
+3. Equal widths, dead zone 0.55, 1:10 (onset 16 mV, clamp 31 mV): ff_cold 85.7 mA, but the loop's
+   tracking lag early in the ramp (15-20 mV) passed the onset and the clamp again slowed ss_hot
+   (VOUT 1.677 V at 60 us). Dropped.
+4. Dead zone 0.6, 1:10 (onset 30 mV, clamp 45 mV): ss_hot 1.8008 V at 60 us (met), ff_cold
+   109.6 mA.
+5. Dead zone 0.6, 1:20 (onset 29 mV, clamp 38 mV), limiter mirrors fixed (F5): ss_hot met,
+   ff_cold 108.5 mA; the limiter engages during the ramp there (ramp ~72 mA against a ~86 mA
+   limit) and the current rings between 48 and 75 mA. Kept (the best balance of the two rows).
+Next: a ramp whose spread is smaller than R C (or one that is set against the limit rather than
+absolutely), and a gentler first turn-on of the pass device.
+
+### A2. limiter_stability (limit 45 deg): open
+Run 1: 38.0 deg at ff_hot, 1 Ohm, with the 7.7x output mirror (F5). With equal fingers:
+1. 1:15 (benches/limitloop.sp via `signoff sim`): tt 5.2 deg, ss_hot 8.0, ff_cold 3.6, ff_hot
+   2.0 deg; UGF 6.9-12.7 MHz.
+2. 1:10 (full scale 15 uA against the amplifier's 12 uA): tt 32.7 deg, ff_hot 28.1 deg, UGF 8.6-8.9
+   MHz. Kept.
+3. 1:10 with L=0.5 fingers (less gate capacitance on MP6's node): tt 12.3, ff_hot 18.4 deg. Dropped.
+Cause: the hand analysis put the dominant pole at a railed vea (30 MOhm x 25 pF); with the
+soft-start clamp the amplifier is not railed while limiting, the main loop sets vea's impedance
+and the dominant pole sits near 50 kHz, so the UGF lands at ~9 MHz among the MP6 gate and vg
+poles (~7-8 MHz). The knee of the limit times the UGF is fixed by 12 uA x gm(pass) / C(vea): a
+2 MHz crossing needs a ~40 mA knee. Next: move the limiter's action where a dominant pole can be
+placed (e.g. its own compensation at db with the knee kept narrow by the dead zone), in the next
+issue.
