@@ -8,7 +8,7 @@ Corners other than tt are measured by the sign-off run; closing them is the next
 
 | finding | what is in the netlists | run that shows the failing case | status |
 |---|---|---|---|
-| R1 headroom at ss_cold | pass device 14 mm (Vsg <= 1.30 V at 40 mA, ss_cold, 3.0 V); follower in its own well, 4 x W=12 L=0.5; amplifier floor ~0.25 V | trim bench at ss_cold (prints vea_40m_3v0 and vg_40m_3v0); output_accuracy at ss_cold 0.05 %; current_limit at ss_cold 55.4 mA (run 2) | handled at every corner |
+| R1 headroom at ss_cold | pass device 14 mm (Vsg <= 1.30 V at 40 mA, ss_cold, 3.0 V); follower in its own well, 4 x W=12 L=0.5; amplifier floor ~0.25 V | trim bench at ss_cold, run 2: vea 0.48 V and vg 1.70 V (Vsg of the pass device 1.30 V) at 40 mA, 3.0 V; output_accuracy at ss_cold 0.05 %; current_limit at ss_cold 55.4 mA (run 2) | handled at every corner |
 | R2 soft-start spread | ramp from VREF / R_ss on res_high_po (the limiter's sense resistor's type and width) into MIM, ss clamped to fb + ~38 mV (cells/shrivo_ss.spice) | startup rows at every corner, run 2: settling 27.0-50.7 us (met); inrush 55.3-104.6 mA, missed at ff_cold (104.6) and ff_hot (100.4); the startup bench prints limiter_engaged | settling handled; inrush open (signoff/pending, docs/failures.md A1) |
 | R3 EN sequencing | bgood from the bias cell; vea and vg pulled to VIN and ss held at 0 until bgood; start-up re-armed at each EN rise | enable bench, run 2: enable_off <= 1.8 mV, toggle inrush <= 0.63 mA, toggle settling 0 us at every corner | handled |
 | R4 limiter against the follower | the limiter lifts vea (up to ~15 uA against the amplifier's 12 uA); replica drain held at the higher of VOUT and ~1.15 V; a dead zone keeps it silent below the limit | limit bench (current_limit 46.0-69.8 mA, met; short_ma 57-94 mA into 1 Ohm); limitloop bench (limiter_stability 28.1-40.1 deg, missed) | limit handled; loop stability open (signoff/pending, docs/failures.md A2) |
