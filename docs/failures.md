@@ -106,3 +106,14 @@ issue.
    bring the flat 4x down, at 8.6 MHz, PM 34.9 deg. A lag pole at ~200 kHz (~14 pF at MP6's gate)
    would cross near 0.8 MHz with ~60 deg, but from the dead zone that gate idles at vin and would
    take ~10 us to come down in a short; not taken in this issue.
+
+### A1, continued
+6. Cause of the kick, read on a finer trace (ss_start.sp at ff_cold, 0.1 us steps): vea falls from
+   vin at ~4.5 V/us after bgood, and C_z's far node x follows it down (x 1.37 V at the first
+   turn-on, C_z holding ~0.15 V instead of its working ~2.3 V), because R_z is open while vg sits at
+   vin. The tracking zero is missing at the first turn-on, and the input current rings between 61
+   and 103 mA for ~1 us while x recharges through M_z. Tried: an NMOS from vin to x with its gate
+   on vg, to stop x at vg - Vth. It never conducted (vg falls with vea through the follower, Vgs
+   stayed ~1 V against a body-effect Vth of ~1.4 V); peak unchanged (107.2 mA). Dropped. Next: hold
+   x at vin until bgood plus the amplifier's descent (a port shrivo_track does not have), or bring
+   vea down to the pass device's threshold before ss is released.
