@@ -1,6 +1,8 @@
 * shrivo_ss: soft-start of the Shrivo regulator (R2).
-* Ports: vin gnd bgood ib ref fb ss. ss feeds the error amplifier's second reference input (the
-* lower of ref and ss sets the output), so VOUT follows the ramp up to 1.8 V.
+* Ports: vin gnd bgood ib ref fb ss. The architecture lists no ib on this cell but gives shrivo_bias
+* an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp. ss feeds the error
+* amplifier's second reference input (the lower of ref and ss sets the output), so VOUT follows the
+* ramp up to 1.8 V.
 * Function:
 *   Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
 *   units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the

@@ -5,7 +5,8 @@ the cause, and the fix. Newest entries at the end of each section.
 
 
 Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of 2026-12-22 (commit
-1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b. Block benches
+1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b; "run 3" the
+whole run on commit 48a8dda (the limit bench on a load ramp; the README's table). Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
