@@ -44,8 +44,9 @@ bench at one corner.
 - Cause: the first cut mirrored the beta multiplier's current into the ramp capacitor, the spread
   R2 warned of.
 - Fix: the R2 soft-start (cells/shrivo_ss.spice): VREF / R_ss on res_high_po through an OTA, a
-  2:1 mirror into 9 MIM units, and the clamp ss <= fb + ~38 mV. ss_start.sp (b6cad6b): ss_hot
-  settles at ~55 us after EN (VOUT 1.8008 V at 60 us, EN at 5 us), tt 57.7 mA peak.
+  2:1 mirror into 9 MIM units, and the clamp ss <= fb + ~38 mV. Run 3: startup_settle 27.0-50.7 us
+  at every corner (met); startup_inrush 55.3-80.7 mA at tt and the slow corners, 100.4 and 104.6 mA
+  at ff_hot and ff_cold (A1).
 
 ### F4. The ramp mirror's output conductance made the ramp fast
 - Figure: ss_start.sp, ramp 12 % fast at tt and 37 % at ff_cold against VREF / (2 R_ss C_ss).
