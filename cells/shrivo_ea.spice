@@ -42,7 +42,7 @@ XMR3 f2 ref t t sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 XMR4 f2 ref t t sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * soft-start devices in parallel with the reference devices, the same size, so the lower gate wins.
 * Equal widths: at the start the amplifier sees only the soft-start clamp's ~30 mV (ss <= fb + ~30 mV),
-* ~4 uA of its 12 uA, so it does not rail; a built-in ss offset was tried and dropped (docs/failures.md)
+* ~4 uA of its 12 uA, so it does not rail; a built-in ss offset was tried and dropped (doc/failures.md)
 XMS1 f2 ss t t sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS2 f2 ss t t sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS3 f2 ss t t sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

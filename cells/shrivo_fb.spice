@@ -16,7 +16,7 @@
 *   101 kOhm (8-19 % of its noise power). The NMOS is there for the start: a PMOS-only tree opens
 *   while the taps are below its |Vth| (VOUT < ~1.5 V), fb then followed VOUT through C_ff and the
 *   junctions (fb/VOUT ~1 instead of 2/3), and when the tree closed near 1.2 V of VOUT the loop
-*   pulled VOUT up by half as much again in a few us: 93 mA of inrush at tt (docs/failures.md).
+*   pulled VOUT up by half as much again in a few us: 93 mA of inrush at tt (doc/failures.md).
 *   Noise: benches/blocks/fb_switch_noise.sp found a fully-on NMOS read at only 0.46-0.58 of
 *   4kT/R_on in .noise (the kit's tnoimod=1), so the NMOS share of the switch path reads low; the
 *   W=2 NMOS is kept narrow so the PMOS, read correctly, carries most of that path.

@@ -24,7 +24,7 @@
 *   impedance (the dominant pole sits near 50 kHz, not at a railed 30 MOhm), and the MP6 gate
 *   (1.5 uA diode against ten fingers) and vg (~7 MHz) sit near the crossing. The knee of the limit
 *   (load current over which i(vea) rises to the amplifier's 12 uA) times the loop's UGF is fixed by
-*   12 uA x gm(pass) / C(vea): a 2 MHz crossing needs a ~40 mA knee. Open: docs/failures.md.
+*   12 uA x gm(pass) / C(vea): a 2 MHz crossing needs a ~40 mA knee. Open: doc/failures.md.
 *   The limit sits where i(vea) equals the amplifier's sink (12 uA): 0.8 uA over the dead zone on
 *   the vt side, 1.3 of A2's 2 uA.
 * Junctions: every finger has its own strips: ad=as=W*0.29, pd=ps=2*(W+0.29).
@@ -105,7 +105,7 @@ XMN5 g6 db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * device had a 60 mV higher Vth than the W=2 diode (narrow-width effect) and gave 7.7x, not 15x: at
 * ff_cold the limiter sourced only 8 uA against the amplifier's sink and let 820 mA into 1 Ohm. Equal
 * fingers at 1:15 doubled the limit loop's gain and left it 2-5 deg of margin; 1:10 gives 28-33 deg
-* (benches/limitloop.sp, tt and ff_hot), still short of 45 (docs/failures.md, signoff/pending).
+* (benches/limitloop.sp, tt and ff_hot), still short of 45 (doc/failures.md, signoff/pending).
 * MP7 saturated for vea up to vin - 0.3 V
 XMP6 g6 g6 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP7 vea g6 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -18,7 +18,7 @@ xss    VIN GND bgood ib_ss VREF fb ss shrivo_ss
 xea    VIN GND bgood ib_ea VREF ss fb vea shrivo_ea
 xbuf   VIN GND bgood ib_buf vea vg shrivo_buf
 xpass  VIN vg VOUT shrivo_pass
-xtrack VIN vg vea shrivo_track
+xtrack VIN vg vea VIN shrivo_track
 xilim  VIN GND bgood ib_lim VREF vg VOUT vea_lim shrivo_ilim
 xfb    VIN GND VOUT TRIM0 TRIM1 TRIM2 TRIM3 fb_div shrivo_fb
 vprb_fb  fb_div fb 0

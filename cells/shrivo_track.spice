@@ -1,5 +1,5 @@
 * shrivo_track: pole-zero tracking branch of the Shrivo loop (R5, R7, R8; issue 4 case 1).
-* Ports: vin vg vea
+* Ports: vin vg vea release
 * Order: VIN - (M_z || R_p) - node x - C_z - vea (R8). C_z's bottom plate (c1) is on x, over a
 *   metal shield tied to VIN; its plate parasitic is written below as a MIM from x to vin.
 * R_z = M_z || R_p sets the zero 1/(2 pi R_z C_z) and, with C(vea), the vea pole at every load:
@@ -15,7 +15,7 @@
 *   C_vea: defined capacitance vea-vin (R7), 0.3 pF MIM (12 x 12 um), counted in the vea pole;
 *         it ties vea to vin at 2 MHz, so vg carries the ripple (k) and Vsg(pass) does not.
 * No DC current (C_z blocks it).
-.subckt shrivo_track vin vg vea
+.subckt shrivo_track vin vg vea release
 * M_z: 4 series units of W=4 L=0.5 (15 kOhm each at Vsg 1.12 V tt), n-well at vin
 XMZ1 x vg z1 vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMZ2 z1 vg z2 vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,6 +43,9 @@ XRP18 rp17 rp18 vin sky130_fd_pr__res_high_po w=0.69 l=100
 XRP19 rp18 rp19 vin sky130_fd_pr__res_high_po w=0.69 l=100
 XRP20 rp19 rp20 vin sky130_fd_pr__res_high_po w=0.69 l=100
 XRP21 rp20 x vin sky130_fd_pr__res_high_po w=0.69 l=100
+* start hold: release low holds x at vin while vea is brought down, so C_z starts at its
+* working voltage; W=2 L=0.5 carries C_z's ~30 uA of charging current with millivolts across it
+XMH x release vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C_z: 14 x 30x30 um MIM = 25.5 pF; c0 (top) on vea, c1 (bottom plate) on x
 XCZ vea x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
 * C_par: estimate of the drawn bottom-plate capacitance, until extracted (0.08 fF/um2 x 12,600 um2 = 1.0 pF)

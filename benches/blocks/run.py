@@ -27,8 +27,9 @@ CORNERS = {
 
 def header(corner):
     proc, temp, vdd, rc = CORNERS[corner]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
-                       "libs.tech", "combined")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("run.py: PDK_ROOT is not set; point it at the folder that holds sky130A")
+    kit = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"), "libs.tech", "combined")
     if not os.path.isdir(kit):
         sys.exit(f"run.py: kit not found at {kit}")
     rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[rc]
