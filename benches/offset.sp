@@ -13,30 +13,18 @@ Shrivo offset bench: V(fb) - V(ref) at 10 mA, code 8, one mismatch sample a run,
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 iload VOUT 0 dc 10m
+* the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
+.nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 .control
 set num_threads=1
 op
-* operating point check (R9): VOUT within 1.5% of 1.8 V, bgood high, bias current in its band
+* operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
 let vo = v(VOUT)
 let ibias = -vvin#branch - 10m
 let bg = v(xdut.bgood) - v(VIN)
+let op_ok = (abs(vo - 1.8) le 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ibias lt 2m)
 echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
-if abs(vo - 1.8) > 0.027
-  echo "ERROR: operating point check failed: VOUT is not regulating"
-  quit 3
-end
-if bg < -0.3
-  echo "ERROR: operating point check failed: bgood is low (bias not running)"
-  quit 3
-end
-if ibias < 20u
-  echo "ERROR: operating point check failed: regulator current out of its band"
-  quit 3
-end
-if ibias > 2m
-  echo "ERROR: operating point check failed: regulator current out of its band"
-  quit 3
-end
+echo "op_ok = $&op_ok"
 let offset_mv = 1000*(v(xdut.fb) - v(VREF))
 echo "offset_mv = $&offset_mv"
 .endc

@@ -11,33 +11,31 @@ Shrivo psr bench: supply rejection 20 log10 |v(VIN)/v(VOUT)| at 10 kHz and 2 MHz
 .param vdd=3.3 esr=0.05
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd} ac 1
-ven   EN  0 dc {vdd}
-iload VOUT 0 dc 32m
+* EN and the load hold their dc values in .op and .ac, and rise from 0 in the start-up transient
+ven   EN  0 dc {vdd} pwl(0 0 5u 0 5.1u {vdd})
+iload VOUT 0 dc 32m pwl(0 0)
+* the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
+.nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 .control
 set num_threads=1
 save v(VOUT) v(VIN) v(xdut.vg) v(xdut.bgood) vvin#branch
+* start from EN low first: the bias's zero-current state is unstable at DC (its weak-inversion
+* loop gain is ~4 at zero current), so .op finds the running state even without a start-up, and
+* only a start from the rails shows a start-up that cannot start; at most 9,000 steps of 10 ns
+tran 10n 90u 0 10n
+meas tran start_vout find v(VOUT) at=89u
+meas tran start_bgood find v(xdut.bgood) at=89u
+meas tran start_vin find v(VIN) at=89u
+let start_ok = (abs(start_vout - 1.8) le 0.027) and (start_bgood gt start_vin - 0.3)
+echo "start check: vout $&start_vout V at 89 us, bgood $&start_bgood V"
 op
-* operating point check (R9): VOUT within 1.5% of 1.8 V, bgood high, bias current in its band
+* operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
 let vo = v(VOUT)
 let ibias = -vvin#branch - 32m
 let bg = v(xdut.bgood) - v(VIN)
+let op_ok = tran1.start_ok and (abs(vo - 1.8) le 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ibias lt 2m)
 echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
-if abs(vo - 1.8) > 0.027
-  echo "ERROR: operating point check failed: VOUT is not regulating"
-  quit 3
-end
-if bg < -0.3
-  echo "ERROR: operating point check failed: bgood is low (bias not running)"
-  quit 3
-end
-if ibias < 20u
-  echo "ERROR: operating point check failed: regulator current out of its band"
-  quit 3
-end
-if ibias > 2m
-  echo "ERROR: operating point check failed: regulator current out of its band"
-  quit 3
-end
+echo "op_ok = $&op_ok"
 ac dec 20 100 20Meg
 let rej = db(v(VIN)/v(VOUT))
 let kg = mag(v(xdut.vg)/v(VIN))
