@@ -22,6 +22,13 @@ CORNERS = {
     "ss_hot": ("ss", 125, 3.0, "high"),
     "ff_cold": ("ff", -40, 3.6, "low"),
     "ff_hot": ("ff", 125, 3.6, "low"),
+    # crossings that the ranges allow, outside the sign-off's five corners
+    "ss_rclow_cold": ("ss", -40, 3.0, "low"),
+    "ss_rclow_hot": ("ss", 125, 3.0, "low"),
+    "ff_3v0_hot": ("ff", 125, 3.0, "low"),
+    "ff_3v0_cold": ("ff", -40, 3.0, "low"),
+    "tt_rchigh": ("tt", 27, 3.3, "high"),
+    "tt_rclow": ("tt", 27, 3.3, "low"),
 }
 
 
