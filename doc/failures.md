@@ -100,14 +100,13 @@ soft-start clamp the amplifier is not railed while limiting, the main loop sets 
 and the dominant pole sits near 50 kHz, so the UGF lands at ~9 MHz among the MP6 gate and vg
 poles (~7-8 MHz). The knee of the limit times the UGF is fixed by 12 uA x gm(pass) / C(vea): a
 2 MHz crossing needs a ~40 mA knee. Next: move the limiter's action where a dominant pole can be
-placed (e.g. its own compensation at db with the knee kept narrow by the dead zone), in the next
-issue.
+placed (e.g. its own compensation at db with the knee kept narrow by the dead zone).
 4. Loop-gain shape (benches/limitloop.sp with the gain written out, tt, 1 Ohm, 1:10): 43.5 dB at
    DC, a pole near 4 kHz, then flat at 12-13 dB from 0.3 to 2 MHz (the tracking zero: vea is
    resistive there, R_z of M_z at this load), then poles from ~2 MHz; the crossing sits where those
    bring the flat 4x down, at 8.6 MHz, PM 34.9 deg. A lag pole at ~200 kHz (~14 pF at MP6's gate)
    would cross near 0.8 MHz with ~60 deg, but from the dead zone that gate idles at vin and would
-   take ~10 us to come down in a short; not taken in this issue.
+   take ~10 us to come down in a short; not taken then.
 
 ### A1, continued
 6. Cause of the kick, read on a finer trace (ss_start.sp at ff_cold, 0.1 us steps): vea falls from
