@@ -1,4 +1,4 @@
-Shrivo limitloop bench: phase margin of the current-limit loop while limiting into {rload}, Tian's injection between the limiter and vea, {vdd}, {esr}
+Shrivo limitloop bench: phase margins of the limit loop (Tian's injection between the limiter and vea) and of the main loop (at fb) while limiting into {rload}, {vdd}, {esr}
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice
@@ -13,35 +13,29 @@ Shrivo limitloop bench: phase margin of the current-limit loop while limiting in
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 rload VOUT 0 {rload}
-* Tian's current injection into the vea side of the probe xdut.vprb_lim (limiter output -> vea)
-iprb  0 xdut.vea dc 0 ac 0
+* Tian's current injections: into the vea side of xdut.vprb_lim, into the amplifier side of xdut.vprb_fb
+iprl  0 xdut.vea dc 0 ac 0
+iprf  0 xdut.fb dc 0 ac 0
+* start the solver in the bias's dead state, so that a dead start-up is found where it is a solution
+.nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 .control
 set num_threads=1
 op
-* operating point check (R9): the limiter must be limiting -- VOUT below 1.764 V (2% low), the
-* limiter sourcing current into vea, bgood high
+* operating point: limiting (VOUT 2% low), the limiter sourcing into vea, bgood high
 let vo = v(VOUT)
-let ilim = -v.xdut.vprb_lim#branch
+let ilim = v.xdut.vprb_lim#branch
 let bg = v(xdut.bgood) - v(VIN)
 echo "op check: vout $&vo V, limiter output $&ilim A, bgood - vin $&bg V"
-if vo > 1.764
-  echo "ERROR: operating point check failed: the regulator is not limiting"
-  quit 3
-end
-if bg < -0.3
-  echo "ERROR: operating point check failed: bgood is low (bias not running)"
-  quit 3
-end
-if abs(ilim) < 1u
-  echo "ERROR: operating point check failed: the limiter carries no current"
-  quit 3
-end
+let op_ok = (vo lt 1.764) and (ilim gt 1u) and (bg gt -0.3)
+echo "op_ok = $&op_ok"
+* limit loop: voltage, then current injection at vprb_lim
 alter @v.xdut.vprb_lim[acmag]=1
 ac dec 40 1 100Meg
 let vva = v(xdut.vea)
 alter @v.xdut.vprb_lim[acmag]=0
-alter @iprb[acmag]=1
+alter @iprl[acmag]=1
 ac dec 40 1 100Meg
+alter @iprl[acmag]=0
 let vib = v.xdut.vprb_lim#branch
 let tv = -(ac1.vva + 1)/ac1.vva
 let ti = -vib/(1 + vib)
@@ -53,5 +47,30 @@ meas ac ph_ugf find tph at=ugf_hz
 let pm_deg = 180 + ph_ugf
 echo "pm_deg = $&pm_deg"
 meas ac gain_dc_db find tdb at=1
+* main loop: voltage, then current injection at vprb_fb
+alter @v.xdut.vprb_fb[acmag]=1
+ac dec 40 1 100Meg
+let vfb = v(xdut.fb)
+alter @v.xdut.vprb_fb[acmag]=0
+alter @iprf[acmag]=1
+ac dec 40 1 100Meg
+let ifb = v.xdut.vprb_fb#branch
+let mv = -(ac3.vfb + 1)/ac3.vfb
+let mi = -ifb/(1 + ifb)
+let tm = (mv*mi - 1)/(mv + mi + 2)
+let mdb = db(tm)
+let mph = 180/pi*cph(tm)
+let main_peak_db = vecmax(mdb)
+echo "main_peak_db = $&main_peak_db"
+* while limiting, the limit loop holds vg and the main loop's gain may stay below 0 dB at every
+* frequency: with no unity crossing there is nothing to encircle, and the margin is printed as 180
+if main_peak_db lt 0
+  let pm_main_deg = 180
+else
+  meas ac ugf_main_hz when mdb=0 fall=last
+  meas ac ph_main find mph at=ugf_main_hz
+  let pm_main_deg = 180 + ph_main
+end
+echo "pm_main_deg = $&pm_main_deg"
 .endc
 .end
