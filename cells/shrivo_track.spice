@@ -1,7 +1,7 @@
 * shrivo_track: pole-zero tracking branch of the Shrivo loop (R5, R7, R8; issue 4 case 1).
 * Ports: vin vg vea release
 * Order: VIN - (M_z || R_p) - node x - C_z - vea (R8). C_z's bottom plate (c1) is on x, over a
-*   metal shield tied to VIN; its plate parasitic is written below as a MIM from x to vin.
+*   metal shield tied to VIN; its plate parasitic (x to vin) comes from the extracted layout.
 * R_z = M_z || R_p sets the zero 1/(2 pi R_z C_z) and, with C(vea), the vea pole at every load:
 *   M_z : 4 units W=4 L=0.5 in series (the pass device's length, so its threshold is the pass
 *         device's; source vin, gate vg, Vds = 0): probed at tt (benches/blocks/track_rz.sp),
@@ -10,8 +10,6 @@
 *         load (R5); the low end of 1-1.5 MOhm because the vea pole at 0.1 mA is R_p C(vea)
 *         (~1.6 pF -> ~100 kHz) and must stay >= 3x the ~25 kHz UGF there.
 *   C_z : 14 x MIM 30x30 um (1.82 pF each at tt) = 25.5 pF, the dominant pole with R_o.
-*   C_par: estimate of the drawn bottom-plate capacitance, until extracted: 0.08 fF/um2 x
-*         12,600 um2 = 1.0 pF, as a MIM of that value (22 x 22 um) from x to vin.
 *   C_vea: defined capacitance vea-vin (R7), 0.3 pF MIM (12 x 12 um), counted in the vea pole;
 *         it ties vea to vin at 2 MHz, so vg carries the ripple (k) and Vsg(pass) does not.
 * No DC current (C_z blocks it).
@@ -48,8 +46,6 @@ XRP21 rp20 x vin sky130_fd_pr__res_high_po w=0.69 l=100
 XMH x release vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C_z: 14 x 30x30 um MIM = 25.5 pF; c0 (top) on vea, c1 (bottom plate) on x
 XCZ vea x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-* C_par: estimate of the drawn bottom-plate capacitance, until extracted (0.08 fF/um2 x 12,600 um2 = 1.0 pF)
-XCPAR x vin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * C_vea: defined vea-to-vin capacitance for 2 MHz rejection (R7), 0.3 pF, in the vea pole budget
 XCVEA vea vin sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends shrivo_track
