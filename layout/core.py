@@ -120,6 +120,7 @@ def unit(lay, x, yd, w, l, sd, gates, kind):
         lay.cuts("licon", cx - 0.085, yd + 0.12, cx + 0.085, yd + w - 0.12, 0.17, 0.17)
         lay.box("li", cx - 0.125, yd + 0.04, cx + 0.125, yd + w - 0.04)
         lay.cuts("mcon", cx - 0.085, yd + 0.12, cx + 0.085, yd + w - 0.12, 0.17, 0.19)
+        lay.box("met1", cx - 0.145, yd + 0.06, cx + 0.145, yd + w - 0.06)
         feats.append(("sd", net, cx, yd + w - 0.06))
     for k, net in enumerate(gates):
         gx = x + SD + k * (l + SD)
@@ -128,6 +129,7 @@ def unit(lay, x, yd, w, l, sd, gates, kind):
         lay.box("licon", gc - 0.085, yd + w + 0.35, gc + 0.085, yd + w + 0.52)
         lay.box("li", gc - 0.165, yd + w + 0.27, gc + 0.165, yd + w + 0.6)
         lay.box("mcon", gc - 0.085, yd + w + 0.35, gc + 0.085, yd + w + 0.52)
+        lay.box("met1", gc - 0.145, yd + w + 0.29, gc + 0.145, yd + w + 0.62)
         feats.append(("g", net, gc, yd + w + 0.29))
     lay.box("npc", x, yd + w + 0.25, x1, yd + w + 0.62)
     return feats, x1
@@ -143,17 +145,16 @@ def row(lay, x, yd, units, kind, bulk, well=True):
         feats += f
         xs += UNIT_GAP
     x_end = xs - UNIT_GAP
-    # tap strip under the row, its contact at the left end
-    t0, t1 = x - 2.0, x_end
-    lay.box("tap", t0, yd - 1.5, t1, yd - 1.0)
-    lay.box("nsdm" if kind == "p" else "psdm", t0 - 0.13, yd - 1.63, t1 + 0.13, yd - 0.87)
-    lay.cuts("licon", t0 + 0.2, yd - 1.335, t1 - 0.2, yd - 1.165, 0.17, 0.3)
-    lay.box("li", t0 + 0.1, yd - 1.46, t1 - 0.1, yd - 1.04)
-    tx = t0 + 0.5
+    # guard ring of taps around the row (latch-up: no diffusion 15 um from a tap), contact at
+    # its lower left corner
+    t0, t1 = x - 2.0, x_end + 1.5
+    b0, b1 = yd - 1.5, yd + wmax + 1.4
+    ring(lay, t0, b0, t1, b1, "n" if kind == "p" else "p")
+    tx = t0 + 0.25
     lay.box("mcon", tx - 0.085, yd - 1.335, tx + 0.085, yd - 1.165)
     feats.append(("sd", bulk, tx, yd - 1.1))
     if kind == "p" and well:
-        lay.box("nwell", t0 - 1.0, yd - 2.5, x_end + 1.0, yd + wmax + 1.0)
+        lay.box("nwell", t0 - 1.0, b0 - 1.0, t1 + 1.0, b1 + 1.0)
     # buses: one a net that needs one (more than one feature, or a spine)
     sd_nets, gate_nets = [], []
     for kind_, net, _, _ in feats:
@@ -169,7 +170,7 @@ def row(lay, x, yd, units, kind, bulk, well=True):
     for i, net in enumerate(sd_nets):
         ybus[("sd", net)] = yd - 2.3 - i * BUS_PITCH
     for i, net in enumerate(gate_nets):
-        ybus[("g", net)] = yd + wmax + 1.3 + i * BUS_PITCH
+        ybus[("g", net)] = yd + wmax + 2.4 + i * BUS_PITCH
     for (kind_, net), y in ybus.items():
         xs_ = [f[2] for f in feats if f[0] == kind_ and f[1] == net]
         lay.bus(net, y, min(xs_) - 0.25, max(xs_) + 0.25)
@@ -182,9 +183,27 @@ def row(lay, x, yd, units, kind, bulk, well=True):
         else:
             lay.box("met1", cx - 0.145, yend, cx + 0.145, y + 0.225)
         lay.via1(cx, y)
-    y_top = yd + wmax + 1.3 + (len(gate_nets) - 1) * BUS_PITCH + BUS
+    y_top = max(yd + wmax + 2.4 + (len(gate_nets) - 1) * BUS_PITCH + BUS, b1 + 1.0)
     y_bottom = yd - 2.3 - (len(sd_nets) - 1) * BUS_PITCH - BUS
     return x_end, y_top, y_bottom
+
+
+def ring(lay, x0, y0, x1, y1, implant):
+    """tap ring 0.5 wide on the box's inside, contacted all round"""
+    plus = "nsdm" if implant == "n" else "psdm"
+    sides = [(x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
+             (x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1)]
+    for a, b, c, d in sides:
+        lay.box("tap", a, b, c, d)
+        lay.box("li", a + 0.04, b + 0.04, c - 0.04, d - 0.04)
+    lay.box(plus, x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + 0.63)
+    lay.box(plus, x0 - 0.13, y1 - 0.63, x1 + 0.13, y1 + 0.13)
+    lay.box(plus, x0 - 0.13, y0 - 0.13, x0 + 0.63, y1 + 0.13)
+    lay.box(plus, x1 - 0.63, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    lay.cuts("licon", x0 + 0.9, y0 + 0.165, x1 - 0.9, y0 + 0.335, 0.17, 0.3)
+    lay.cuts("licon", x0 + 0.9, y1 - 0.335, x1 - 0.9, y1 - 0.165, 0.17, 0.3)
+    lay.cuts("licon", x0 + 0.165, y0 + 0.9, x0 + 0.335, y1 - 0.9, 0.17, 0.3)
+    lay.cuts("licon", x1 - 0.335, y0 + 0.9, x1 - 0.165, y1 - 0.9, 0.17, 0.3)
 
 
 def spines(lay, nets, x0):
