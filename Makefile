@@ -4,20 +4,28 @@
 #               SIGNOFF FAIL or ERROR
 #   make tables the gm/ID tables (sizing/gmid.py)
 #   make readme the README's table of results from the last sign-off run
+#   make layout the core's GDS (layout/core.py) in build/gds
+#   make plot   the core's layout picture, doc/core_layout.png
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
 
-.PHONY: sim test deps tables readme
+.PHONY: sim test deps tables readme layout plot
 
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
 
 sim: deps
 	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
 
-test: deps
+layout: deps
+	$(PYTHON) layout/core.py build/gds
+
+plot: layout
+	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
+
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@rm -f build/signoff.log; mkdir -p build

@@ -1,0 +1,36 @@
+Shrivo core: shrivo_buf alone, the vg pole with the follower at its 32 mA current
+* The pass device's gate is 14 pF on vg. vea is swept for 57 uA in the follower (25 uA from the
+* source plus the 32 uA share that the sense finger carries at 32 mA); the follower's drain is the
+* gnd port, so its current is the current into gnd. The pole is read from vea to vg.
+.include cells/shrivo_buf.spice
+.param vdd=3.3
+vvin vin 0 dc {vdd}
+vbg bgood 0 dc {vdd}
+ib ib 0 1u
+vea vea 0 dc 1.2 ac 1
+xbuf vin 0 bgood ib vea vg shrivo_buf
+cgate vg 0 14p
+.control
+set num_threads=1
+save vin vg vea vvin#branch
+dc vea 0.2 2.4 0.001
+let ifol = -vvin#branch - 1u
+meas dc vea_57u find v(vea) when ifol = 57u
+alter vea dc = $&vea_57u
+op
+let ifol = -vvin#branch - 1u
+let vsg = v(vin) - v(vg)
+let op_ok = 1
+if abs(ifol - 57u) > 2u
+  let op_ok = 0
+end
+echo "buf_follower_ua = $&ifol"
+echo "buf_vsg_v = $&vsg"
+echo "op_ok = $&op_ok"
+ac dec 40 1k 1g
+let gdb = db(v(vg))
+meas ac g0 find gdb at = 1k
+let g3 = g0 - 3
+meas ac buf_vg_pole_hz when gdb = g3
+.endc
+.end
