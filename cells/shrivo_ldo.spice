@@ -25,6 +25,5 @@ vprb_fb  fb_div fb 0
 vprb_lim vea_lim vea 0
 * estimated wire loads (see above)
 cw_vg  vg  GND 0.1p
-cw_vea vea GND 0.05p
 cw_fb  fb  GND 0.05p
 .ends shrivo_ldo
