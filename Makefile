@@ -1,13 +1,14 @@
 # Shrivo: the regulator's benches and its sign-off.
 #   make sim    the regulator's benches at tt through `signoff sim`, printing their figures
-#   make test   pytest, then `signoff run signoff/shrivo.toml`; prints signoff/pending; fails on
-#               SIGNOFF FAIL or ERROR
+#   make test   pytest, the core's GDS, then `signoff run` on signoff/shrivo_core.toml and
+#               signoff/shrivo.toml; prints signoff/pending; fails on SIGNOFF FAIL or ERROR
 #   make tables the gm/ID tables (sizing/gmid.py)
 #   make readme the README's table of results from the last sign-off run
 #   make layout the core's GDS (layout/core.py) in build/gds
 #   make plot   the core's layout picture, doc/core_layout.png
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
+CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
 
 .PHONY: sim test deps tables readme layout plot
@@ -28,7 +29,10 @@ plot: layout
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
-	@rm -f build/signoff.log; mkdir -p build
+	@rm -f build/signoff.log build/signoff_core.log; mkdir -p build
+	signoff run $(CORE) 2>&1 | tee build/signoff_core.log; \
+	  last=$$(tail -n 1 build/signoff_core.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: $$last"; exit 1;; esac
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	  last=$$(tail -n 1 build/signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: $$last"; exit 1;; esac

@@ -11,7 +11,7 @@ LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "npc": (95, 20), "rpm": (86, 20),
     "polyres": (66, 13),
 }
-TEXT = {"met1": 5, "met2": 5, "met3": 5, "met4": 5}
+TEXT = 5
 PIN = 16
 
 # finger geometry
@@ -57,7 +57,7 @@ class Layout:
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                                       layer=number, datatype=PIN))
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                                  layer=number, texttype=TEXT[metal]))
+                                  layer=number, texttype=TEXT))
 
     # contact stacks
     def via1(self, x, y):
@@ -65,20 +65,6 @@ class Layout:
 
     def via2(self, x, y):
         self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def stack(self, x, y, top):
-        """li to top metal at one point (0.17 cuts, pads sized for each enclosure)"""
-        self.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        if top == "met1":
-            return
-        self.via1(x, y)
-        self.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        if top == "met2":
-            return
-        self.via2(x, y)
-        self.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
     # spines: one met3 column a net, joining the rows' buses
     def spine(self, net, x):
@@ -329,7 +315,8 @@ def shrivo_track():
     y_rail = y_row_top + 1.5
     lay.bus("vin", y_rail, x, x + 3)
     # r_p: 21 segments over an n-well at vin, in series from vin (first, bottom) to x (last, top)
-    length = 100.0 - 0.16 + 0.16  # the marker's length is the extracted l
+    # the marker (66/13) is 0.16 um longer than the body, and its length is the extracted l
+    length = 100.0
     ry0 = y_rail + 3.0
     rx0 = x + 3.0
     segments = [resistor(lay, rx0 + i * R_PITCH, ry0, length) for i in range(21)]
