@@ -32,7 +32,6 @@ class Layout:
         self.cell = gdstk.Cell(name)
         self.spine_x = {}
         self.spine_y = {}
-        self.ports = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -219,9 +218,8 @@ def shrivo_ea():
     ports = ["vin", "gnd", "bgood", "ib", "ref", "ss", "fb", "vea"]
     x = spines(lay, ports + ["t", "f1", "f2", "vbn", "vbnc", "vbpc", "d1", "s1", "s2"], 1.0)
     x += 2.0
-    # nmos: sinks interdigitated (ABBAAB), cascodes ABBA, bias diodes
-    sinks = [(20, 2, ["f1", "gnd", "f2", "gnd", "f1", "gnd", "f2"],
-              ["vbn", "vbn", "vbn", "vbn", "vbn", "vbn"])]
+    # nmos: sinks ABBA ABBA ABBA (6 x W=10 a side), cascodes ABBA, bias diodes
+    sinks = [(10, 2, ["f1", "gnd", "f2", "gnd"] * 3 + ["f1"], ["vbn"] * 12)]
     cascodes = [(5, 1, ["d1", "f1", "d1"], ["vbnc", "vbnc"]),
                 (5, 1, ["vea", "f2", "vea"], ["vbnc", "vbnc"]),
                 (5, 1, ["vea", "f2", "vea"], ["vbnc", "vbnc"]),
