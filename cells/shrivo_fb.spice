@@ -1,5 +1,6 @@
 * shrivo_fb: trimmed feedback divider of the Shrivo regulator.
-* Ports: vin gnd vout t0 t1 t2 t3 fb
+* Ports: vin gnd vout start t0 t1 t2 t3 fb
+*   start   VIN-domain flag from shrivo_ss, high while ss < ref + ~0.1 V: enables the NMOS halves.
 *   t0..t3  trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each code step raises VOUT 0.4 %.
 *   fb      the selected tap, to the error amplifier's fb input (no DC load).
 * Divider: 93 unit-equivalents of the shared res_high_po unit (w=0.69 l=10, ~4.9 kOhm): 456 kOhm,
@@ -17,29 +18,34 @@
 *   while the taps are below its |Vth| (VOUT < ~1.5 V), fb then followed VOUT through C_ff and the
 *   junctions (fb/VOUT ~1 instead of 2/3), and when the tree closed near 1.2 V of VOUT the loop
 *   pulled VOUT up by half as much again in a few us: 93 mA of inrush at tt (doc/failures.md).
+*   The NMOS gates are driven from start (R11): they follow the code while ss is below ref + ~0.1 V
+*   (a start, a limit, its recovery) and are held at 0 in regulation, so no fully-on
+*   nfet_g5v0d10v5 sits in the fb path when the noise is judged. They follow start's edges, which
+*   shrivo_ss makes slow on the way down: the gates couple into the taps, and a fast fall dipped fb
+*   by 33 mV (ff_cold), enough to push VOUT up 13 mV at the end of the start.
 *   Noise: benches/blocks/fb_switch_noise.sp found a fully-on NMOS read at only 0.46-0.58 of
-*   4kT/R_on in .noise (the kit's tnoimod=1), so the NMOS share of the switch path reads low; the
-*   W=2 NMOS is kept narrow so the PMOS, read correctly, carries most of that path.
+*   4kT/R_on in .noise (the kit's tnoimod=1); with start low none is on in regulation.
 * C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
 *   capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
 * Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases).
 
-* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates
-.subckt shrivo_fb_sel a b y s sb
+* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates whose NMOS
+* gates sn, sbn follow s, sb only while start is high
+.subckt shrivo_fb_sel a b y s sb sn sbn
 * path a: PMOS W=20 L=0.5, closed with its gate (s) at 0; well tied to a (no body effect);
 * R_on ~2.1 kOhm tt / 4.8 kOhm ss_cold at 1.2 V (fb_switch_noise.sp scaled from W = 4)
 XPA y s a a sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* path a, NMOS half: W=2 L=0.5, closed with sb at vin; passes the taps below the PMOS's |Vth|
-* (VOUT < ~1.6 V, during the start and a limit's recovery); at 1.2 V taps it adds ~4 kOhm in
-* parallel, so the PMOS still carries most of the fb path's conductance
-XNA y sb a gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* path b: the same devices, closed with sb at 0 (PMOS) and s at vin (NMOS)
+* path a, NMOS half: W=2 L=0.5, closed with sbn at vin; passes the taps below the PMOS's |Vth|
+* (VOUT < ~1.6 V, during the start and a limit's recovery)
+XNA y sbn a gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* path b: the same devices, closed with sb at 0 (PMOS) and sn at vin (NMOS)
 XPB y sb b b sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNB y s b gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB y sn b gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends shrivo_fb_sel
 
-* trim-pin buffer: two minimum inverters, tp = pin level, tn = its complement
-.subckt shrivo_fb_buf t tp tn vin gnd
+* trim-pin buffer: two minimum inverters, tp = pin level, tn = its complement; tpn, tnn the same
+* levels gated by start (start's level, or 0)
+.subckt shrivo_fb_buf t tp tn tpn tnn start vin gnd
 * first inverter NMOS, minimum: drives only the second inverter
 XN1 tn t gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * first inverter PMOS, 2x the NMOS width
@@ -48,6 +54,15 @@ XP1 tn t vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XN2 tp tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * second inverter PMOS, 2x the NMOS width
 XP2 tp tn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS-gate drives: the pin's level passed from start, so each follows start's slow edges down to
+* 0 V; a PMOS alone would leave it at its |Vth| (~1 V). Minimum devices (up to 8 NMOS gates each)
+XP3 tpn tn start start sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 tpn tp start gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN5 tpn tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* complement, the same three devices
+XP4 tnn tp start start sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 tnn tn start gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN6 tnn tp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends shrivo_fb_buf
 
 * five divider units in series (the shared unit, w=0.69 l=10, ~4.9 kOhm each; body at gnd)
@@ -60,7 +75,7 @@ XR4 m3 m4 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XR5 m4 b gnd sky130_fd_pr__res_high_po w=0.69 l=10
 .ends shrivo_fb_r5
 
-.subckt shrivo_fb vin gnd vout t0 t1 t2 t3 fb
+.subckt shrivo_fb vin gnd vout start t0 t1 t2 t3 fb
 * --- divider, top: 29 units from vout to tap0 (5 x five + 4)
 * top string: 29 units (31 with the quads above code 8) sets tap 8 at 2/3 with the 62 below it
 XT1 vout nt1 gnd shrivo_fb_r5
@@ -103,27 +118,27 @@ XB9 nb8 nb9 gnd shrivo_fb_r5
 XB10 nb9 nb10 gnd shrivo_fb_r5
 XB11 nb10 nb11 gnd shrivo_fb_r5
 XB12 nb11 gnd gnd shrivo_fb_r5
-* --- trim-pin buffers (p = pin level, n = complement)
-XBUF0 t0 t0p t0n vin gnd shrivo_fb_buf
-XBUF1 t1 t1p t1n vin gnd shrivo_fb_buf
-XBUF2 t2 t2p t2n vin gnd shrivo_fb_buf
-XBUF3 t3 t3p t3n vin gnd shrivo_fb_buf
+* --- trim-pin buffers (p = pin level, n = complement; a final n: gated by start, for the NMOS)
+XBUF0 t0 t0p t0n t0pn t0nn start vin gnd shrivo_fb_buf
+XBUF1 t1 t1p t1n t1pn t1nn start vin gnd shrivo_fb_buf
+XBUF2 t2 t2p t2n t2pn t2nn start vin gnd shrivo_fb_buf
+XBUF3 t3 t3p t3n t3pn t3nn start vin gnd shrivo_fb_buf
 * --- selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
-XS1_0 tap0 tap1 l1_0 t0p t0n shrivo_fb_sel
-XS1_1 tap2 tap3 l1_1 t0p t0n shrivo_fb_sel
-XS1_2 tap4 tap5 l1_2 t0p t0n shrivo_fb_sel
-XS1_3 tap6 tap7 l1_3 t0p t0n shrivo_fb_sel
-XS1_4 tap8 tap9 l1_4 t0p t0n shrivo_fb_sel
-XS1_5 tap10 tap11 l1_5 t0p t0n shrivo_fb_sel
-XS1_6 tap12 tap13 l1_6 t0p t0n shrivo_fb_sel
-XS1_7 tap14 tap15 l1_7 t0p t0n shrivo_fb_sel
-XS2_0 l1_0 l1_1 l2_0 t1p t1n shrivo_fb_sel
-XS2_1 l1_2 l1_3 l2_1 t1p t1n shrivo_fb_sel
-XS2_2 l1_4 l1_5 l2_2 t1p t1n shrivo_fb_sel
-XS2_3 l1_6 l1_7 l2_3 t1p t1n shrivo_fb_sel
-XS3_0 l2_0 l2_1 l3_0 t2p t2n shrivo_fb_sel
-XS3_1 l2_2 l2_3 l3_1 t2p t2n shrivo_fb_sel
-XS4 l3_0 l3_1 fb t3p t3n shrivo_fb_sel
+XS1_0 tap0 tap1 l1_0 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_1 tap2 tap3 l1_1 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_2 tap4 tap5 l1_2 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_3 tap6 tap7 l1_3 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_4 tap8 tap9 l1_4 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_5 tap10 tap11 l1_5 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_6 tap12 tap13 l1_6 t0p t0n t0pn t0nn shrivo_fb_sel
+XS1_7 tap14 tap15 l1_7 t0p t0n t0pn t0nn shrivo_fb_sel
+XS2_0 l1_0 l1_1 l2_0 t1p t1n t1pn t1nn shrivo_fb_sel
+XS2_1 l1_2 l1_3 l2_1 t1p t1n t1pn t1nn shrivo_fb_sel
+XS2_2 l1_4 l1_5 l2_2 t1p t1n t1pn t1nn shrivo_fb_sel
+XS2_3 l1_6 l1_7 l2_3 t1p t1n t1pn t1nn shrivo_fb_sel
+XS3_0 l2_0 l2_1 l3_0 t2p t2n t2pn t2nn shrivo_fb_sel
+XS3_1 l2_2 l2_3 l3_1 t2p t2n t2pn t2nn shrivo_fb_sel
+XS4 l3_0 l3_1 fb t3p t3n t3pn t3nn shrivo_fb_sel
 * --- C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
 XCFF fb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends shrivo_fb

@@ -14,13 +14,13 @@
 *   fb  0.05 pF: ~300 um from the divider tree to the input pair
 .subckt shrivo_ldo VIN GND VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3
 xbias  VIN GND EN bgood ib_ea ib_buf ib_lim ib_ss shrivo_bias
-xss    VIN GND bgood ib_ss VREF fb ss shrivo_ss
+xss    VIN GND bgood ib_ss VREF fb vea ss release start shrivo_ss
 xea    VIN GND bgood ib_ea VREF ss fb vea shrivo_ea
 xbuf   VIN GND bgood ib_buf vea vg shrivo_buf
 xpass  VIN vg VOUT shrivo_pass
-xtrack VIN vg vea VIN shrivo_track
+xtrack VIN vg vea release shrivo_track
 xilim  VIN GND bgood ib_lim VREF vg VOUT vea_lim shrivo_ilim
-xfb    VIN GND VOUT TRIM0 TRIM1 TRIM2 TRIM3 fb_div shrivo_fb
+xfb    VIN GND VOUT start TRIM0 TRIM1 TRIM2 TRIM3 fb_div shrivo_fb
 vprb_fb  fb_div fb 0
 vprb_lim vea_lim vea 0
 * estimated wire loads (see above)

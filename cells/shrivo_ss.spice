@@ -1,8 +1,9 @@
 * shrivo_ss: soft-start of the Shrivo regulator (R2).
-* Ports: vin gnd bgood ib ref fb ss. The architecture lists no ib on this cell but gives shrivo_bias
-* an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp. ss feeds the error
-* amplifier's second reference input (the lower of ref and ss sets the output), so VOUT follows the
-* ramp up to 1.8 V.
+* Ports: vin gnd bgood ib ref fb vea ss release start. The architecture lists no ib on this cell but
+* gives shrivo_bias an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp.
+* ss feeds the error amplifier's second reference input (the lower of ref and ss sets the output),
+* so VOUT follows the ramp up to 1.8 V. release (VIN-domain, to shrivo_track) goes high once the
+* start pre-charge is done; start (VIN-domain, to shrivo_fb) is high while ss < ref + ~0.1 V.
 * Function:
 *   Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
 *   units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
@@ -17,10 +18,22 @@
 *   its 12 uA, so it brings vea down without railing. In regulation fb = ref against the wider MPCC:
 *   the fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
 *   current limit); ss then falls to fb + ~28 mV and VOUT comes back on a ramp.
-*   ss is held at 0 while bgood is low (R3); after start-up it charges on to vin, far above ref.
-* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 = 4 uA from vin.
+*   ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
+*   charges on to vin, far above ref.
+*   Pre-charge (R10): from bgood, a pull-down of up to 40 uA brings vea to where a replica stack
+*   (one pass finger and a follower copy, each as a diode chain from vin) carries 0.5 uA, i.e. the
+*   pass device at ~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working
+*   voltage. The pull-down is 40 x (1 uA - replica current), so it tapers as vea nears the level
+*   instead of overshooting it. A reset-dominant latch (release) then releases x and ss together and
+*   opens the replica stack; only bgood low clears it. Held, the pre-charge is not a DC solution:
+*   the pull-down's equilibrium (replica >= 0.7 uA against the amplifier's 12 uA) is past the trip.
+*   Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
+*   ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
+*   limit and its recovery, and not in regulation (ss at vin).
+* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1 = 5 uA from vin;
+*   the pre-charge draws ~1.5 uA plus its pull-down only between bgood and release.
 * Tables: sizing/tables/{pfet,nfet}_L2_tt.csv; junctions W*0.29 / 2*(W+0.29) a finger.
-.subckt shrivo_ss vin gnd bgood ib ref fb ss
+.subckt shrivo_ss vin gnd bgood ib ref fb vea ss release start
 * --- bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
 XMB ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA copy of the unit into the NMOS bias diode
@@ -95,10 +108,102 @@ XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5
 * high ratio makes the clamp sharp: 0.05 uA over the dead zone already sinks the whole ramp
 XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- reset while bgood is low (R3)
+* --- reset while bgood is low (R3) and until the pre-charge is done
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset: discharges 14.4 pF from 3.6 V within the 5 us EN toggle (~1 mA when on)
-XMR ss bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- pre-charge (R10): replica stack
+* one pass finger (W=14 L=0.5, source and well at vin) as a diode: 0.5 uA is the pass device at 0.5 mA
+XMRP n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* follower copy, gate on vea, n-well at its source: 0.5 uA in W=2 is the follower's 25 uA in W=48
+XMRF rs vea n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stack switch, an NMOS because rs sits ~0.8 V above ground; open once charged, or the stack
+* would pass tens of uA with vea at its working ~1 V
+XMRS rs hold rq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica current diode and its two copies (W=1 L=1, 0.5-1 uA/um)
+XMRD rq rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRK k rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRT det rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- pre-charge: pull-down, 40 x (1 uA - replica current)
+* 1 uA unit into k, switched off at the top (source at vin) once charged
+XMIS ia charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI k ib ia vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* k diode: what the replica leaves of the 1 uA; the pull-down is 40 of its fingers (40 uA at most,
+* 1.8 V of vea over C_z's 26 pF in ~1.5 us); servo crossing ~1 MHz, the k pole (~0.15 pF) ~8 MHz
+XMKD k k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable switch, on from bgood until charged (a few mV at 40 uA)
+XMEN vea enable pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- pre-charge: trip at 0.5 uA of replica current (det falls)
+* 0.5 uA: the unit at twice its length
+XMDS det ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* det pulled to vin while bgood is low: the bias is off then and det would float
+XMDU det bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trip inverter
+XTP trip det vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN trip det gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- pre-charge latch, reset-dominant: charged = NOR(bgb, chargedb), chargedb = NOR(trip, charged)
+XL1P1 l1 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1P2 charged chargedb l1 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1N1 charged bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1N2 charged chargedb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P1 l2 trip vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2P2 chargedb charged l2 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2N1 chargedb trip gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2N2 chargedb charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable = NOR(bgb, charged)
+XE1P1 e1 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE1P2 enable charged e1 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE1N1 enable bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XE1N2 enable charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold = not charged: the ss reset and the stack switch
+XHP hold charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN hold charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- release of x once ss has started: ss above r23 (3/25 of ref, 96 mV), i.e. VOUT following the
+* ramp with the pass device on and M_z holding x; until then the amplifier moves vea against C_z
+* tail: one unit, 1 uA
+XMUT ut ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* equal pair, wells at the tail; ss side drains into uo, r23 side into the mirror diode
+XMUA uo ss ut ut sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUB ud r23 ut ut sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUD ud ud gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUM uo ud gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain stage: uo swings only up to ~1.1 V (ss near 0), enough for an NMOS against 0.5 uA
+XMUS us ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUN us uo gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* us held low while bgood is low (bias off)
+XMUZ us bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* release latch, reset-dominant: release = NOR(bgb, releaseb), releaseb = NOR(us, release)
+XL3P1 l3 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3P2 release releaseb l3 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3N1 release bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL3N2 release releaseb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL4P1 l4 us vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4P2 releaseb release l4 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4N1 releaseb us gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL4N2 releaseb release gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- start flag (R11): start high while ss < ref + ~0.1 V
+* tail: one unit, 1 uA
+XMFT ft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair in weak inversion (<= 0.25 uA/um), wells at the tail: ss side four fingers, ref side one
+XMFA fa ss ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB fo ref ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:2 mirror of the ss side into fo: fo rises once I(ref) > 2 I(ss), ss > ref + nUT ln 8
+XMFD fa fa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFM fo fa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain stage: fo reaches only ~ref + Vsg, so it switches an NMOS against 0.5 uA, not an inverter
+XMFS fs ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFN fs fo gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fs pulled to vin while bgood is low (bias off): the NMOS halves stay on, harmless then
+XMFU fs bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two inverters; the second drives shrivo_fb's eight NMOS gate lines
+XSP1 startb fs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1 startb fs gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2 start startb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 start startb sf gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start falls through a ~50 nA sink (1/40 of the NMOS bias diode's W/L): the tree's NMOS gates
+* couple into the taps, and a fast fall dips fb by ~30 mV at the end of the start
+XSNC sf vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends shrivo_ss

@@ -9,7 +9,8 @@ BT0 t0 0 V = (floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2)) * v(vin)
 BT1 t1 0 V = (floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4)) * v(vin)
 BT2 t2 0 V = (floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8)) * v(vin)
 BT3 t3 0 V = floor((v(code) + 0.5)/8) * v(vin)
-X1 vin 0 vout t0 t1 t2 t3 fb shrivo_fb
+* start low, as in regulation: the PMOS halves alone carry the taps
+X1 vin 0 vout 0 t0 t1 t2 t3 fb shrivo_fb
 CEA fb 0 0.45p
 .control
 set num_threads=1

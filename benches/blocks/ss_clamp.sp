@@ -9,7 +9,9 @@ IB ib 0 1u
 VREF ref 0 1.2
 VFB fb 0 dc 0.5
 VSS ss 0 dc 0.5
-XSS vin 0 bgood ib ref fb ss shrivo_ss
+* vea well below the pre-charge level, so the cell is past its pre-charge (ss not held)
+VEA vea 0 dc 1.0
+XSS vin 0 bgood ib ref fb vea ss release start shrivo_ss
 .control
 set num_threads=1
 op
