@@ -119,9 +119,10 @@ XMR ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMRP n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * follower copy, gate on vea, n-well at its source: 0.5 uA in W=2 is the follower's 25 uA in W=48
 XMRF rs vea n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stack switch, an NMOS because rs sits ~0.8 V above ground; open once charged, or the stack
-* would pass tens of uA with vea at its working ~1 V
-XMRS rs hold rq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stack switch, an NMOS because rs sits ~0.8 V above ground; closed while start is high, open in
+* regulation, where the stack would pass tens of uA with vea at ~1 V. Not opened by the latch: a
+* trip that ended as the latch began to flip left it half set (ff_cold), the pull-down half on
+XMRS rs start rq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * replica current diode and its two copies (W=1 L=1, 0.5-1 uA/um)
 XMRD rq rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRK k rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,8 +135,10 @@ XMI k ib ia vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * 1.8 V of vea over C_z's 26 pF in ~1.5 us); servo crossing ~1 MHz, the k pole (~0.15 pF) ~8 MHz
 XMKD k k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable switch, on from bgood until charged (a few mV at 40 uA)
-XMEN vea enable pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable switch, on from bgood until charged; L=4 makes it the pull-down's ceiling, 31-60 uA over
+* the corners (nfet_L4 at Vgs = vin): the bias overshoots several times at bgood, and 40 x that
+* dragged x down through C_z faster than the hold switch could supply it
+XMEN vea enable pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- pre-charge: trip at 0.5 uA of replica current (det falls)
 * 0.5 uA: the unit at twice its length
 XMDS det ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -161,29 +164,9 @@ XE1N2 enable charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218
 * hold = not charged: the ss reset and the stack switch
 XHP hold charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN hold charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- release of x once ss has started: ss above r23 (3/25 of ref, 96 mV), i.e. VOUT following the
-* ramp with the pass device on and M_z holding x; until then the amplifier moves vea against C_z
-* tail: one unit, 1 uA
-XMUT ut ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* equal pair, wells at the tail; ss side drains into uo, r23 side into the mirror diode
-XMUA uo ss ut ut sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUB ud r23 ut ut sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUD ud ud gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUM uo ud gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gain stage: uo swings only up to ~1.1 V (ss near 0), enough for an NMOS against 0.5 uA
-XMUS us ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUN us uo gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* us held low while bgood is low (bias off)
-XMUZ us bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* release latch, reset-dominant: release = NOR(bgb, releaseb), releaseb = NOR(us, release)
-XL3P1 l3 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL3P2 release releaseb l3 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL3N1 release bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL3N2 release releaseb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL4P1 l4 us vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL4P2 releaseb release l4 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL4N1 releaseb us gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL4N2 releaseb release gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* release = not hold: x of shrivo_track is released with ss
+XRP release hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN release hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- start flag (R11): start high while ss < ref + ~0.1 V
 * tail: one unit, 1 uA
 XMFT ft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

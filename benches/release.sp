@@ -1,0 +1,46 @@
+Shrivo short-release bench: 10 mA load, 1 Ohm added on VOUT for 200 us, then removed; input current and settling after the release, {vdd}, {esr}
+.include cells/shrivo_bias.spice
+.include cells/shrivo_ss.spice
+.include cells/shrivo_ea.spice
+.include cells/shrivo_buf.spice
+.include cells/shrivo_pass.spice
+.include cells/shrivo_track.spice
+.include cells/shrivo_ilim.spice
+.include cells/shrivo_fb.spice
+.include cells/shrivo_ldo.spice
+.param vdd=3.3 esr=0.05
+.include $ROOT/benches/fixture.spice
+vvin  VIN 0 dc {vdd}
+ven   EN  0 dc {vdd}
+* the 10 mA load as a resistor, so it draws nothing from a shorted output
+rload VOUT 0 180
+* the short: a conductance stepped from 0 to 1 S in 10 ns at 20 us and back to 0 at 220 us
+vgs   gs 0 pwl(0 0 20u 0 20.01u 1 220u 1 220.01u 0)
+bshort VOUT 0 i = v(VOUT) * v(gs)
+.control
+set num_threads=1
+save v(VOUT) vvin#branch v(gs)
+* bounded: at most 40,000 steps of 10 ns
+tran 10n 400u 0 10n
+* regulating before the short (R9, R12): VOUT within 1.5% of 1.8 V over the last 5 us before it
+meas tran vpre_min min v(VOUT) from=15u to=19.9u
+meas tran vpre_max max v(VOUT) from=15u to=19.9u
+let op_ok = (abs(vpre_min - 1.8) lt 0.027) * (abs(vpre_max - 1.8) lt 0.027)
+let iin = -vvin#branch
+* current in the short just before the release
+let ishort = v(VOUT) * v(gs)
+meas tran ishort_a find ishort at=219.9u
+let short_ma = 1000*ishort_a
+meas tran inrush_a max iin from=220u to=400u
+let release_inrush_ma = 1000*inrush_a
+* settling: the last time VOUT is outside 1.5% of 1.8 V, counted from the release at 220 us
+let late = time gt 220u
+let bad = late*(abs(v(VOUT) - 1.8) gt 0.027)
+let release_settle_us = 1e6*(vecmax(time*bad) - 220u)
+meas tran v_end find v(VOUT) at=399u
+echo "op_ok = $&op_ok"
+echo "short_ma = $&short_ma"
+echo "release_inrush_ma = $&release_inrush_ma"
+echo "release_settle_us = $&release_settle_us"
+.endc
+.end
