@@ -2,8 +2,9 @@
 * Ports: vin gnd bgood ib ref fb vea ss release start. The architecture lists no ib on this cell but
 * gives shrivo_bias an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp.
 * ss feeds the error amplifier's second reference input (the lower of ref and ss sets the output),
-* so VOUT follows the ramp up to 1.8 V. release (VIN-domain, to shrivo_track) goes high once the
-* start pre-charge is done; start (VIN-domain, to shrivo_fb) is high while ss < ref + ~0.1 V.
+* so VOUT follows the ramp up to 1.8 V. release (VIN-domain, to shrivo_track's hold switch) goes
+* high once the start pre-charge is done; start (VIN-domain, to shrivo_fb) is high while
+* ss < ref + ~0.1 V.
 * Function:
 *   Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
 *   units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
@@ -20,18 +21,19 @@
 *   current limit); ss then falls to fb + ~28 mV and VOUT comes back on a ramp.
 *   ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
 *   charges on to vin, far above ref.
-*   Pre-charge (R10): from bgood, a pull-down of up to 40 uA brings vea to where a replica stack
-*   (one pass finger and a follower copy, each as a diode chain from vin) carries 0.5 uA, i.e. the
-*   pass device at ~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working
-*   voltage. The pull-down is 40 x (1 uA - replica current), so it tapers as vea nears the level
-*   instead of overshooting it. A reset-dominant latch (release) then releases x and ss together and
-*   opens the replica stack; only bgood low clears it. Held, the pre-charge is not a DC solution:
-*   the pull-down's equilibrium (replica >= 0.7 uA against the amplifier's 12 uA) is past the trip.
+*   Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
+*   as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
+*   ~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working voltage. The
+*   pull-down is 40 x (1 uA - replica current), capped at 31-60 uA, so it tapers as vea nears the
+*   level. A reset-dominant latch (charged) then releases ss and x together; only bgood low clears
+*   it. Held, the pre-charge is not a DC solution: the pull-down's equilibrium (replica >= 0.7 uA
+*   against the amplifier's 12 uA) is past the trip. The stack stays closed while start is high.
 *   Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
 *   ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
-*   limit and its recovery, and not in regulation (ss at vin).
-* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1 = 5 uA from vin;
-*   the pre-charge draws ~1.5 uA plus its pull-down only between bgood and release.
+*   limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us.
+* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
+*   vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
+*   stack tens of uA while start is high.
 * Tables: sizing/tables/{pfet,nfet}_L2_tt.csv; junctions W*0.29 / 2*(W+0.29) a finger.
 .subckt shrivo_ss vin gnd bgood ib ref fb vea ss release start
 * --- bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
@@ -131,8 +133,8 @@ XMRT det rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * 1 uA unit into k, switched off at the top (source at vin) once charged
 XMIS ia charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI k ib ia vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* k diode: what the replica leaves of the 1 uA; the pull-down is 40 of its fingers (40 uA at most,
-* 1.8 V of vea over C_z's 26 pF in ~1.5 us); servo crossing ~1 MHz, the k pole (~0.15 pF) ~8 MHz
+* k diode: what the replica leaves of the 1 uA; the pull-down is 40 of its fingers (40 uA: 1.8 V of
+* vea over C_z's 26 pF in ~1.5 us); servo crossing ~1 MHz, the k pole (~0.15 pF) ~8 MHz
 XMKD k k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable switch, on from bgood until charged; L=4 makes it the pull-down's ceiling, 31-60 uA over
@@ -161,10 +163,10 @@ XE1P1 e1 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XE1P2 enable charged e1 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XE1N1 enable bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE1N2 enable charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hold = not charged: the ss reset and the stack switch
+* hold = not charged: the ss reset
 XHP hold charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN hold charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* release = not hold: x of shrivo_track is released with ss
+* release = not hold, to shrivo_track's hold switch: x is released with ss
 XRP release hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN release hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- start flag (R11): start high while ss < ref + ~0.1 V
