@@ -27,7 +27,8 @@
 *   4kT/R_on in .noise (the kit's tnoimod=1); with start low none is on in regulation.
 * C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
 *   capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
-* Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases).
+* Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases),
+*   and two start-gated drives for the NMOS gates.
 
 * 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates whose NMOS
 * gates sn, sbn follow s, sb only while start is high
