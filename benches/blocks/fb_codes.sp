@@ -29,13 +29,14 @@ print idiv_ua ratio8_err_ppm
 * convergence at some codes, ~0.1 % off, so each code gets its own operating point)
 set smin = 1
 set smax = 0
-let k = 0
-while k < 16
-  alter VCODE dc = $&k
+* the counter is a variable, not a vector: each op opens a new plot, where a vector is not found
+set k = 0
+while $k < 16
+  alter VCODE dc = $k
   op
   let vo_pct = 100*(1.2*v(vout)/v(fb)/1.8 - 1)
-  echo "vout_code$&k""_pct = $&vo_pct"
-  if k = 0
+  echo vout_code{$k}_pct = $&vo_pct
+  if $k = 0
     set first = $&vo_pct
   else
     let st = $&vo_pct - $prev
@@ -47,7 +48,8 @@ while k < 16
     end
   end
   set prev = $&vo_pct
-  let k = k + 1
+  let kn = $k + 1
+  set k = "$&kn"
 end
 let step_pct_min = $smin
 let step_pct_max = $smax
