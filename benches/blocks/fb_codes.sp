@@ -9,7 +9,8 @@ BT0 t0 0 V = (floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2)) * v(vin)
 BT1 t1 0 V = (floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4)) * v(vin)
 BT2 t2 0 V = (floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8)) * v(vin)
 BT3 t3 0 V = floor((v(code) + 0.5)/8) * v(vin)
-X1 vin 0 vout t0 t1 t2 t3 fb shrivo_fb
+* start low, as in regulation: the PMOS halves alone carry the taps
+X1 vin 0 vout 0 t0 t1 t2 t3 fb shrivo_fb
 CEA fb 0 0.45p
 .control
 set num_threads=1
@@ -28,13 +29,14 @@ print idiv_ua ratio8_err_ppm
 * convergence at some codes, ~0.1 % off, so each code gets its own operating point)
 set smin = 1
 set smax = 0
-let k = 0
-while k < 16
-  alter VCODE dc = $&k
+* the counter is a variable, not a vector: each op opens a new plot, where a vector is not found
+set k = 0
+while $k < 16
+  alter VCODE dc = $k
   op
   let vo_pct = 100*(1.2*v(vout)/v(fb)/1.8 - 1)
-  echo "vout_code$&k""_pct = $&vo_pct"
-  if k = 0
+  echo vout_code{$k}_pct = $&vo_pct
+  if $k = 0
     set first = $&vo_pct
   else
     let st = $&vo_pct - $prev
@@ -46,7 +48,8 @@ while k < 16
     end
   end
   set prev = $&vo_pct
-  let k = k + 1
+  let kn = $k + 1
+  set k = "$&kn"
 end
 let step_pct_min = $smin
 let step_pct_max = $smax
