@@ -6,7 +6,9 @@ the cause, and the fix. Newest entries at the end of each section.
 
 Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of 2026-12-22 (commit
 1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b; "run 3" the
-whole run on commit 48a8dda (the limit bench on a load ramp; the README's table). Block benches
+whole run on commit 48a8dda (the limit bench on a load ramp); "run 4" the whole run of both
+configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, on the commit that the README's
+table names (the limit loop's lag, the start pre-charge, the drawn core). Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -64,9 +66,61 @@ bench at one corner.
 - Fix: every mirror in the limiter of equal fingers (m=), or the diode's width at twice its length
   for a half current. ilim_short.sp at ff_cold: 89 mA into 1 Ohm (1:15), 94 mA (1:10); tt 70 mA.
 
+### F6. The start flag's fast fall pushed VOUT up at the end of the start
+- Figure: benches/blocks/ss_start.sp at ff_cold: VOUT 1.8262 V at the end of the start against
+  1.8136 V with the trim tree's NMOS halves left on; with the tree alone, a 10 ns fall of the flag
+  dipped fb by 33 mV, and a 5 us fall still by 10 mV once the gate lines snapped at ~1.7 V.
+- Cause: the NMOS gates couple into the taps as they turn off.
+- Fix: the start flag falls through a ~50 nA sink (~12 us), and the gate drives pass the flag itself
+  down to 0 V: VOUT 1.8146 V.
+
+### F7. The pre-charge latch stuck half set
+- Figure: `signoff sim ... startup --corner ff_cold`: 184.9 mA of inrush.
+- Cause: the latch itself opened the replica stack that stops the pull-down, so the trip ended as
+  the latch began to flip; it rested at ~1.8 V with the pull-down half on. Separately, the bias
+  overshoots at bgood and the first pull-down reached ~400 uA (109.0 mA at ff_hot, x dragged to
+  2.98 V).
+- Fix: the replica stack is switched by the start flag, not by the latch; the pull-down's ceiling
+  is 31-60 uA (its enable switch at L=4): 77.2 mA at ff_cold.
+
+### F8. The limit loop's lag let a hard short through
+- Figure: benches/blocks/ilim_short_release.sp at ff_cold, lag without a clamp: 280 mA for 0.7 us
+  while C_f charged.
+- Cause: the lag delays the limiter's answer to a step by ~0.3 R_f C_f.
+- Fix: a fast clamp of unfiltered s against 1.6 vt. With a 1 uA clamp tail (7.5 uA out) the peak
+  was 221 mA; with 2 uA, 195 mA (ff_cold) and 188 mA (ff_hot), for ~1 us.
+
+### F9. The fast clamp leaked at 125 C
+- Figure: limit bench at ss_hot: onset 46.1 mA (55.7 mA at ff_hot); the clamp's threshold side
+  carried 24 nA with s at the threshold, 40 % of the limiter's output there.
+- Cause: weak-inversion tail of the clamp's pair at 125 C, mirrored 1:10.
+- Fix: a 0.25 uA dead zone on the clamp's side (MNZC): onset 49.8 mA (ss_hot), 58.7 mA (ff_hot)
+  in block runs.
+
+### F10. A released short started above 100 mA
+- Figure: `signoff sim ... release --corner ff_cold`: 105.4 mA, with 104.6 mA into 1 Ohm; the
+  limit bench read 83.1 mA at 2 % low and 105.1 mA into 1 Ohm.
+- Cause: in a short the pass device has 3.5 V across it against the replica's ~2.4 V (its drain is
+  held at ~1.15 V), so channel-length modulation puts 1.26x the limit into the short, and that
+  current still flows at the instant the short is released.
+- Fix: a foldback in the limiter: below VOUT = 4/15 VREF a 0.1 uA sink lowers the threshold by
+  ~12 %. Release 94.9 mA and 94.7 mA into 1 Ohm at ff_cold; onset, limit and the start-up unchanged
+  (73.5 and 83.1 mA; 78.4 mA inrush).
+
+### F11. Latch-up and contact rules in the first drawn core
+- Figure: Magic DRC of the first layout: 33 places more than 15 um from a tap (LU.2, LU.3; 26 P
+  and 7 N diffusion) and 120 contacts with no metal over them (m1.4), M_z's inner nodes among them.
+- Cause: taps only under each 20 um row; metal drawn only where a bus needed it.
+- Fix: a tap ring around every row; metal over every contact. DRC clean in Magic and KLayout.
+
+### F12. A core bench read zero follower current
+- Figure: benches/core/buf.sp read 0 A through the follower.
+- Cause: ngspice takes a node named gnd as ground, inside a subcircuit too.
+- Fix: the bench reads the follower's current as the supply current less ib.
+
 ## Attempts at missed limits
 
-### A1. startup_inrush at ff_cold (limit 100 mA): open
+### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
 The soft-start's ramp time is 2 R_ss C_ss; over the corners R C reads 1.33x (ss_hot) to 0.74x
 (ff_cold) of tt (res_high_po w=0.69 l=100 and MIM 30 x 30 read at each corner), a 1.79:1 spread.
 Settling at ss_hot needs the ramp at most ~52 us there, which puts it at ~29 us (~62 mA) at
@@ -88,7 +142,7 @@ benches/blocks/ss_start.sp:
 Next: a ramp whose spread is smaller than R C (or one that is set against the limit rather than
 absolutely), and a gentler first turn-on of the pass device.
 
-### A2. limiter_stability (limit 45 deg): open
+### A2. limiter_stability (limit 45 deg): closed (step 5)
 Run 1: 38.0 deg at ff_hot, 1 Ohm, with the 7.7x output mirror (F5). With equal fingers:
 1. 1:15 (benches/limitloop.sp via `signoff sim`): tt 5.2 deg, ss_hot 8.0, ff_cold 3.6, ff_hot
    2.0 deg; UGF 6.9-12.7 MHz.
@@ -118,3 +172,23 @@ placed (e.g. its own compensation at db with the knee kept narrow by the dead zo
    stayed ~1 V against a body-effect Vth of ~1.4 V); peak unchanged (107.2 mA). Dropped. Next: hold
    x at vin until bgood plus the amplifier's descent (a port shrivo_track does not have), or bring
    vea down to the pass device's threshold before ss is released.
+7. x held until ss passed ~96 mV (a comparator on the ramp resistor): without the tracking zero the
+   first turn-on rang: 91.3 mA at ff_cold, 66.1 mA at tt, settling 53.6 us at ss_hot.
+8. x released once the replica carried 4 uA (block bench): 153 mA at ff_cold; releasing x while
+   the amplifier slews leaves it driving a small capacitance. Dropped.
+9. The start pre-charge (R10): from bgood a pull-down of 40 x (1 uA - replica current) brings vea
+   to where a stack of a pass finger and a follower copy carries 0.5 uA (the pass device at
+   ~0.5 mA), with x held at vin and ss at 0; a reset-dominant latch then releases ss and x
+   together (F7). `signoff sim`: inrush 41.9-77.2 mA, settling 27.3-51.6 us at the five corners.
+
+### A2, continued
+5. The limit loop's own lag (hand analysis in cells/shrivo_ilim.spice): the sense node reaches A2
+   through 476 kOhm into 3.64 pF, a pole at 92 kHz below the tracking zero (~145 kHz), so the gain
+   falls at -20 dB/decade from the flat 13 dB to a crossing at ~4.5 p_f; the DC gain, and with it
+   the knee, is unchanged (R14). `signoff sim ... limitloop`: 71.5-78.7 deg at every corner at 1 and
+   10 Ohm, crossing 0.24-0.50 MHz, gain margin 10.5-16 dB. The threshold went from 4/14 to 5/15 of
+   VREF, since with 4/14 the onset at ss_hot was 39.9 mA (limit_onset needs 44). The lag cost the
+   hard-short response (F8) and the clamp leaked at 125 C (F9). With the start of the time, the lag
+   also raised startup_inrush to 115.9 mA at ff_hot and 108.0 mA at ff_cold: the old limiter had
+   trimmed the 0.2 us turn-on kick, which is too short for the lag and too low for the clamp; the
+   pre-charge (A1 step 9) removed the kick.
