@@ -1,35 +1,3 @@
-* shrivo_fb: trimmed feedback divider of the Shrivo regulator.
-* Ports: vin gnd vout start t0 t1 t2 t3 fb
-*   start   VIN-domain flag from shrivo_ss, high while ss < ref + ~0.1 V: enables the NMOS halves.
-*   t0..t3  trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each code step raises VOUT 0.4 %.
-*   fb      the selected tap, to the error amplifier's fb input (no DC load).
-* Divider: 93 unit-equivalents of the shared res_high_po unit (w=0.69 l=10, ~4.9 kOhm): 456 kOhm,
-*   3.9 uA at 1.8 V (budget ~5 uA; units >= 1 kOhm). From gnd: 60 units, one quad (4 units in
-*   parallel, 0.25 unit), tap15, 15 quads with a tap above each (tap14 .. tap0), then 29 units to
-*   vout. Tap k sits at (60.25 + 0.25 (15 - k)) / 93 of vout: code 8 = 62/93 = 2/3 exactly; code 0
-*   = 64/93 (VOUT -3.125 %), code 15 = 60.25/93 (VOUT +2.90 %); steps 0.392-0.415 %, span 6.03 %.
-*   Every element is the same unit, so the ratios hold over process and temperature.
-*   Thermal noise at fb (code 8): R_top || R_bot = 31 || 62 units = 101 kOhm -> ~41 nV/rtHz.
-* Tree: 4 levels of 2:1 selectors (t0 at the taps .. t3 at fb), 30 transmission gates, no DC current.
-*   Each gate: PMOS W=20 L=0.5 in its own n-well tied to its tap-side node (gate 0 to close), and a
-*   W=2 L=0.5 NMOS (gate vin to close). The PMOS carries the regulating taps (~1.2 V): R_on of
-*   W=20 ~2.1 kOhm tt, ~4.8 kOhm ss_cold, so the 4-switch path is 8-19 kOhm against the divider's
-*   101 kOhm (8-19 % of its noise power). The NMOS is there for the start: a PMOS-only tree opens
-*   while the taps are below its |Vth| (VOUT < ~1.5 V), fb then followed VOUT through C_ff and the
-*   junctions (fb/VOUT ~1 instead of 2/3), and when the tree closed near 1.2 V of VOUT the loop
-*   pulled VOUT up by half as much again in a few us: 93 mA of inrush at tt (doc/failures.md).
-*   The NMOS gates are driven from start (R11): they follow the code while ss is below ref + ~0.1 V
-*   (a start, a limit, its recovery) and are held at 0 in regulation, so no fully-on
-*   nfet_g5v0d10v5 sits in the fb path when the noise is judged. They follow start's edges, which
-*   shrivo_ss makes slow on the way down: the gates couple into the taps, and a fast fall dipped fb
-*   by 33 mV (ff_cold), enough to push VOUT up 13 mV at the end of the start.
-*   Noise: benches/blocks/fb_switch_noise.sp found a fully-on NMOS read at only 0.46-0.58 of
-*   4kT/R_on in .noise (the kit's tnoimod=1); with start low none is on in regulation.
-* C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
-*   capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
-* Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases),
-*   and two start-gated drives for the NMOS gates.
-
 * 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates whose NMOS
 * gates sn, sbn follow s, sb only while start is high
 .subckt shrivo_fb_sel a b y s sb sn sbn
@@ -77,7 +45,7 @@ XR5 m4 b gnd sky130_fd_pr__res_high_po w=0.69 l=10
 .ends shrivo_fb_r5
 
 .subckt shrivo_fb vin gnd vout start t0 t1 t2 t3 fb
-* --- divider, top: 29 units from vout to tap0 (5 x five + 4)
+* divider, top: 29 units from vout to tap0 (5 x five + 4)
 * top string: 29 units (31 with the quads above code 8) sets tap 8 at 2/3 with the 62 below it
 XT1 vout nt1 gnd shrivo_fb_r5
 XT2 nt1 nt2 gnd shrivo_fb_r5
@@ -88,7 +56,7 @@ XTU1 nt5 nt6 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XTU2 nt6 nt7 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XTU3 nt7 nt8 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XTU4 nt8 tap0 gnd sky130_fd_pr__res_high_po w=0.69 l=10
-* --- 15 quads between the taps: 4 units in parallel (m=4) = 0.25 unit, one 0.4 % step each
+* 15 quads between the taps: 4 units in parallel (m=4) = 0.25 unit, one 0.4 % step each
 XQ0 tap0 tap1 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XQ1 tap1 tap2 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XQ2 tap2 tap3 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
@@ -104,7 +72,7 @@ XQ11 tap11 tap12 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XQ12 tap12 tap13 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XQ13 tap13 tap14 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XQ14 tap14 tap15 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-* --- bottom: one quad under tap15, then 60 units (12 x five) to gnd
+* bottom: one quad under tap15, then 60 units (12 x five) to gnd
 * bottom quad: the 0.25 unit that puts tap 8 at 62 units exactly
 XQB tap15 nb0 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
 XB1 nb0 nb1 gnd shrivo_fb_r5
@@ -119,12 +87,12 @@ XB9 nb8 nb9 gnd shrivo_fb_r5
 XB10 nb9 nb10 gnd shrivo_fb_r5
 XB11 nb10 nb11 gnd shrivo_fb_r5
 XB12 nb11 gnd gnd shrivo_fb_r5
-* --- trim-pin buffers (p = pin level, n = complement; a final n: gated by start, for the NMOS)
+* trim-pin buffers (p = pin level, n = complement; a final n: gated by start, for the NMOS)
 XBUF0 t0 t0p t0n t0pn t0nn start vin gnd shrivo_fb_buf
 XBUF1 t1 t1p t1n t1pn t1nn start vin gnd shrivo_fb_buf
 XBUF2 t2 t2p t2n t2pn t2nn start vin gnd shrivo_fb_buf
 XBUF3 t3 t3p t3n t3pn t3nn start vin gnd shrivo_fb_buf
-* --- selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
+* selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
 XS1_0 tap0 tap1 l1_0 t0p t0n t0pn t0nn shrivo_fb_sel
 XS1_1 tap2 tap3 l1_1 t0p t0n t0pn t0nn shrivo_fb_sel
 XS1_2 tap4 tap5 l1_2 t0p t0n t0pn t0nn shrivo_fb_sel
@@ -140,6 +108,6 @@ XS2_3 l1_6 l1_7 l2_3 t1p t1n t1pn t1nn shrivo_fb_sel
 XS3_0 l2_0 l2_1 l3_0 t2p t2n t2pn t2nn shrivo_fb_sel
 XS3_1 l2_2 l2_3 l3_1 t2p t2n t2pn t2nn shrivo_fb_sel
 XS4 l3_0 l3_1 fb t3p t3n t3pn t3nn shrivo_fb_sel
-* --- C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
+* C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
 XCFF fb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends shrivo_fb

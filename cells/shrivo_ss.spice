@@ -1,48 +1,11 @@
-* shrivo_ss: soft-start of the Shrivo regulator (R2).
-* Ports: vin gnd bgood ib ref fb vea ss release start. The architecture lists no ib on this cell but
-* gives shrivo_bias an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp.
-* ss feeds the error amplifier's second reference input (the lower of ref and ss sets the output),
-* so VOUT follows the ramp up to 1.8 V. release (VIN-domain, to shrivo_track's hold switch) goes
-* high once the start pre-charge is done; start (VIN-domain, to shrivo_fb) is high while
-* ss < ref + ~0.1 V.
-* Function:
-*   Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
-*   units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
-*   follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
-*   Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
-*   Clamp (R2): ss is held to at most fb + ~30 mV. A PMOS pair compares fb (MPCB) with the lower of
-*   ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
-*   zone of 0.55 of the 1 uA tail (MNZ), is mirrored 1:10 (MND:MNS) into ss. Measured slope of the
-*   pair ~70 mV per e-fold (W=8 L=2 at 0.5 uA, benches/blocks/ss_clamp.sp), so the sink starts at
-*   ss - fb ~ 70 mV x ln(0.55/0.45) = 14 mV and equals the 0.5 uA ramp at ln(0.6/0.4) -> 28 mV: ss
-*   waits for fb. At the start the amplifier (equal ss and fb widths) sees those ~28 mV, ~4 uA of
-*   its 12 uA, so it brings vea down without railing. In regulation fb = ref against the wider MPCC:
-*   the fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
-*   current limit); ss then falls to fb + ~28 mV and VOUT comes back on a ramp.
-*   ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
-*   charges on to vin, far above ref.
-*   Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
-*   as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
-*   ~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working voltage. The
-*   pull-down is 40 x (1 uA - replica current), capped at 31-60 uA, so it tapers as vea nears the
-*   level. A reset-dominant latch (charged) then releases ss and x together; only bgood low clears
-*   it. Held, the pre-charge is not a DC solution: the pull-down's equilibrium (replica >= 0.7 uA
-*   against the amplifier's 12 uA) is past the trip. The stack stays closed while start is high.
-*   Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
-*   ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
-*   limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us.
-* Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
-*   vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
-*   stack tens of uA while start is high.
-* Tables: sizing/tables/{pfet,nfet}_L2_tt.csv; junctions W*0.29 / 2*(W+0.29) a finger.
 .subckt shrivo_ss vin gnd bgood ib ref fb vea ss release start
-* --- bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
+* bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
 XMB ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA copy of the unit into the NMOS bias diode
 XMB1 vbn ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS bias diode: 1 uA in W=4 L=2 (0.25 uA/um, gm/ID 15, nfet_L2_tt)
 XMNB vbn vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- V-to-I: OTA (NMOS pair, PMOS mirror) and follower MX; r is forced to ref
+* V-to-I: OTA (NMOS pair, PMOS mirror) and follower MX; r is forced to ref
 * OTA tail: half the diode, 0.5 uA
 XMOT ot vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair: 0.25 uA a side in W=8 L=2 (0.03 uA/um, weak inversion, gm/ID ~19); Vgs ~0.95 V at
@@ -96,7 +59,7 @@ XMPO ss rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58
 * at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt, so the ramp is
 * 48 us at ss_hot (settling ~53 us against 60) and 27 us at ff_cold (67 mA against 100)
 XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9
-* --- clamp: ss <= fb + ~28 mV (see the header)
+* clamp: ss <= fb + ~28 mV (see the header)
 * tail: one unit, 1 uA
 XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ss and fb devices: equal, W=8 L=2 (0.06 uA/um at 0.5 uA); ss drains to ground, fb into d
@@ -110,13 +73,13 @@ XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5
 * high ratio makes the clamp sharp: 0.05 uA over the dead zone already sinks the whole ramp
 XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- reset while bgood is low (R3) and until the pre-charge is done
+* reset while bgood is low (R3) and until the pre-charge is done
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset: discharges 14.4 pF from 3.6 V within the 5 us EN toggle (~1 mA when on)
 XMR ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- pre-charge (R10): replica stack
+* pre-charge (R10): replica stack
 * one pass finger (W=14 L=0.5, source and well at vin) as a diode: 0.5 uA is the pass device at 0.5 mA
 XMRP n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * follower copy, gate on vea, n-well at its source: 0.5 uA in W=2 is the follower's 25 uA in W=48
@@ -129,7 +92,7 @@ XMRS rs start rq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMRD rq rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRK k rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRT det rq gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- pre-charge: pull-down, 40 x (1 uA - replica current)
+* pre-charge: pull-down, 40 x (1 uA - replica current)
 * 1 uA unit into k, switched off at the top (source at vin) once charged
 XMIS ia charged vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI k ib ia vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -141,7 +104,7 @@ XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2
 * the corners (nfet_L4 at Vgs = vin): the bias overshoots several times at bgood, and 40 x that
 * dragged x down through C_z faster than the hold switch could supply it
 XMEN vea enable pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- pre-charge: trip at 0.5 uA of replica current (det falls)
+* pre-charge: trip at 0.5 uA of replica current (det falls)
 * 0.5 uA: the unit at twice its length
 XMDS det ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * det pulled to vin while bgood is low: the bias is off then and det would float
@@ -149,7 +112,7 @@ XMDU det bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.
 * trip inverter
 XTP trip det vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTN trip det gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- pre-charge latch, reset-dominant: charged = NOR(bgb, chargedb), chargedb = NOR(trip, charged)
+* pre-charge latch, reset-dominant: charged = NOR(bgb, chargedb), chargedb = NOR(trip, charged)
 XL1P1 l1 bgb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL1P2 charged chargedb l1 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL1N1 charged bgb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,7 +132,7 @@ XHN hold charged gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 * release = not hold, to shrivo_track's hold switch: x is released with ss
 XRP release hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN release hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- start flag (R11): start high while ss < ref + ~0.1 V
+* start flag (R11): start high while ss < ref + ~0.1 V
 * tail: one unit, 1 uA
 XMFT ft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair in weak inversion (<= 0.25 uA/um), wells at the tail: ss side four fingers, ref side one
