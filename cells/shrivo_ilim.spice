@@ -112,24 +112,6 @@ XMNZC clamp_drain nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=8 ad=0.348 as=
 XMNCD clamp_drain clamp_drain gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNCO g6 clamp_drain gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* foldback in a short
-* The pass device sees 3.5 V across it in a short against the replica's ~2.4 V, and its
-* channel-length modulation put 1.26x the 2%-low limit into 1 Ohm (105 mA at ff_cold), all of
-* which still flows at the instant a short is released. Below vout = rb1 (4/15 VREF, 0.32 V) a
-* 0.1 uA sink on vt (500 kOhm Thevenin) lowers the threshold by ~50 mV, 12 %. The 10 Ohm limit
-* (vout >= 0.55 V) and the onset are untouched; loads of 3-5 Ohm meet the step and snap to one side.
-* MPTF: comparator tail 0.5 uA, MPB at twice its length
-XMPTF fold_tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* MPFO (vout) / MPFR (rb1): W=4 L=1 as A2; fold goes to ~1.4 V once vout is below rb1
-XMPFO fold vout fold_tail fold_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPFR fold_mirror rb1 fold_tail fold_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MNFD (diode) / MNFO: 1:1, holds fold at 0 V while vout is above rb1
-XMNFD fold_mirror fold_mirror gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNFO fold fold_mirror gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MNFW: switch, minimum; MNFS: 0.1 uA, MNB's W/L over ten
-XMNFW vt fold fold_sink gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNFS fold_sink nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * output mirror into vea
 * MP6 (diode) / MP7: 1:10, pfet L=1 gm/ID 10 at 0.87 uA/um -> W=2; MP7 is ten fingers of MP6.
 * A single W=30 device read 60 mV more Vth than the W=2 diode and gave 7.7x, which let 820 mA
