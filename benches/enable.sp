@@ -16,6 +16,10 @@ ven   EN  0 pwl(0 0 200u 0 200.1u {vdd} 400u {vdd} 400.1u 0 405u 0 405.1u {vdd})
 rload VOUT 0 18k
 .control
 set num_threads=1
+* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
+* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
+* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch
 * bounded: at most 50,000 steps of 10 ns
 tran 10n 500u 0 10n

@@ -18,9 +18,22 @@ iprl  0 xdut.vea dc 0 ac 0
 iprf  0 xdut.fb dc 0 ac 0
 * start the solver in the bias's dead state, so that a dead start-up is found where it is a solution
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
+* the start latch in its set state: .op can otherwise land on the latch's metastable balance
+* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+.nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
+* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
+* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
+* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+optran 1 1 1 100n 300u 0
 op
+* the start latch's metastable balance is a DC solution too: where .op lands there, take this
+* and the following analyses' operating point from a 300 us start from the rails instead
+if v(xdut.xss.charged) < v(VIN) - 0.5
+  optran 0 0 0 100n 300u 0
+  op
+end
 * operating point: limiting (VOUT 2% low), the limiter sourcing into vea, bgood high
 let vo = v(VOUT)
 let ilim = v.xdut.vprb_lim#branch

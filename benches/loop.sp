@@ -17,9 +17,22 @@ iload VOUT 0 dc {iload}
 iprb  0 xdut.fb dc 0 ac 0
 * the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
+* the start latch in its set state: .op can otherwise land on the latch's metastable balance
+* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+.nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
+* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
+* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
+* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+optran 1 1 1 100n 300u 0
 op
+* the start latch's metastable balance is a DC solution too: where .op lands there, take this
+* and the following analyses' operating point from a 300 us start from the rails instead
+if v(xdut.xss.charged) < v(VIN) - 0.5
+  optran 0 0 0 100n 300u 0
+  op
+end
 * operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
 let vo = v(VOUT)
 let ibias = -vvin#branch - @iload[dc]

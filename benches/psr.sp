@@ -16,9 +16,16 @@ ven   EN  0 dc {vdd} pwl(0 0 5u 0 5.1u {vdd})
 iload VOUT 0 dc 32m pwl(0 0)
 * the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
+* the start latch in its set state: .op can otherwise land on the latch's metastable balance
+* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+.nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-save v(VOUT) v(VIN) v(xdut.vg) v(xdut.bgood) vvin#branch
+* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
+* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
+* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+optran 1 1 1 100n 300u 0
+save v(VOUT) v(VIN) v(xdut.vg) v(xdut.bgood) v(xdut.xss.charged) vvin#branch
 * start from EN low first: the bias's zero-current state is unstable at DC (its weak-inversion
 * loop gain is ~4 at zero current), so .op finds the running state even without a start-up, and
 * only a start from the rails shows a start-up that cannot start; at most 9,000 steps of 10 ns
@@ -29,6 +36,12 @@ meas tran start_vin find v(VIN) at=89u
 let start_ok = (abs(start_vout - 1.8) le 0.027) and (start_bgood gt start_vin - 0.3)
 echo "start check: vout $&start_vout V at 89 us, bgood $&start_bgood V"
 op
+* the start latch's metastable balance is a DC solution too: where .op lands there, take this
+* and the following analyses' operating point from a 300 us start from the rails instead
+if v(xdut.xss.charged) < v(VIN) - 0.5
+  optran 0 0 0 100n 300u 0
+  op
+end
 * operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
 let vo = v(VOUT)
 let ibias = -vvin#branch - 32m

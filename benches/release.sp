@@ -17,8 +17,15 @@ rload VOUT 0 180
 * the short: a conductance stepped from 0 to 1 S in 10 ns at 20 us and back to 0 at 220 us
 vgs   gs 0 pwl(0 0 20u 0 20.01u 1 220u 1 220.01u 0)
 bshort VOUT 0 i = v(VOUT) * v(gs)
+* the start latch in its set state: .op can otherwise land on the latch's metastable balance
+* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+.nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
+* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
+* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
+* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v(gs)
 * bounded: at most 40,000 steps of 10 ns
 tran 10n 400u 0 10n

@@ -45,14 +45,19 @@ def point(tag, code, vin, iload):
     b = bits(code, vin)
     lines = [f"alter @vvin[dc] = {vin}", f"alter @iload[dc] = {iload:g}"]
     lines += [f"alter @vtr{i}[dc] = {b[i]}" for i in range(4)]
-    lines += ["op", "let r_vo = v(VOUT)", "let r_bg = v(xdut.bgood)", "let r_vi = v(VIN)",
+    # the start latch's metastable balance is a DC solution too: where .op lands there, take the
+    # operating point from a 300 us start from the rails instead (Newton skipped)
+    lines += ["op", "if v(xdut.xss.charged) < v(VIN) - 0.5", "optran 0 0 0 100n 300u 0", "op",
+              "optran 1 1 1 100n 300u 0", "end", "let r_vo = v(VOUT)", "let r_bg = v(xdut.bgood)", "let r_vi = v(VIN)",
               "let r_ea = v(xdut.vea)", "let r_vg = v(xdut.vg)",
               f'echo "res {tag} $&r_vo $&r_bg $&r_vi $&r_ea $&r_vg"']
     return lines
 
 
 def deck(header, netlist, temp, vdd, code=None):
-    ctl = ["set num_threads=1", "option temp=27"]
+    # a failed operating point falls back on a transient one, by default 10 us long, which ends
+    # mid-start: 300 us reaches the state that a start from the rails settles in
+    ctl = ["set num_threads=1", "option klu", "optran 1 1 1 100n 300u 0", "option temp=27"]
     if code is None:
         ctl += sum((point(f"pick {c}", c, 3.3, 10e-3) for c in range(16)), [])
         ctl += [f"option temp={temp}"]
@@ -72,6 +77,8 @@ def deck(header, netlist, temp, vdd, code=None):
         "vtr0 TRIM0 0 dc 0", "vtr1 TRIM1 0 dc 0", "vtr2 TRIM2 0 dc 0", "vtr3 TRIM3 0 dc 3.3",
         "iload VOUT 0 dc 10m",
         "cout VOUT 0 1u",
+        "* the start latch in its set state: .op can otherwise land on its metastable balance",
+        f".nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0",
         ".control", *ctl, ".endc", ".end", ""])
 
 

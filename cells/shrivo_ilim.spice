@@ -36,9 +36,11 @@ XMNF vin o1 vc gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XMNS vc nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * thresholds from VREF
-* 15 equal segments w=0.35 l=150 (~150 kOhm), 0.53 uA from ref: vt = 5/15 VREF = 0.400 V, the
-* clamp's tap rt7 = 8/15 VREF = 0.640 V (1.6 vt). 5/15 and not 4/14: with 4/14 the onset
-* (first 0.1 uA out) sat at 39.9 mA at ss_hot, below the 44 mA the load range needs.
+* 16 equal segments w=0.35 l=150 (~150 kOhm), 0.5 uA from ref: vt = 5/16 VREF = 0.375 V, the
+* clamp's tap rt7 = 9/16 VREF = 0.5625 V (1.5 vt). The threshold sits between two rows that move
+* together: the onset at ss_hot (>= 44 mA) and the current into 1 Ohm at ff_cold, which a release
+* from a short starts at (<= 100 mA); their ratio is 2.23 against the 2.27 the rows allow. 4/14 put
+* the onset at 39.9 mA, 5/15 the release at 105.4 mA.
 XRT1 ref rt1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRT2 rt1 rt2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRT3 rt2 rt3 gnd sky130_fd_pr__res_high_po w=0.35 l=150
@@ -48,7 +50,8 @@ XRT6 rt5 rt6 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRT7 rt6 rt7 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRT8 rt7 rt8 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRT9 rt8 rt9 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRT10 rt9 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRT10 rt9 rt10 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRT11 rt10 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB1 vt rb1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB2 rb1 rb2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB3 rb2 rb3 gnd sky130_fd_pr__res_high_po w=0.35 l=150

@@ -103,9 +103,12 @@ bench at one corner.
 - Cause: in a short the pass device has 3.5 V across it against the replica's ~2.4 V (its drain is
   held at ~1.15 V), so channel-length modulation puts 1.26x the limit into the short, and that
   current still flows at the instant the short is released.
-- Fix: a foldback in the limiter: below VOUT = 4/15 VREF a 0.1 uA sink lowers the threshold by
-  ~12 %. Release 94.9 mA and 94.7 mA into 1 Ohm at ff_cold; onset, limit and the start-up unchanged
-  (73.5 and 83.1 mA; 78.4 mA inrush).
+- Tried: a foldback (below VOUT = 4/15 VREF a 0.1 uA sink lowered the threshold by ~12 %): 94.9 mA
+  at release, but its comparator on VOUT added a second high-gain loop to the operating point and
+  the trim bench's .op landed in false states (VOUT 1.1-1.2 V at 10 mA, tt). Reverted.
+- Fix: the threshold from 5/15 to 5/16 of VREF. Onset 44.4 mA at ss_hot, release 99.1 mA and
+  98.8 mA into 1 Ohm at ff_cold (`signoff sim`); both rows hold with under 1 mA to spare, since one
+  threshold sets both and their ratio (2.23) nearly fills what the rows allow (2.27).
 
 ### F11. Latch-up and contact rules in the first drawn core
 - Figure: Magic DRC of the first layout: 33 places more than 15 um from a tap (LU.2, LU.3; 26 P
@@ -117,6 +120,18 @@ bench at one corner.
 - Figure: benches/core/buf.sp read 0 A through the follower.
 - Cause: ngspice takes a node named gnd as ground, inside a subcircuit too.
 - Fix: the bench reads the follower's current as the supply current less ib.
+
+### F13. Operating points in the start latch's metastable balance
+- Figure: the whole sign-off's trim runs (run 4's first attempt): VOUT 0.82-1.24 V at some codes and
+  loads at every corner, and up to 43 % error with mismatch; `signoff sim ... trim --corner tt`.
+- Cause: the pre-charge latch adds DC solutions. Under signoff's ngspice settings (ngbehavior=hsa),
+  .op either lands on the latch's metastable balance (charged ~1.45 V, ss half reset), a true but
+  unstable solution, or fails and falls back on a 10 us transient that ends mid-start (49.8 mA into
+  the output capacitor at 1 mA load). Before the pre-charge the same runs were clean.
+- Fix: every .op deck and the trim bench check the latch after .op, and where it is not set they take
+  that operating point, and the following analyses', from a 300 us start from the rails (ngspice's
+  optran with Newton skipped); the fallback is also set to 300 us, and a .nodeset puts the latch in
+  its set state. The trim bench runs KLU, so the slower operating points keep it at ~1.5 min a run.
 
 ## Attempts at missed limits
 
