@@ -6,12 +6,13 @@
 #   make readme the README's table of results from the last sign-off run
 #   make layout the core's GDS (layout/core.py) in build/gds
 #   make plot   the core's layout picture, doc/core_layout.png
+#   make cases  the raw files of tests/cases, from the decks beside them
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
 
-.PHONY: sim test deps tables readme layout plot
+.PHONY: sim test deps tables readme layout plot cases
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -42,3 +43,6 @@ tables: deps
 
 readme: deps
 	$(PYTHON) scripts/results_table.py
+
+cases:
+	set -e; cd tests/cases; for deck in rc_ac rc_tran rc_noise; do ngspice -b $$deck.sp >/dev/null; done
