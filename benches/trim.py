@@ -1,27 +1,12 @@
 #!/usr/bin/env python3
-"""Shrivo trim bench: a signoff command bench over the eight leaf cells.
-
-It builds one ngspice deck from $SIGNOFF_HEADER (the corner's models, seed, temperature, supply),
-$SIGNOFF_NETLIST (the leaf cells) and cells/shrivo_ldo.spice (the wiring), and runs it once, so
-that a mismatch sample is the same die in every step:
-
-  1. at 27 C, 3.3 V in, 10 mA: VOUT at each of the 16 codes; the code nearest 1.8 V is chosen
-     (the specification's "chosen at typical, 27 C");
-  2. at the run's temperature and supply, 10 mA: VOUT at each code, for span_pct and step_pct;
-  3. at the run's temperature, the chosen code held: VOUT over 3.0/3.3/3.6 V x 0.1/1/10/40 mA,
-     for error_pct (the worst |VOUT - 1.8| / 1.8); vea and vg at 40 mA and 3.0 V (R1).
-
-Every operating point is checked: bgood high and VOUT above 1 V, or the bench exits non-zero
-(a dead regulator is a failed simulation, not a figure). Prints `name = number` lines.
-"""
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 VINS = [3.0, 3.3, 3.6]
 LOADS = [0.1e-3, 1e-3, 10e-3, 40e-3]
+PROBES = ["v(VOUT)", "v(xdut.bgood)", "v(VIN)", "v(xdut.vea)", "v(xdut.vg)", "v(xdut.xss.charged)"]
 
 
 def fail(msg):
@@ -36,35 +21,12 @@ def env(name):
     return v
 
 
-def bits(code, vin):
-    return [vin if (code >> b) & 1 else 0.0 for b in range(4)]
-
-
-def point(tag, code, vin, iload):
-    """Control lines for one operating point, printed as 'res TAG vout bgood vin vea vg'."""
-    b = bits(code, vin)
-    lines = [f"alter @vvin[dc] = {vin}", f"alter @iload[dc] = {iload:g}"]
-    lines += [f"alter @vtr{i}[dc] = {b[i]}" for i in range(4)]
-    # the start latch's metastable balance is a DC solution too: where .op lands there, take the
-    # operating point from a 300 us start from the rails instead (Newton skipped)
-    lines += ["op", "if v(xdut.xss.charged) < v(VIN) - 0.5", "optran 0 0 0 100n 300u 0", "op",
-              "optran 1 1 1 100n 300u 0", "end", "let r_vo = v(VOUT)", "let r_bg = v(xdut.bgood)", "let r_vi = v(VIN)",
-              "let r_ea = v(xdut.vea)", "let r_vg = v(xdut.vg)",
-              f'echo "res {tag} $&r_vo $&r_bg $&r_vi $&r_ea $&r_vg"']
-    return lines
-
-
-def deck(header, netlist, temp, vdd, code=None):
-    # a failed operating point falls back on a transient one, by default 10 us long, which ends
-    # mid-start: 300 us reaches the state that a start from the rails settles in
-    ctl = ["set num_threads=1", "option klu", "optran 1 1 1 100n 300u 0", "option temp=27"]
-    if code is None:
-        ctl += sum((point(f"pick {c}", c, 3.3, 10e-3) for c in range(16)), [])
-        ctl += [f"option temp={temp}"]
-        ctl += sum((point(f"span {c}", c, vdd, 10e-3) for c in range(16)), [])
-    else:
-        ctl += [f"option temp={temp}"]
-        ctl += sum((point(f"hold {vin} {il:g}", code, vin, il) for vin in VINS for il in LOADS), [])
+def deck(header, netlist, control):
+    # the trim pins follow one swept source and the load a second one, so that the codes and the
+    # loads are .dc sweeps: each point starts from the one before and the start latch stays set
+    bits = [f"btr{i} TRIM{i} 0 v = v(VIN) * (floor(v(code) / {2 ** i} + 0.01) - "
+            f"2 * floor(v(code) / {2 ** (i + 1)} + 0.01))" for i in range(4)]
+    table = ", ".join(f"{i}, {load:g}" for i, load in enumerate(LOADS))
     return "\n".join([
         "Shrivo trim bench",
         f".include {header}",
@@ -74,36 +36,91 @@ def deck(header, netlist, temp, vdd, code=None):
         "vvin VIN 0 dc 3.3",
         "ven EN VIN dc 0",
         "vref VREF 0 dc 1.2",
-        "vtr0 TRIM0 0 dc 0", "vtr1 TRIM1 0 dc 0", "vtr2 TRIM2 0 dc 0", "vtr3 TRIM3 0 dc 3.3",
-        "iload VOUT 0 dc 10m",
+        "vcode code 0 dc 8",
+        *bits,
+        "vload load 0 dc 2",
+        f"bload VOUT 0 i = pwl(v(load), {table})",
         "cout VOUT 0 1u",
+        ".nodeset v(xdut.xbias.pg)=3.3 v(xdut.xbias.ng)=0",
         "* the start latch in its set state: .op can otherwise land on its metastable balance",
-        f".nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0",
-        ".control", *ctl, ".endc", ".end", ""])
+        ".nodeset v(xdut.xss.charged)=3.3 v(xdut.xss.chargedb)=0",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        # a failed operating point falls back on a transient one, by default 10 us long, which
+        # ends mid-start: 300 us reaches the state that a start from the rails settles in
+        "optran 1 1 1 100n 300u 0",
+        *control, ".endc", ".end", ""])
 
 
-def run(text, name, folder):
-    sp = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
+def sweep(tag, temp, analysis, **fixed):
+    lines = [f"option temp={temp}"]
+    lines += [f"alter @{name}[dc] = {value:g}" for name, value in fixed.items()]
+    return lines + [analysis, f"wrdata {tag}.txt {' '.join(PROBES)}"]
+
+
+def point(tag, temp, code, vin, load):
+    # the start latch's metastable balance is a DC solution too: where .op lands there, take the
+    # operating point from a 300 us start from the rails instead
+    lines = [f"option temp={temp}", f"alter @vvin[dc] = {vin}", f"alter @vload[dc] = {load}",
+             f"alter @vcode[dc] = {code}", "op",
+             "if v(xdut.xss.charged) < v(VIN) - 0.5", "optran 0 0 0 100n 300u 0", "op",
+             "optran 1 1 1 100n 300u 0", "end"]
+    return lines + [f"wrdata {tag}.txt {' '.join(PROBES)}"]
+
+
+def simulate(header, netlist, folder, name, control):
+    sp, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
     with open(sp, "w") as f:
-        f.write(text)
+        f.write(deck(header, netlist, control))
     with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=f, stderr=subprocess.DEVNULL)
-    out = open(log).read()
-    if p.returncode != 0 or re.search(r"^\s*error", out, re.I | re.M):
+        p = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if p.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
         fail(f"ngspice failed in {name}; see {log}")
-    rows = {}
-    for line in out.splitlines():
-        m = re.match(r"res ((?:pick|span|hold)(?: \S+)+?)((?: [-+0-9.eE]+){5})\s*$", line)
-        if m:
-            f = ["res"] + m.group(1).split()[:] + m.group(2).split()
-            key = tuple(f[1:-5])
-            vals = [float(x) for x in f[-5:]]
-            vout, bgood, vin = vals[:3]
-            if bgood < vin - 0.3 or vout < 1.0:
-                fail(f"dead operating point at {' '.join(key)}: vout {vout:.3f} V, bgood {bgood:.3f} V")
-            rows[key] = vals
+
+
+def table(folder, tag, count):
+    path = os.path.join(folder, f"{tag}.txt")
+    if not os.path.exists(path):
+        fail(f"{path} was not written")
+    rows = []
+    for line in open(path).read().splitlines()[1:]:
+        f = line.split()
+        if len(f) != 1 + len(PROBES):
+            fail(f"{path}: unparsed line {line!r}")
+        rows.append(tuple(float(x) for x in f[1:]))
+    if len(rows) != count:
+        fail(f"{path}: {len(rows)} points, {count} expected")
     return rows
+
+
+def alive(row):
+    vout, bgood, vin, vea, vg, charged = row
+    return bgood > vin - 0.3 and vout > 1.0 and charged > vin - 0.5
+
+
+def measure(header, netlist, folder, name, plans):
+    """plans: (tag, temp, analysis, fixed sources, points as (code, vin, load)) in sweep order.
+    A sweep point that lands dead or on the latch's balance is taken again as its own .op."""
+    control = sum((sweep(tag, temp, analysis, **fixed) for tag, temp, analysis, fixed, _ in plans), [])
+    simulate(header, netlist, folder, name, control)
+    results = {tag: table(folder, tag, len(points)) for tag, _, _, _, points in plans}
+    again = [(tag, i, temp, p) for tag, temp, _, _, points in plans
+             for i, p in enumerate(points) if not alive(results[tag][i])]
+    if again:
+        control = sum((point(f"{tag}_{i}", temp, *p) for tag, i, temp, p in again), [])
+        simulate(header, netlist, folder, f"{name}_points", control)
+        for tag, i, temp, p in again:
+            results[tag][i] = table(folder, f"{tag}_{i}", 1)[0]
+    for tag, _, _, _, points in plans:
+        for p, row in zip(points, results[tag]):
+            if not alive(row):
+                fail(f"dead operating point in {tag} at code {p[0]}, {p[1]} V, load step {p[2]}: "
+                     f"vout {row[0]:.3f} V, bgood {row[1]:.3f} V, latch {row[5]:.3f} V")
+    return results
+
+
+def mismatch(header):
+    return any(line.split() == [".param", "MC_MM_SWITCH=1"] for line in open(header))
 
 
 def main():
@@ -111,27 +128,57 @@ def main():
     folder = env("SIGNOFF_DIR")
     temp = float(env("SIGNOFF_TEMP"))
     vdd = float(env("SIGNOFF_VDD"))
+    ten_ma = LOADS.index(10e-3)
 
-    r1 = run(deck(header, netlist, temp, vdd), "trim_pick", folder)
-    pick = [r1[("pick", str(c))][0] for c in range(16)]
-    span = [r1[("span", str(c))][0] for c in range(16)]
-    if len(pick) != 16 or len(span) != 16:
-        fail("missing code points")
-    code = min(range(16), key=lambda c: abs(pick[c] - 1.8))
+    # code chosen at 27 C, 3.3 V, 10 mA on this die. A mismatch sample has no span rows, so it
+    # reads codes 6-10 (offset and divider mismatch move VOUT ~0.5 code a sigma) and widens the
+    # window only where 1.8 V lies beyond it; VOUT rises with the code, which is checked.
+    sample = mismatch(header)
+    window = range(6, 11) if sample else range(16)
+    pick = {}
+    while True:
+        todo = [c for c in window if c not in pick]
+        plans = [("pick", 27, f"dc vcode {todo[0]} {todo[-1]} 1", {"vvin": 3.3, "vload": ten_ma},
+                  [(c, 3.3, ten_ma) for c in todo])]
+        rows = measure(header, netlist, folder, f"trim_pick_{todo[0]}_{todo[-1]}", plans)["pick"]
+        pick.update({c: r[0] for c, r in zip(todo, rows)})
+        codes = sorted(pick)
+        if any(pick[b] <= pick[a] for a, b in zip(codes, codes[1:])):
+            fail(f"VOUT does not rise with the code: {pick}")
+        if pick[codes[0]] > 1.8 and codes[0] > 0:
+            window = range(max(0, codes[0] - 5), codes[0])
+        elif pick[codes[-1]] < 1.8 and codes[-1] < 15:
+            window = range(codes[-1] + 1, min(16, codes[-1] + 6))
+        else:
+            break
+    code = min(pick, key=lambda c: abs(pick[c] - 1.8))
 
-    r3 = run(deck(header, netlist, temp, vdd, code), "trim_hold", folder)
-    held = [r3[("hold", str(v), f"{il:g}")] for v in VINS for il in LOADS]
+    # the code held over input and load at the run's temperature; loads inner, inputs outer
+    held_points = [(code, vin, i) for vin in VINS for i in range(len(LOADS))]
+    plans = [("hold", temp, f"dc vload 0 {len(LOADS) - 1} 1 vvin {VINS[0]} {VINS[-1]} {VINS[1] - VINS[0]:.3f}",
+              {"vcode": code}, held_points)]
+    held = measure(header, netlist, folder, "trim_hold", plans)["hold"]
     error = max(abs(h[0] - 1.8) / 1.8 * 100 for h in held)
-    worst = r3[("hold", "3.0", f"{40e-3:g}")]
+    worst = held[held_points.index((code, 3.0, LOADS.index(40e-3)))]
 
     print(f"code = {code}")
     print(f"vout_pick_v = {pick[code]:.6f}")
     print(f"error_pct = {error:.4f}")
+    print(f"vea_40m_3v0 = {worst[3]:.4f}")
+    print(f"vg_40m_3v0 = {worst[4]:.4f}")
+    if sample:
+        return 0
+
+    # span and steps at the run's temperature and supply (the same as the pick's at tt)
+    if (temp, vdd) == (27, 3.3):
+        span = [pick[c] for c in range(16)]
+    else:
+        plans = [("span", temp, "dc vcode 0 15 1", {"vvin": vdd, "vload": ten_ma},
+                  [(c, vdd, ten_ma) for c in range(16)])]
+        span = [r[0] for r in measure(header, netlist, folder, "trim_span", plans)["span"]]
     print(f"span_pct = {(span[15] - span[0]) / 1.8 * 100:.4f}")
     print(f"step_pct = {max(abs(span[c + 1] - span[c]) for c in range(15)) / 1.8 * 100:.4f}")
     print(f"step_min_pct = {min(abs(span[c + 1] - span[c]) for c in range(15)) / 1.8 * 100:.4f}")
-    print(f"vea_40m_3v0 = {worst[3]:.4f}")
-    print(f"vg_40m_3v0 = {worst[4]:.4f}")
     return 0
 
 
