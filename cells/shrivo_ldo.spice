@@ -8,11 +8,12 @@ xtrack VIN vg vea release shrivo_track
 xilim  VIN GND bgood ib_lim VREF vg VOUT vea_lim shrivo_ilim
 xfb    VIN GND VOUT start TRIM0 TRIM1 TRIM2 TRIM3 fb_div shrivo_fb
 * loop probes
-* Two 0 V sources where Tian's injection breaks the main loop (fb) and the limit loop (vea);
-* they are wires in the product and in the layout.
+* zero-volt breaks for Tian's injection in the main loop (fb) and the limit loop (vea); wires in
+* the layout
 vprb_fb  fb_div fb 0
 vprb_lim vea_lim vea 0
-* wire estimates, until these nets are drawn
+* wire estimates
+* replace these with the drawn nets' extraction once vg and fb are routed
 * vg: ~600 um of met2/met3 from the follower to the pass array and the replica
 cw_vg  vg  GND 0.1p
 * fb: ~300 um from the divider tree to the input pair

@@ -1,64 +1,134 @@
 # Design notes of the blocks
 
-The design reasoning of the soft-start and the feedback divider, moved out of their netlists;
-the datasheet's design section is written from it. Sizes beside the devices stay in the cells.
+The design reasoning of each block of cells/, kept out of its netlist; the datasheet's design
+section is written from it. Sizes and their reasons stay beside the devices in the cells. R1-R14
+are the findings of the Shrivo design review (doc/design_review.rst lists each with its fix).
+Densities and gm/ID come from sizing/tables/{pfet,nfet}_L*_tt.csv unless a cell names another
+table; a finger's junctions are W x 0.29 um with a perimeter of 2 (W + 0.29) um, except where a
+cell says its strips are shared.
 
-## shrivo_ss
+## shrivo_ldo
 
-Ports: vin gnd bgood ib ref fb vea ss release start. The architecture lists no ib on this cell but
-gives shrivo_bias an ib_ss output: it is taken here, a 1 uA sink, to bias the OTA and the clamp.
-ss feeds the error amplifier's second reference input (the lower of ref and ss sets the output),
-so VOUT follows the ramp up to 1.8 V. release (VIN-domain, to shrivo_track's hold switch) goes
-high once the start pre-charge is done; start (VIN-domain, to shrivo_fb) is high while
-ss < ref + ~0.1 V.
+The top cell wires the blocks in the order of the block diagram in README.md.
 
-Function:
+| port | direction | carries |
+|---|---|---|
+| VIN | supply | 3.0-3.6 V from the buck converter |
+| GND | supply | ground |
+| VOUT | output | the regulated 1.8 V, into the off-chip 1 uF |
+| VREF | input | the 1.2 V reference |
+| EN | input | enable, a CMOS level of 0 or VIN |
+| TRIM0..TRIM3 | input | the trim code, CMOS levels of 0 or VIN |
 
-Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
-units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
-follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
-Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
+Two 0 V sources break the loops where Tian's injection goes in: vprb_fb between the divider tap
+and the amplifier's fb input (the main loop), vprb_lim between the limiter's output and vea (the
+limit loop, R13). They are wires in the product and in the layout. vg and fb carry wire
+estimates until these nets are drawn: 0.1 pF for ~600 um of met2/met3 from the follower to the
+pass array and the replica, and 0.05 pF for ~300 um from the divider tree to the input pair.
 
-Clamp (R2): ss is held to at most fb + ~30 mV. A PMOS pair compares fb (MPCB) with the lower of
-ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
-zone of 0.55 of the 1 uA tail (MNZ), is mirrored 1:10 (MND:MNS) into ss. Measured slope of the
-pair ~70 mV per e-fold (W=8 L=2 at 0.5 uA, benches/blocks/ss_clamp.sp), so the sink starts at
-ss - fb ~ 70 mV x ln(0.55/0.45) = 14 mV and equals the 0.5 uA ramp at ln(0.6/0.4) -> 28 mV: ss
-waits for fb. At the start the amplifier (equal ss and fb widths) sees those ~28 mV, ~4 uA of
-its 12 uA, so it brings vea down without railing. In regulation fb = ref against the wider MPCC:
-the fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
-current limit); ss then falls to fb + ~28 mV and VOUT comes back on a ramp.
-ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
-charges on to vin, far above ref.
+## shrivo_ea
 
-Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
-as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
-~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working voltage. The
-pull-down is 40 x (1 uA - replica current), capped at 31-60 uA, so it tapers as vea nears the
-level. A reset-dominant latch (charged) then releases ss and x together; only bgood low clears
-it. Held, the pre-charge is not a DC solution: the pull-down's equilibrium (replica >= 0.7 uA
-against the amplifier's 12 uA) is past the trip. The stack stays closed while start is high.
+A PMOS-input folded cascode with two positive inputs.
 
-Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
-ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
-limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us.
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| gnd | supply | ground |
+| bgood | input | high once the bias runs; low pulls vea to vin |
+| ib | input | 1 uA sink from shrivo_bias, held by the diode XMB0 and mirrored from it |
+| ref | input | positive input, the reference |
+| ss | input | positive input, the soft-start ramp; the lower of ref and ss wins |
+| fb | input | negative input; vea rises when fb is above the lower of ref and ss |
+| vea | output | to the buffer's follower and the tracking branch |
 
-Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
-vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
-stack tens of uA while start is high.
+The ref and ss devices sit in parallel on the same side of the pair, so the lower gate takes the
+tail. The folded cascode leaves room for the tail on a 3.0 V input: it needs 0.3 V above 1.2 V
+plus a Vsg of 1.20 V at ss_cold (R1). The cascodes run in weak inversion (gm/ID ~18) and the
+sinks at a Vds of ~0.15 V, so vea swings down to ~0.25 V; cascodes of 1 um length bound the
+output resistance, for a gain of 60-70 dB.
 
-Tables: sizing/tables/{pfet,nfet}_L2_tt.csv; junctions W*0.29 / 2*(W+0.29) a finger.
+Budget (tt): tail 16 uA, the top mirror 2 x 4 uA, three 1 uA bias branches and the 1 uA ib, ~28
+uA of the 40 uA line. gm is 0.14 mS (8 uA a side at gm/ID 17.8), held over the corners by weak
+inversion, which the 40 uA class amplifier needs (R6). vea sinks at most 12 uA, so the limiter's
+full scale overrides it (R4). With bgood low XMPU pulls vea to vin (R3); the amplifier is
+unbiased then.
+
+The soft-start devices have the reference devices' width. At the start the amplifier then sees
+only the soft-start clamp's offset, ~4 uA of its sink, and does not rail. A built-in ss offset
+(twice the width) was dropped: it sat above the clamp's onset (doc/failures.md, A1).
+
+## shrivo_buf
+
+The buffer between the amplifier and the pass device's gate.
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| gnd | supply | ground; the follower's drain |
+| bgood | input | low pulls vg to vin, the pass device off (R3) |
+| ib | input | 1 uA sink from shrivo_bias, mirrored 1:25 |
+| vea | input | the follower's gate |
+| vg | output | the pass device's gate, ~14 pF |
+
+A PMOS source follower in its own n-well, tied to its source so it has no body effect, is
+biased by 25 uA from vin plus a share of the load. XMSEN is one finger of the pass device drawn
+as a diode into vg (1:1000): it adds I_load / 1000 to the follower current, 32 uA at 32 mA, and
+its 1/gm to vin ties vg to vin at the ripple frequency, which raises k.
+
+Budget (tt): 25 uA at no load; 57 uA at 32 mA with gm(follower) 0.63 mS (>= 0.5 mS), so the vg
+pole, (gm_F + gm_sen) / 14 pF, sits near 10 MHz, at least 3x the loop's crossing at every load
+(R6). Vsg of the follower is at most 1.25 V at 40 mA (65 uA) at ss_cold (R1).
+
+## shrivo_pass
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | source and n-well |
+| vg | input | gate, from the buffer |
+| vout | output | drain, VOUT |
+
+The width comes from the 3.0 V dropout case (pfet_L0.5_ss at |Vds| = 1.2 V): 40 mA at ss, -40 C,
+needs at most 2.9 uA/um for a Vsg of 1.30 V (R1), hence 14 mm. At tt and 32 mA gm/ID is 9.2 and
+gm 0.29 S, the gm of the rejection budget (doc/loop.md). The device is 1000 equal fingers of
+W=14 L=0.5, so one more finger is an exact 1:1000 copy: the limiter's replica, the buffer's load
+sense and the soft-start's pre-charge replica are each such a finger, drawn as their own
+instances for their own mismatch draws.
+
+## shrivo_track
+
+The pole-zero tracking branch.
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| vg | input | the pass device's gate, which biases M_z with the load |
+| vea | inout | the amplifier's output node, C_z's top plate |
+| release | input | from shrivo_ss; low holds x at vin during the start pre-charge |
+
+The order is VIN - (M_z || R_p) - x - C_z - vea (R8). R_z = M_z || R_p sets the zero
+1/(2 pi R_z C_z) and, with C(vea), the vea pole at every load. M_z is four units of the pass
+device's length in series with gate vg, so its threshold is the pass device's and its resistance
+falls as the load rises: R_z is ~60 kOhm at 32 mA (benches/blocks/track_rz.sp). R_p, 1.0 MOhm,
+bounds R_z at light load (R5); it is the low end of 1-1.5 MOhm because the vea pole at 0.1 mA is
+R_p C(vea), ~100 kHz, and must stay at least 3x the ~25 kHz crossing there. C_z, 25.5 pF, makes
+the dominant pole with the amplifier's output resistance. Its bottom plate is on x, drawn over
+a met2 shield at vin whose ~1.3 pF to vin comes from the extraction. C_vea, 0.3 pF from vea to
+vin, ties vea to vin at 2 MHz, so vg carries the ripple and Vsg(pass) does not (R7). The branch
+carries no DC current.
+
+During the start, release low holds x at vin while vea is brought down, so C_z starts at its
+working voltage (R10).
 
 ## shrivo_fb
 
-
-Ports: vin gnd vout start t0 t1 t2 t3 fb
-
-start   VIN-domain flag from shrivo_ss, high while ss < ref + ~0.1 V: enables the NMOS halves.
-
-t0..t3  trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each code step raises VOUT 0.4 %.
-
-fb      the selected tap, to the error amplifier's fb input (no DC load).
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN, for the trim-pin buffers |
+| gnd | supply | ground |
+| vout | input | VOUT, the divider's top |
+| start | input | VIN-domain flag from shrivo_ss, high while ss < ref + ~0.1 V: enables the NMOS halves |
+| t0..t3 | input | trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each step raises VOUT 0.4 % |
+| fb | output | the selected tap, to the amplifier's fb input (no DC load) |
 
 Divider: 93 unit-equivalents of the shared res_high_po unit (w=0.69 l=10, ~4.9 kOhm): 456 kOhm,
 3.9 uA at 1.8 V (budget ~5 uA; units >= 1 kOhm). From gnd: 60 units, one quad (4 units in
@@ -91,3 +161,128 @@ capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
 Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases),
 and two start-gated drives for the NMOS gates.
 
+## shrivo_bias
+
+A beta multiplier with a DC start-up and the bgood flag.
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| gnd | supply | ground |
+| en | input | CMOS level 0 / vin; low turns every current off (< 10 nA) and bgood low |
+| bgood | output | VIN-domain logic, high only once the core current flows |
+| ib_ea, ib_buf, ib_lim, ib_ss | output | 1.0 uA sinks (tt), each its own NMOS copy; each client holds a diode PMOS at its port |
+
+The core is an NMOS beta multiplier, MN1 (1x) and MN2 (4x) over a resistor of res_high_po
+units, under a 1:1 PMOS mirror; I = VT ln 4 / R in weak inversion, plus a moderate-inversion
+share. The start-up (R3, R9) senses the core current on node s: a weak long PMOS pulls s to
+vin, and MS2, a copy of MN1, pulls it down. While the core carries no current s is high and MS3
+pulls the PMOS gate line pg down, so the zero-current state is not a DC solution, and a .op with
+en high lands in the running state. en low resets the core (pg to vin, ng to 0) and opens MS3's
+path through MS4, so the start-up re-arms at every rise of en. bgood = not s: it goes high once
+MS2 sinks more than the pull-up, at ~25 % of the nominal current.
+
+Budget (tt): the core 2 x 1 uA, the four outputs 4 x 1 uA and the sense pull-up ~0.3 uA, ~6.3 uA
+against the architecture's 8 uA.
+
+## shrivo_ss
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| gnd | supply | ground |
+| bgood | input | from shrivo_bias; low holds ss at 0 and clears the pre-charge latch |
+| ib | input | 1 uA sink from shrivo_bias (ib_ss), biasing the OTA and the clamp |
+| ref | input | VREF |
+| fb | input | the divider tap, for the clamp |
+| vea | inout | the amplifier's output, pulled down by the pre-charge |
+| ss | output | the ramp, the amplifier's second reference input |
+| release | output | VIN-domain, to shrivo_track's hold switch; high once the pre-charge is done |
+| start | output | VIN-domain, to shrivo_fb; high while ss < ref + ~0.1 V |
+
+The architecture lists no ib on this cell but gives shrivo_bias an ib_ss output, which is taken
+here. ss feeds the error amplifier's second reference input (the lower of ref and ss sets the
+output), so VOUT follows the ramp up to 1.8 V.
+
+Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
+units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
+follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
+Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
+
+Clamp (R2): ss is held to at most fb + ~38 mV. A PMOS pair compares fb (MPCB) with the lower of
+ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
+zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:20 (MND:MNS) into ss.
+benches/blocks/ss_clamp.sp at tt puts the sink's onset at ss - fb = 29 mV and its balance with
+the ramp current at 38 mV: ss waits for fb. In regulation fb = ref against the wider MPCC: the
+fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
+current limit); ss then falls to the clamp's level above fb and VOUT comes back on a ramp.
+ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
+charges on to vin, far above ref.
+
+Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
+as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
+~0.5 mA, while x of shrivo_track is held at vin, so C_z starts at its working voltage. The
+pull-down is 40 x (1 uA - replica current), capped at 31-60 uA, so it tapers as vea nears the
+level. A reset-dominant latch (charged) then releases ss and x together; only bgood low clears
+it. Held, the pre-charge is not a DC solution: the pull-down's equilibrium (replica >= 0.7 uA
+against the amplifier's 12 uA) is past the trip. The stack stays closed while start is high.
+
+Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
+ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
+limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us.
+
+Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
+vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
+stack tens of uA while start is high.
+
+## shrivo_ilim
+
+The current limiter: a 1:1000 replica of the pass device whose current, over a threshold set
+from VREF, lifts vea (R4).
+
+| port | direction | carries |
+|---|---|---|
+| vin | supply | VIN |
+| gnd | supply | ground |
+| bgood | input | low pulls g6 to vin, the output off |
+| ib | input | 1 uA sink from shrivo_bias (ib_lim) |
+| ref | input | VREF, for the thresholds |
+| vg | input | the pass device's gate, the replica's gate |
+| vout | input | VOUT, the level the replica's drain is held to |
+| vea | output | current into the amplifier's output node, through vprb_lim |
+
+Sense: the replica MR is held at the pass device's drain voltage by A1 and the cascode MC, so it
+carries I_load / 1000 into the sense resistor RS; the sense node s follows the load. In a short
+A1 rails and vc rests at 0 V, so rd sits at Vsg(MC), ~1.15 V, the higher of the two, and the
+replica stays saturated and still senses the load.
+
+Threshold: 16 equal segments from ref put vt at 5/16 VREF (0.375 V) and the clamp's tap rt7 at
+9/16 VREF (1.8 vt). The threshold sits between two rows that move together: the onset at ss_hot
+(>= 44 mA) and the current into 1 Ohm at ff_cold, where a release from a short starts (<= 100
+mA). Their ratio is 2.23 against the 2.27 that the rows allow; 4/14 of VREF put the onset at
+39.9 mA, 5/15 the release at 105.4 mA (doc/failures.md, F10).
+
+Lag (R14): without it the loop gain (43.8 dB, pole ~4 kHz) flattens at 12-13 dB from the
+tracking zero 1/(2 pi R_z C_z), ~150 kHz, to ~2 MHz, where vea is R_z and the gain is
+G_lim R_z gm(pass), and it crossed at 8.6 MHz among the vg and g6 poles. R_f C_f (476 kOhm into
+3.64 pF) puts a pole p_f at 92 kHz, below that zero: the gain falls at -20 dB/decade to
+f_c ~ 4.5 p_f ~ 0.4 MHz, where the phase is -90 - atan(f_c/p_f) + atan(f_c/z) - ~15 (poles from
+2 MHz) ~ -112 deg. The DC gain, and with it the knee of the limit, is unchanged. The sense node
+never rails, so the lag slews nothing, but it delays the answer to a step by ~0.3 R_f C_f
+(0.5 us); the fast clamp covers shorts.
+
+A2 compares the filtered sense with vt. A dead zone of 0.5 uA takes the vt side's first quarter
+of the tail, so the weak-inversion tail's leakage at 125 C (2-4 uA into vea at 30-40 mA, which
+the amplifier sank only with a 16-29 mV input error) does not reach the output (F1). Over the
+dead zone the vt side's current is mirrored 1:10 into vea by MP6:MP7, a full scale of
+10 x (2 - 0.5) uA = 15 uA, above the amplifier's sink.
+
+Fast clamp: unfiltered s against rt7. While the limit acts s sits near vt, 0.19 V below rt7, and
+the clamp's own 0.25 uA dead zone takes its leakage (at 125 C the rt7 side carried 24 nA, 2 %,
+which through MP7 made 40 % of the limiter's output there, F9), so it adds no unfiltered path to
+the loop. In a short s runs far past the lagging node and the clamp pulls g6 at once: without
+it a 1 Ohm short at ff_cold drew 280 mA for 0.7 us while C_f charged (F8). Its 2 uA tail gives
+17.5 uA over the dead zone; with 1 uA the short's peak was 221 mA.
+
+Every mirror is drawn of equal fingers, or as the diode's width at twice its length for half the
+current (F5).
