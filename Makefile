@@ -1,11 +1,3 @@
-# Shrivo: the regulator's benches and its sign-off.
-#   make sim    the regulator's benches at tt through `signoff sim`, printing their figures
-#   make test   pytest, the core's GDS, then `signoff run` on signoff/shrivo_core.toml and
-#               signoff/shrivo.toml; prints signoff/pending; fails on SIGNOFF FAIL or ERROR
-#   make tables the gm/ID tables (sizing/gmid.py)
-#   make readme the README's table of results from the last sign-off run
-#   make layout the core's GDS (layout/core.py) in build/gds
-#   make plot   the core's layout picture, doc/core_layout.png
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml

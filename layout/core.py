@@ -130,8 +130,7 @@ def row(lay, x, yd, units, kind, bulk, well=True):
         feats += f
         xs += UNIT_GAP
     x_end = xs - UNIT_GAP
-    # guard ring of taps around the row (latch-up: no diffusion 15 um from a tap), contact at
-    # its lower left corner
+    # tap ring, contacted at its lower left corner; no diffusion may sit 15 um from a tap (latch-up)
     t0, t1 = x - 2.0, x_end + 1.5
     b0, b1 = yd - 1.5, yd + wmax + 1.4
     ring(lay, t0, b0, t1, b1, "n" if kind == "p" else "p")
@@ -140,7 +139,7 @@ def row(lay, x, yd, units, kind, bulk, well=True):
     feats.append(("sd", bulk, tx, yd - 1.1))
     if kind == "p" and well:
         lay.box("nwell", t0 - 1.0, b0 - 1.0, t1 + 1.0, b1 + 1.0)
-    # buses: one a net that needs one (more than one feature, or a spine)
+    # buses, for nets of more than one feature or with a spine
     sd_nets, gate_nets = [], []
     for kind_, net, _, _ in feats:
         group = sd_nets if kind_ == "sd" else gate_nets
@@ -312,8 +311,8 @@ def shrivo_track():
     # vin rail from the spine to the shield
     y_rail = y_row_top + 1.5
     lay.bus("vin", y_rail, x, x + 3)
-    # r_p: 21 segments over an n-well at vin, in series from vin (first, bottom) to x (last, top)
-    # the marker (66/13) is 0.16 um longer than the body, and its length is the extracted l
+    # r_p: 21 segments over an n-well at vin, in series from vin (bottom) to x (top)
+    # draw the marker (66/13) 0.16 um longer than the body: its length is the extracted l
     length = 100.0
     ry0 = y_rail + 3.0
     rx0 = x + 3.0

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The README's tables of results, written from the last sign-off run's spec/values.csv files."""
 import csv
 import datetime
 import os

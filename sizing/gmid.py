@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the SKY130 g5v0d10v5 devices, from ngspice sweeps, and the look-up used to size Shrivo.
-
-    python3 sizing/gmid.py            # runs the sweeps and writes sizing/tables/*.csv
-    python3 sizing/gmid.py --check    # only says whether the kit, ngspice and models are found
-
-Each table is one device, one length, one corner: a DC sweep of |Vgs| from 0 to 3.3 V at
-|Vds| = 1.2 V (about where the error amplifier, follower and pass device sit), Vsb = 0,
-W = 10 um, single finger. Columns: vgs (V, magnitude), id (A), gm (S), gds (S), cgg (F),
-gm_id (1/V), id_w (A/um), gm_gds, ft (Hz). A committed table says in its first line that it is
-generated and by what.
-
-The look-up (class Table) interpolates against gm/ID on the branch where gm/ID falls with Vgs
-(from weak towards strong inversion), which is the branch a designer sizes on.
-"""
+"""gm/ID tables of the SKY130 g5v0d10v5 devices, from ngspice sweeps, and the look-up used to size Shrivo."""
 import argparse
 import os
 import shutil
@@ -29,7 +16,7 @@ DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g
 LENGTHS = [0.5, 1.0, 2.0, 4.0]
 CORNERS = [("tt", 27), ("ss", -40), ("ff", 125)]
 W_UM = 10.0
-VDS = 1.2
+VDS = 1.2  # about where the error amplifier, follower and pass device sit
 COLUMNS = ["vgs", "id", "gm", "gds", "cgg", "gm_id", "id_w", "gm_gds", "ft"]
 
 
@@ -64,7 +51,7 @@ def name(dev, length):
 
 
 def deck(lib, corner, temp, outfile):
-    """One deck a corner: eight devices, gate and drain swept together by magnitude."""
+    """eight devices a deck, gate and drain swept together by magnitude"""
     lines = [f"gm/ID sweep {corner} {temp}C", f'.lib "{lib}" {corner}', f".temp {temp}",
              ".option scale=1e-6", "VG g 0 0", f"VD d 0 {VDS}"]
     saves = []
@@ -89,7 +76,7 @@ def deck(lib, corner, temp, outfile):
 
 
 def parse(outfile):
-    """wrdata writes (x, y) pairs for each vector; return vgs and one array a vector."""
+    """wrdata writes an (x, y) pair for each vector"""
     data = np.loadtxt(outfile)
     if data.ndim != 2 or data.shape[0] < 300:
         raise SetupError(f"{outfile}: sweep output is short or unreadable")
@@ -132,7 +119,7 @@ def sweep(jobs=3):
 
 
 def write_tables(results, folder=TABLES):
-    """Write every table to a scratch folder first, so a failure leaves no partial set."""
+    """write every table to a scratch folder first, so a failure leaves no partial set"""
     os.makedirs(os.path.dirname(folder), exist_ok=True)
     scratch = tempfile.mkdtemp(dir=os.path.dirname(folder))
     try:
@@ -150,7 +137,7 @@ def write_tables(results, folder=TABLES):
 
 
 class Table:
-    """Look-up on one table: given gm/ID, the other quantities at that bias."""
+    """look-up on the branch where gm/ID falls with Vgs, the branch a design is sized on"""
 
     def __init__(self, path_or_array):
         t = np.loadtxt(path_or_array, delimiter=",") if isinstance(path_or_array, str) else np.asarray(path_or_array)
@@ -170,7 +157,6 @@ class Table:
         self.gmin = float(g[keep][-1])
 
     def at(self, gm_id, what):
-        """Value of column `what` at a gm/ID on the falling branch."""
         if not (self.gmin <= gm_id <= self.gmax):
             raise ValueError(f"gm/ID {gm_id} outside the table's {self.gmin:.2f}..{self.gmax:.2f}")
         x = self.col["gm_id"][self.sel][::-1]
@@ -178,7 +164,6 @@ class Table:
         return float(interp1d(x, y)(gm_id))
 
     def size(self, gm_id, current):
-        """Width (um), gm, gds, Vgs and fT for a current at a gm/ID."""
         id_w = self.at(gm_id, "id_w")
         return {"w_um": current / id_w, "gm": gm_id * current, "gds": gm_id * current / self.at(gm_id, "gm_gds"),
                 "vgs": self.at(gm_id, "vgs"), "ft": self.at(gm_id, "ft")}

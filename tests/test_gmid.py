@@ -1,4 +1,3 @@
-"""Tests of the gm/ID look-up (sizing/gmid.py) on tables whose answers are known by construction."""
 import os
 import sys
 
@@ -10,8 +9,8 @@ import gmid  # noqa: E402
 
 
 def known_table():
-    """gm/ID falls linearly from 25 at vgs=0.2 to 5 at vgs=1.2; every other column is a
-    simple function of vgs, so the look-up's answers can be written down."""
+    """gm/ID falls linearly from 25 at vgs=0.2 to 5 at vgs=1.2; the other columns are simple
+    functions of vgs"""
     vgs = np.linspace(0.0, 1.2, 121)
     gm_id = np.where(vgs < 0.2, 5 + 100 * vgs, 25 - 20 * (vgs - 0.2))  # rises, peaks at 0.2 V, falls
     idd = 1e-6 * np.exp(vgs)  # only needs to be positive

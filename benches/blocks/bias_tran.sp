@@ -1,10 +1,10 @@
-bias_tran: shrivo_bias start-up on en rising, en low (all off), and re-arm on a second en rise
-* en: low to 5 us, high 5-60 us, low 60-80 us, high again from 80 us (the re-arm). Client loads as
-* in bias_op. t_bgood_us: from en crossing vin/2 to bgood crossing vin/2.
+shrivo_bias start-up, en low and re-arm
 .include cells/shrivo_bias.spice
 VDD vin 0 {vdd}
+* en high at 5 us, low at 60 us, high again at 80 us
 VEN en 0 PWL(0 0 5u 0 5.1u {vdd} 60u {vdd} 60.1u 0 80u 0 80.1u {vdd})
 X1 vin 0 en bgood ea buf lim ss shrivo_bias
+* client loads
 VPEA ea pea 0
 VPBUF buf pbuf 0
 VPLIM lim plim 0

@@ -1,5 +1,4 @@
-buf_op: shrivo_buf driving shrivo_pass: follower current, gm and Vsg at no load and at 32 / 40 mA
-* vout held at 1.8 V by a source; vea is searched (dc) for the pass current, as the loop would set it.
+shrivo_buf driving shrivo_pass at no load, 32 mA and 40 mA
 .include cells/shrivo_buf.spice
 .include cells/shrivo_pass.spice
 VIN vin 0 dc {vdd}
@@ -12,6 +11,7 @@ VOUT vout 0 1.8
 .control
 set num_threads=1
 save vg vea vin vout#branch vin#branch @m.xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5[gm]
+* vea swept for the pass current, as the loop would set it
 dc vea 0.2 2.4 0.002
 let ip = vout#branch
 let iff = @m.xbuf.xmf.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -26,7 +26,7 @@ meas dc buf_gm_noload_s find gmf when ip = 5e-6
 meas dc buf_gm_32m_s find gmf when ip = 32e-3
 meas dc buf_vsg_40m_v find vsgf when ip = 40e-3
 meas dc buf_vg_40m_v find v(vg) when ip = 40e-3
-* safe state: bgood low, bias sinks off, vea at vin (the amplifier's safe state)
+* safe state
 alter vbg dc = 0
 alter ib dc = 0
 alter vea dc = $&v(vin)

@@ -1,22 +1,22 @@
-ea_ol: shrivo_ea alone, open loop: operating point, gain, gm, output swing, input noise, safe state
-* ref 1.2 V, ss parked at vin; fb set by a DC search to where vea = 1.2 V (mid-range, the regulation
-* point at ~10 mA); vea loaded by the follower-like 0.5 pF and nothing resistive (C_z blocks DC).
+shrivo_ea open loop
 .include cells/shrivo_ea.spice
 VIN vin 0 dc {vdd}
 VBG bgood 0 dc {vdd}
 IB ib 0 1u
 VREF ref 0 1.2
+* ss parked at vin
 VSS ss vin 0
 VFB fb 0 dc 1.2 ac 1
 XEA vin 0 bgood ib ref ss fb vea shrivo_ea
+* follower gate; nothing resistive, since C_z blocks DC
 CL vea 0 0.5p
-* second copy with its output held at 1.2 V by a 0 V-AC source: its AC current is gm
+* gm copy: output held at 1.2 V, its AC current is gm
 XEA2 vin 0 bgood ib2 ref ss fb vea2 shrivo_ea
 IB2 ib2 0 1u
 VO2 vea2 0 1.2
 .control
 set num_threads=1
-* operating point check: bias and supply current in band
+* operating-point check
 op
 let itot = -vin#branch / 2
 let vt = v(xea.t)
@@ -25,7 +25,7 @@ if (itot < 20e-6) | (itot > 40e-6)
   echo "ERROR: supply current out of band: $&itot"
   quit 1
 end
-* swing and the balance point
+* swing and balance point
 dc vfb 1.0 1.4 0.0001
 meas dc fbbal find v(fb) when v(vea) = 1.2
 meas dc vea_lo find v(vea) at = 1.1
@@ -34,7 +34,7 @@ let os_mv = (fbbal - 1.2) * 1000
 echo "ea_offset_sys_mv = $&os_mv"
 echo "ea_vea_min_v = $&vea_lo"
 echo "ea_vea_max_v = $&vea_hi"
-* the floor at the 20 uA limit of the headroom case: sinking from vea with fb 20 mV low
+* balance point: gain, gm and noise
 alter vfb dc = $&fbbal
 op
 let iq = -vin#branch / 2

@@ -1,9 +1,8 @@
-fb_codes: shrivo_fb ratio fb/vout at each of the 16 codes, divider current, fb flatness in frequency
-* vout held at 1.8 V; the EA input pair is stood in for by 0.45 pF at fb (estimate, bench only).
-* The code is a swept source; B-sources turn it into the four pin levels (0 / vin).
+shrivo_fb at each trim code
 .include cells/shrivo_fb.spice
 VDD vin 0 {vdd}
 VOUT vout 0 1.8 ac 1
+* code to pin levels
 VCODE code 0 8
 BT0 t0 0 V = (floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2)) * v(vin)
 BT1 t1 0 V = (floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4)) * v(vin)
@@ -11,13 +10,14 @@ BT2 t2 0 V = (floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8)) * v(vin)
 BT3 t3 0 V = floor((v(code) + 0.5)/8) * v(vin)
 * start low, as in regulation: the PMOS halves alone carry the taps
 X1 vin 0 vout 0 t0 t1 t2 t3 fb shrivo_fb
+* amplifier input pair, estimate
 CEA fb 0 0.45p
 .control
 set num_threads=1
 op
 let idiv_ua = -1e6*i(VOUT)
 let r8 = v(fb)/v(vout)
-* operating-point check at code 8: divider current in band, ratio near 2/3, trim pins at levels
+* operating-point check at code 8
 if (idiv_ua < 3) | (idiv_ua > 6) | (abs(r8 - 0.6667) > 0.003) | (v(t3) < 0.9*v(vin))
   echo "ERROR: divider operating point out of band"
   print idiv_ua r8
@@ -25,11 +25,11 @@ if (idiv_ua < 3) | (idiv_ua > 6) | (abs(r8 - 0.6667) > 0.003) | (v(t3) < 0.9*v(v
 end
 let ratio8_err_ppm = 1e6*(r8*1.5 - 1)
 print idiv_ua ratio8_err_ppm
-* one .op per code (a .dc sweep of the code source left the high-impedance tree nodes short of
-* convergence at some codes, ~0.1 % off, so each code gets its own operating point)
+* run one .op per code: a .dc sweep of the code left the tree's high-impedance nodes ~0.1 % short
+* of convergence at some codes
 set smin = 1
 set smax = 0
-* the counter is a variable, not a vector: each op opens a new plot, where a vector is not found
+* keep the counter a variable, not a vector: each op opens a new plot, where a vector is not found
 set k = 0
 while $k < 16
   alter VCODE dc = $k
@@ -55,7 +55,7 @@ let step_pct_min = $smin
 let step_pct_max = $smax
 let span_pct = $prev - $first
 print step_pct_min step_pct_max span_pct
-* fb/vout against frequency at code 8 (compensated divider: flat when C_ff/C(fb) matches 2/3)
+* flatness at code 8
 alter VCODE dc = 8
 ac dec 5 1k 100meg
 let g = mag(v(fb))

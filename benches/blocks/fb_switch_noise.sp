@@ -1,23 +1,20 @@
-fb_switch_noise: thermal noise of one ON trim-tree switch, three kinds, against 4kT/R_on
-* Each switch sits between two 1.2 V sources (the tap voltage, Vds = 0, no DC current, as in the
-* tree); the short-circuit noise current is read through a 0 V probe and a noiseless CCVS (1 V/A).
-* Expected for a passive switch: i_n = sqrt(4kT/R_on), R_on = 1/gds at Vds = 0, read from .op.
-* Switch sizes are those of the tree's first cut: W = 4 um, L = 0.5 um.
+thermal noise of one closed trim-tree switch
 VDD vin 0 {vdd}
 VA a 0 1.2 ac 1
-* the temperature of the run, for 4kT
+* run temperature, for 4kT
 BTK tk 0 V=temper
-* case N: NMOS, gate at vin, body at gnd
+* each switch between two 1.2 V sources, read through a 0 V probe and a 1 V/A CCVS
+* nmos, gate at vin
 XN a vin bn 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VBN bn pn 0
 VPN pn 0 1.2
 HN on 0 VBN 1
-* case P: PMOS, gate at gnd, its own n-well tied to the tap side (a)
+* pmos, gate at gnd, own n-well
 XP a 0 bp a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VBP bp pp 0
 VPP pp 0 1.2
 HP op 0 VBP 1
-* case T: transmission gate (the NMOS of case N beside the PMOS of case P)
+* transmission gate
 XTN a vin bt 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP a 0 bt a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VBT bt pt 0
@@ -30,7 +27,7 @@ let gn = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let gp = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gtg = @m.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let kt4 = 4*boltz*(v(tk)+273.15)
-* operating-point check: no DC current through any switch (Vds = 0)
+* operating-point check
 let idc = abs(i(VBN)) + abs(i(VBP)) + abs(i(VBT))
 if idc > 1e-9
   echo "ERROR: DC current through a switch"
@@ -44,8 +41,7 @@ let in_expect_p_pa = 1e12*sqrt(kt4*gp)
 let in_expect_tg_pa = 1e12*sqrt(kt4*gtg)
 print ron_n_ohm ron_p_ohm ron_tg_ohm
 print in_expect_n_pa in_expect_p_pa in_expect_tg_pa
-* thermal region: 1 MHz. onoise_spectrum is the current noise (A/rtHz) through the probe (1 V/A);
-* the per-device lines are each generator's share (ptspersum 1 keeps them): .id is the channel.
+* 1 MHz, against sqrt(4kT/R_on); ptspersum 1 keeps each generator's share, .id the channel's
 noise v(on) VA lin 2 1e6 1.01e6 1
 setplot noise1
 let in_sim_n_pa = 1e12*onoise_spectrum[0]

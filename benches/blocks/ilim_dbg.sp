@@ -1,28 +1,24 @@
-ilim_limit: static limit of shrivo_ilim with the pass device and a behavioural rest of the loop
-* Prints: vout_10ma, ilim_ua_10ma (limiter current into vea at 10 mA), vrd_10ma, limit_ma (load at
-* which VOUT is 2% below its 10 mA value), short_ma (1 Ohm), ilim_ua_short, vrd_short, iq_ua
-* (limiter current from vin at no load, ib included).
+shrivo_ilim node and device listing at 36 Ohm and 1 Ohm
 .include cells/shrivo_pass.spice
 .include cells/shrivo_ilim.spice
 .param rl=180
 Vvin vin 0 {vdd}
 Vref ref 0 1.2
 Vbg bgood 0 {vdd}
-* bias stand-in: ideal 1 uA sink at ib
+* bias stand-in
 Iib ib 0 1u
-* limiter supply probe (its quiescent current)
+* limiter supply probe
 Vlq vin vinl 0
 Xlim vinl 0 bgood ib ref vg vout vea_l shrivo_ilim
-* probe of the limiter's current into vea
+* limiter output probe
 Vp vea_l vea 0
 Xpass vin vg vout shrivo_pass
-* error amplifier stand-in: gm 0.1 mS from (fb - 1.2 V), output current limited to +-20 uA,
-* 30 MOhm and 25 pF to vin at vea; its sink fades below vea = 0.25 V (the amplifier's 0.2 V floor)
+* amplifier stand-in: 0.1 mS, +-20 uA, 30 MOhm and 25 pF to vin; its sink fades below 0.25 V
 Efb fb 0 vout 0 0.6666667
 Bea vin vea I = max(-20u*max(0, min(1, (v(vea)-0.15)/0.1)), min(20u, 1e-4*(v(fb)-1.2)))
 Rea vea vin 30Meg
 Cea vea vin 25p
-* follower stand-in: vg = vea + 1.0 V (not above vin), 2 kOhm output
+* follower stand-in
 Bfol vgi 0 V = min(v(vea)+1.0, v(vin))
 Rfol vgi vg 2k
 Cout vout co 1u
@@ -41,10 +37,10 @@ op
 print v(vout) v(vea) v(vg) v(xlim.rd) v(xlim.s) v(xlim.vt) v(xlim.t2) v(xlim.db) v(xlim.g6) v(xlim.vc) v(xlim.o1) vp#branch
 print @m.xlim.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmn4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlim.xmp6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmp7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmpsw.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlim.xmr.msky130_fd_pr__pfet_g5v0d10v5[id]
 quit
-
+* not reached: the measurements of ilim_limit.sp
 set num_threads=1
 save vout vea vg xlim.rd xlim.s xlim.vc vp#branch vlq#branch
-* operating point at 10 mA: the regulator must regulate, the limiter must be idle
+* operating-point check at 10 mA
 op
 let vnom = v(vout)
 let vlow = 0.98*vnom
@@ -63,12 +59,12 @@ if ilq > 2
   echo "ERROR: limiter active at 10 mA"
   quit 1
 end
-* no load: quiescent current of the limiter
+* quiescent current
 alter Rload resistance = 1e9
 op
 let iq = vlq#branch*1e6
 echo "iq_ua = $&iq"
-* load raised by lowering Rload from 60 to 5 Ohm
+* limit
 dc Rload 60 5 -0.05
 display
 meas dc rlim find res-sweep when v(vout)=$vn fall=1

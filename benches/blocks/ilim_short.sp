@@ -1,4 +1,4 @@
-Shrivo regulator into a short: the limiter's nodes with VOUT loaded by 1 Ohm and by 10 Ohm
+Shrivo regulator limiter nodes down to a 1 Ohm load
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice

@@ -1,4 +1,4 @@
-Shrivo regulator into a 1 Ohm short and out of it: input current while the short is applied and after its release
+Shrivo regulator into a 1 Ohm short and out of it
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice
@@ -12,7 +12,7 @@ Shrivo regulator into a 1 Ohm short and out of it: input current while the short
 .include ../../../benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
-* the load: 180 Ohm (10 mA), 1 Ohm from 20 to 120 us (1 us edges), then 180 Ohm again
+* load: 10 mA, 1 Ohm from 20 to 120 us
 vrc   rc 0 pwl(0 180 20u 180 21u 1 120u 1 121u 180)
 vil   VOUT nl 0
 bload nl 0 i = v(nl) / v(rc)
@@ -20,7 +20,7 @@ bload nl 0 i = v(nl) / v(rc)
 .control
 set num_threads=1
 save v(VOUT) vvin#branch vil#branch v.xdut.vprb_lim#branch v(xdut.ss) v(xdut.vea) v(xdut.vg)
-* bounded: at most 30,000 steps of 10 ns
+* keep the step at 10 ns, which bounds the run to 30,000 steps
 tran 10n 300u 0 10n
 let iin = -vvin#branch
 meas tran short_peak_a max iin from=20u to=120u

@@ -1,4 +1,4 @@
-Shrivo regulator operating point against load: node voltages and the limiter's current into vea
+Shrivo regulator operating point against load
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice

@@ -1,13 +1,9 @@
-loopcore_tian: the core loop (shrivo_ea, shrivo_buf, shrivo_track, shrivo_pass) with an ideal divider
-* Two copies of the same loop in one netlist: copy a takes Tian's voltage injection (vpa ac 1), copy b
-* his current injection (ipb ac 1); one .ac gives both, so T is formed in one plot at each load.
-* Loading is kept: the break is between the divider tap (fbd, with C_ff) and the amplifier's fb pin.
-* Prints: vout_<load> (regulation, op), pm/ugf at 7 loads x 2 ESRs, then PSR at 32 mA, 3.0 V.
+core loop with an ideal divider, Tian's injection
 .include cells/shrivo_ea.spice
 .include cells/shrivo_buf.spice
 .include cells/shrivo_track.spice
 .include cells/shrivo_pass.spice
-* one copy of the loop; vout, the load and the output capacitor are outside (so alter reaches them)
+* one copy of the loop; keep the load and output capacitor outside, so that alter reaches them
 .subckt core vin vout fbd fbin vea vg
 XEA vin 0 vin ibea ref ss fbin vea shrivo_ea
 IBEA ibea 0 1u
@@ -15,19 +11,20 @@ XBUF vin 0 vin ibbuf vea vg shrivo_buf
 IBBUF ibbuf 0 1u
 XTR vin vg vea shrivo_track
 XP vin vg vout shrivo_pass
-* ideal divider 2/3, 360 kOhm (5 uA at 1.8 V), C_ff estimate 0.5 pF (~2x the fb node's 0.25 pF)
+* ideal divider, C_ff estimate
 RTOP vout fbd 120k
 RBOT fbd 0 240k
 CFF vout fbd 0.5p
-* estimated wire loads of the top cell
+* wire estimates
 CWG vg 0 0.1p
 CWE vea 0 0.05p
 CWF fbin 0 0.05p
 VREF ref 0 1.2
-* soft-start input parked at vin (its devices off): the reference alone sets the loop
+* ss parked at vin
 VSS ss vin 0
 .ends core
 VIN vin 0 dc {vdd} ac 0
+* two copies, so one .ac gives both of Tian's injections; the break at fb keeps the loading
 * copy a: voltage injection
 XA vin vouta fbda fbina veaa vga core
 VPA fbda fbina dc 0 ac 1
@@ -47,7 +44,7 @@ COUTB cb 0 1u
 set num_threads=1
 save vouta voutb veaa vga fbina fbinb vpb#branch vin
 let pmmin = 1000
-* regulation at 0.1 / 1 / 10 / 40 mA (operating point of copy a)
+* operating-point check
 foreach il 1e-4 1e-3 1e-2 4e-2
   alter @ila[dc] = $il
   alter @ilb[dc] = $il
@@ -93,7 +90,7 @@ foreach esr 0.005 0.05
   end
 end
 echo "pm_min_deg = $&pmmin"
-* PSR at 32 mA, 3.0 V, both ESRs (copy a, injection off); k = |v(vg)/v(vin)|
+* rejection at 32 mA, 3.0 V (copy a, injection off)
 alter vin dc = 3.0
 alter @vpa[acmag] = 0
 alter @vin[acmag] = 1

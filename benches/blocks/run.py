@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Run one block bench (a plain ngspice deck in benches/blocks/) at one corner of the specification.
-
-    python3 benches/blocks/run.py benches/blocks/ea_ac.sp tt
-
-Block benches are the designers' first-cut benches of a leaf cell on its own; the regulator's
-rows are judged by the decks in benches/ through signoff. The header written here loads the
-same model files, in the same order, that signoff's run header loads for the corner
-(process, resistor and capacitor parameters, temperature, supply), so a block bench and the
-sign-off see the same devices. The run folder is build/blocks/DECK_CORNER/; its log is run.log.
-A deck's `.include cells/...` lines are pointed at the project's cells/.
-"""
 import os
 import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-# name: (process, temp, vdd, res/cap) -- the five corners of signoff/shrivo.limits.toml
+# process, temp, vdd, res/cap; the first five are signoff/shrivo.limits.toml's corners
 CORNERS = {
     "tt": ("tt", 27, 3.3, "nom"),
     "ss_cold": ("ss", -40, 3.0, "high"),
@@ -33,6 +22,7 @@ CORNERS = {
 
 
 def header(corner):
+    """the model files that signoff's run header loads for the corner, in the same order"""
     proc, temp, vdd, rc = CORNERS[corner]
     if not os.environ.get("PDK_ROOT"):
         sys.exit("run.py: PDK_ROOT is not set; point it at the folder that holds sky130A")

@@ -1,5 +1,4 @@
-ss_flag: shrivo_ss alone: where the start flag falls (ss against ref) and where the pre-charge stops (vea)
-* bgood high, a 1 uA bias sink, ref 1.2 V, fb 0.5 V; ss and vea forced by sources.
+shrivo_ss start flag and pre-charge trip
 .include cells/shrivo_ss.spice
 VIN vin 0 dc {vdd}
 VBG bgood 0 dc {vdd}
@@ -7,19 +6,18 @@ IB ib 0 1u
 VREF ref 0 1.2
 VFB fb 0 dc 0.5
 VSS ss 0 dc 0
-* vea sits vdrop below vin
+* vea below vin
 VDROP vin vea dc 0
 XSS vin 0 bgood ib ref fb vea ss release start shrivo_ss
 .control
 set num_threads=1
-* start flag: ss swept through ref
+* start flag
 dc vss 1.0 1.6 0.001
 let half = 0.5*v(vin)
 meas dc ss_trip find v(ss) when v(start)=half fall=1
 let flag_offset_mv = 1000*(ss_trip - 1.2)
 echo "flag_offset_mv = $&flag_offset_mv"
-* pre-charge: vea swept down from vin with ss at 0 (start high, the replica stack closed); the trip
-* is where det falls through mid-rail, the replica carrying 0.5 uA
+* pre-charge trip, with start high
 alter vss dc=0
 dc vdrop 0 2.7 0.001
 let half = 0.5*v(vin)

@@ -1,4 +1,4 @@
-Shrivo start-up trace: ss, the tracking node x, fb, VOUT, vea and the input current against time
+Shrivo start-up trace
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice

@@ -1,6 +1,4 @@
-track_rz: R_z of shrivo_track (M_z || R_p) and C_z against the pass current
-* The pass device at vout = 1.8 V sets I(vg). vea is driven by 1 V AC; at 10 kHz the branch reads
-* Z = 1/(j w C_z) + R_z (C_par's 16 MOhm there is negligible): R_z = Re(Z), C_z = -1/(w Im(Z)).
+shrivo_track R_z and C_z against the pass current
 .include cells/shrivo_track.spice
 .include cells/shrivo_pass.spice
 VIN vin 0 dc {vdd}
@@ -15,6 +13,7 @@ foreach v 2.60 2.53 2.42 2.33 2.28 2.20 2.16
   alter vg dc = $v
   op
   let ipass = vout#branch
+  * Z = 1/(j w C_z) + R_z at 10 kHz
   ac lin 1 10k 10k
   let z = -1 / vea#branch
   let rz = real(z)

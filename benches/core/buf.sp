@@ -1,7 +1,4 @@
-Shrivo core: shrivo_buf alone, the vg pole with the follower at its 32 mA current
-* The pass device's gate is 14 pF on vg. vea is swept for 57 uA in the follower (25 uA from the
-* source plus the 32 uA share that the sense finger carries at 32 mA); the follower's drain is the
-* gnd port, so its current is the current into gnd. The pole is read from vea to vg.
+shrivo_buf vg pole at 32 mA
 .include cells/shrivo_buf.spice
 .param vdd=3.3
 vvin vin 0 dc {vdd}
@@ -9,12 +6,15 @@ vbg bgood 0 dc {vdd}
 ib ib 0 1u
 vea vea 0 dc 1.2 ac 1
 xbuf vin 0 bgood ib vea vg shrivo_buf
+* pass gate
 cgate vg 0 14p
 .control
 set num_threads=1
 save vin vg vea vvin#branch
 dc vea 0.2 2.4 0.001
+* read the follower as supply less ib: ngspice takes a node named gnd as ground, in a subcircuit too
 let ifol = -vvin#branch - 1u
+* 57 uA: 25 uA from the source and the sense finger's share at 32 mA
 meas dc vea_57u find v(vea) when ifol = 57u
 alter vea dc = $&vea_57u
 op

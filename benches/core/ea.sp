@@ -1,16 +1,16 @@
-Shrivo core: shrivo_ea alone, DC gain and unity-gain frequency into C_z and the follower's gate
-* ref 1.2 V, ss parked at vin; fb found by a DC sweep where vea = 1.2 V (the regulation point).
-* Load: C_z (25.5 pF) and C_vea (0.3 pF) to vin, the follower's gate (0.1 pF) to ground. R_z is
-* left out so that the crossing is gm over C: with it the gain flattens at gm R_z above the zero.
+shrivo_ea gain and unity-gain frequency
 .include cells/shrivo_ea.spice
 .param vdd=3.3
 vvin vin 0 dc {vdd}
 vbg bgood 0 dc {vdd}
 ib ib 0 1u
 vref ref 0 1.2
+* ss parked at vin
 vss ss vin 0
 vfb fb 0 dc 1.2 ac 1
 xea vin 0 bgood ib ref ss fb vea shrivo_ea
+* load: C_z, C_vea, the follower's gate
+* leave R_z out, so that the crossing is gm over C: with it the gain flattens at gm R_z
 cz vea vin 25.5p
 cvea vea vin 0.3p
 cgate vea 0 0.1p
@@ -21,7 +21,7 @@ dc vfb 1.1 1.3 0.0001
 meas dc fb_bal find v(fb) when v(vea) = 1.2
 alter vfb dc = $&fb_bal
 op
-* operating point: supply current in its 20-40 uA band, vea at the regulation point
+* operating-point check
 let iq = -vvin#branch
 let vo = v(vea)
 let op_ok = 1

@@ -1,6 +1,4 @@
-Shrivo core: shrivo_track alone, R_z (M_z || R_p) and C_z at the gate voltage of 32 mA
-* The pass device at vout = 1.8 V finds vg for 32 mA at the corner. vea is driven by 1 V AC; at
-* 10 kHz the branch reads Z = 1/(j w C_z) + R_z, so R_z = Re(Z) and C_z = -1/(w Im(Z)).
+shrivo_track R_z and C_z at 32 mA
 .include cells/shrivo_track.spice
 .include cells/shrivo_pass.spice
 .param vdd=3.3
@@ -13,6 +11,7 @@ vea vea 0 dc 1.2 ac 1
 .control
 set num_threads=1
 save vin vg vout#branch vea#branch
+* vg for 32 mA at the corner
 dc vg 1.5 3.0 0.001
 let ipass = vout#branch
 meas dc vg_32m find v(vg) when ipass = 32m
@@ -26,6 +25,7 @@ if abs(ipass - 32m) > 1m
 end
 echo "track_vsg_v = $&vsg"
 echo "op_ok = $&op_ok"
+* Z = 1/(j w C_z) + R_z at 10 kHz
 ac lin 1 10k 10k
 let z = -1 / vea#branch
 let rz = real(z) / 1000
