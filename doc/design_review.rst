@@ -1,12 +1,12 @@
 Design review table
 ===================
 
-Each finding of the plan's design review ("Shrivo design review of the plan": R1-R9 on the
-plan, R10-R14 on closing the corners and drawing the core) and its second-review case, with the
-failing case, its severity, what the design does and the run that covers it. "Run 4" is the whole
-sign-off of both configurations on the commit that the README's tables name; its figures are in
-those tables. Severity: high loses a locked row at some corner, medium a project row or a
-measurement, low a margin.
+The table lists each finding of the plan's design review ("Shrivo design review of the plan":
+R1-R9 on the plan, R10-R14 on closing the corners and drawing the core) and its second-review
+case, with the failing case, its severity, what the design does and the run that covers it.
+"Run 4" is the whole sign-off of both configurations on the commit that the README's tables name;
+its figures are in those tables. A finding of high severity loses a locked row at some corner,
+one of medium severity a project row or a measurement, and one of low severity a margin.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ regulator runs on its extracted netlist.
        └──┬───────┘ ss<=fb+38mV,└──▲──────▲─────┘   ▲          └─────┬──────┘
           │         vea pre-charge   │      │ fb      │ tracking: VIN-(Mz||Rp)-Cz-vea
   VREF ───┴──────────────────────────┘      │         └ limiter (1:1000 replica, own lag,
- TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp, foldback) lifts vea
+ TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp) lifts vea
 ```
 
 ## Core layout

@@ -1,11 +1,11 @@
 # Crossings
 
-The regulator's start, rejection, limit and short-release benches at the crossings that the
-specification's ranges allow beyond its five corners (signoff/crossings.toml): ss with res and cap
-low at -40 and 125 C (3.0 V), ff at 3.0 V and 125 C, and tt with passives at both ends. Run once,
-outside CI, with `signoff sim signoff/crossings.toml psr startup limit release --corner
-ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 3c9c682; the core
-from its extraction. The table below is that command's spec/table.md, copied unchanged.
+The regulator's start, rejection, limit and short-release benches also run at the crossings that
+the specification's ranges allow beyond its five corners (signoff/crossings.toml): ss with res and
+cap low at -40 and 125 C (3.0 V), ff at 3.0 V and 125 C, and tt with passives at both ends. They
+were run once, outside CI, with `signoff sim signoff/crossings.toml psr startup limit release --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 3c9c682, with the
+core from its extraction. The table below is that command's spec/table.md, copied unchanged.
 
 One row misses at a crossing: the release from a short at ss_rclow_cold starts at 102.2 mA (100 mA
 limit), the current into 1 Ohm there being 101.3 mA. It is listed in signoff/pending; the loop and

@@ -1,8 +1,7 @@
 # Design failures and attempts at missed limits
 
-Each entry: what failed or was tried, the figure (with the bench, corner and run that gave it),
-the cause, and the fix. Newest entries at the end of each section.
-
+Each entry gives what failed or was tried, the figure (with the bench, corner and run that gave
+it), the cause and the fix. The newest entries are at the end of each section.
 
 Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of 2026-12-22 (commit
 1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b; "run 3" the
@@ -38,7 +37,8 @@ bench at one corner.
 - Fix: each switch is a transmission gate (W=2 L=0.5 NMOS beside the W=20 PMOS). ss_start.sp at
   tt: fb = 2/3 VOUT through the whole ramp, inrush 53-58 mA. Left open: with its gate at VIN, the
   selected path's NMOS is a fully-on nfet_g5v0d10v5 in the fb path, which R9's fix rules out
-  (the kit reads its noise low); listed in signoff/pending.
+  (the kit reads its noise low). Closed by R11: the NMOS halves are on only while the start flag
+  is high, so none is on in regulation.
 
 ### F3. Soft-start ramp from the bias current (R2 not built)
 - Figure: run 1, startup_settle 145 us at ss_cold (limit 60); startup_inrush 105.6 mA at ff_cold
@@ -197,13 +197,13 @@ placed (e.g. its own compensation at db with the knee kept narrow by the dead zo
    together (F7). `signoff sim`: inrush 41.9-77.2 mA, settling 27.3-51.6 us at the five corners.
 
 ### A2, continued
-5. The limit loop's own lag (hand analysis in cells/shrivo_ilim.spice): the sense node reaches A2
+5. The limit loop's own lag (hand analysis in doc/design.md, shrivo_ilim): the sense node reaches A2
    through 476 kOhm into 3.64 pF, a pole at 92 kHz below the tracking zero (~145 kHz), so the gain
    falls at -20 dB/decade from the flat 13 dB to a crossing at ~4.5 p_f; the DC gain, and with it
    the knee, is unchanged (R14). `signoff sim ... limitloop`: 71.5-78.7 deg at every corner at 1 and
    10 Ohm, crossing 0.24-0.50 MHz, gain margin 10.5-16 dB. The threshold went from 4/14 to 5/15 of
    VREF, since with 4/14 the onset at ss_hot was 39.9 mA (limit_onset needs 44). The lag cost the
-   hard-short response (F8) and the clamp leaked at 125 C (F9). With the start of the time, the lag
+   hard-short response (F8) and the clamp leaked at 125 C (F9). Before the pre-charge, the lag
    also raised startup_inrush to 115.9 mA at ff_hot and 108.0 mA at ff_cold: the old limiter had
    trimmed the 0.2 us turn-on kick, which is too short for the lag and too low for the clamp; the
    pre-charge (A1 step 9) removed the kick.

@@ -1,9 +1,9 @@
 # Shrivo loop: hand analysis of poles, zeros and rejection (first cut)
 
-Computed by hand from the sized cells (cells/shrivo_ea.spice, shrivo_buf.spice, shrivo_pass.spice,
-shrivo_track.spice, shrivo_fb.spice) and the gm/ID tables (sizing/tables/*_tt.csv), at tt. The
-simulated figures are the sign-off's loop and psr benches (benches/loop.sp, benches/psr.sp); this
-page is the hand side and is not a simulation result.
+The figures on this page are computed by hand from the sized cells (cells/shrivo_ea.spice,
+shrivo_buf.spice, shrivo_pass.spice, shrivo_track.spice, shrivo_fb.spice) and the gm/ID tables
+(sizing/tables/*_tt.csv), at tt. The simulated figures are the sign-off's loop and psr benches
+(benches/loop.sp, benches/psr.sp); this page is the hand side and is not a simulation result.
 
 ## Values used
 
