@@ -69,7 +69,7 @@ one of medium severity a project row or a measurement, and one of low severity a
      - high
      - a start-up whose dead state needs no DC solution to escape; every .ac, .noise, .op deck prints
        op_ok; no fully-on NMOS in the fb path in regulation (R11)
-     - the *_operating_point rows at every corner, run 4; fault dead_startup fails
+     - the ``*_operating_point`` rows at every corner, run 4; fault dead_startup fails
        psr_operating_point
    * - R10 pre-charge of vea
      - startup at ss_hot (settling) and ff_cold (inrush)
