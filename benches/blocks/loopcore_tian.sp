@@ -9,7 +9,7 @@ XEA vin 0 vin ibea ref ss fbin vea shrivo_ea
 IBEA ibea 0 1u
 XBUF vin 0 vin ibbuf vea vg shrivo_buf
 IBBUF ibbuf 0 1u
-XTR vin vg vea shrivo_track
+XTR vin vg vea vin shrivo_track
 XP vin vg vout shrivo_pass
 * ideal divider, C_ff estimate
 RTOP vout fbd 120k

@@ -5,7 +5,7 @@ VIN vin 0 dc {vdd}
 VG vg 0 dc 2.2
 XP vin vg vout shrivo_pass
 VOUT vout 0 1.8
-XTR vin vg vea shrivo_track
+XTR vin vg vea vin shrivo_track
 VEA vea 0 dc 1.2 ac 1
 .control
 set num_threads=1
