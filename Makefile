@@ -6,12 +6,13 @@
 #   make readme the README's table of results from the last sign-off run
 #   make layout the core's GDS (layout/core.py) in build/gds
 #   make plot   the core's layout picture, doc/core_layout.png
+#   make curves the datasheet's curves at tt, doc/plots/ (scripts/curves.py)
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
 
-.PHONY: sim test deps tables readme layout plot
+.PHONY: sim test deps tables readme layout plot curves
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -25,6 +26,9 @@ layout: deps
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
+
+curves: layout
+	$(PYTHON) scripts/curves.py
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests

@@ -11,17 +11,15 @@ Shrivo enable bench (R3): EN low 200 us with VIN present, then on; later EN low 
 .param vdd=3.3 esr=0.05
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
-* EN low 0-200 us, high at 200 us, low 400-405 us, high again from 405 us
+* EN: on at 200 us, off 400-405 us
 ven   EN  0 pwl(0 0 200u 0 200.1u {vdd} 400u {vdd} 400.1u 0 405u 0 405.1u {vdd})
 rload VOUT 0 18k
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch
-* bounded: at most 50,000 steps of 10 ns
+* at most 50,000 steps of 10 ns
 tran 10n 500u 0 10n
 meas tran vout_off max v(VOUT) from=0 to=200u
 let vout_off_v = vout_off

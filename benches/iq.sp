@@ -12,22 +12,19 @@ Shrivo iq bench: no-load quiescent current from VIN, taken from a transient, {vd
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) v(VIN) v(xdut.bgood) vvin#branch
-* from the DC solution, 300 us with no load (the divider is the only load); at most 30,000 steps
+* no load but the divider; at most 30,000 steps of 10 ns
 tran 10n 300u 0 10n
 meas tran v_end find v(VOUT) at=299u
 meas tran bg_end find v(xdut.bgood) at=299u
 meas tran vin_end find v(VIN) at=299u
-* operating point check (R9): VOUT regulating and bgood high at the end of the transient
+* operating point check (R9)
 if abs(v_end - 1.8) > 0.027
   echo "ERROR: operating point check failed: VOUT is not regulating at no load"
   quit 3

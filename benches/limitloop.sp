@@ -13,28 +13,24 @@ Shrivo limitloop bench: phase margins of the limit loop (Tian's injection betwee
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 rload VOUT 0 {rload}
-* Tian's current injections: into the vea side of xdut.vprb_lim, into the amplifier side of xdut.vprb_fb
+* current injections at vea and fb
 iprl  0 xdut.vea dc 0 ac 0
 iprf  0 xdut.fb dc 0 ac 0
-* start the solver in the bias's dead state, so that a dead start-up is found where it is a solution
+* start .op in the bias's dead state, so that it is found wherever it is a dc solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 op
-* the start latch's metastable balance is a DC solution too: where .op lands there, take this
-* and the following analyses' operating point from a 300 us start from the rails instead
+* take the operating point from a 300 us start where .op lands on the latch's metastable balance
 if v(xdut.xss.charged) < v(VIN) - 0.5
   optran 0 0 0 100n 300u 0
   op
 end
-* operating point: limiting (VOUT 2% low), the limiter sourcing into vea, bgood high
+* operating point check while limiting
 let vo = v(VOUT)
 let ilim = v.xdut.vprb_lim#branch
 let bg = v(xdut.bgood) - v(VIN)
@@ -75,8 +71,7 @@ let mdb = db(tm)
 let mph = 180/pi*cph(tm)
 let main_peak_db = vecmax(mdb)
 echo "main_peak_db = $&main_peak_db"
-* while limiting, the limit loop holds vg and the main loop's gain may stay below 0 dB at every
-* frequency: with no unity crossing there is nothing to encircle, and the margin is printed as 180
+* print a margin of 180 where the main loop's gain stays below 0 dB, since there is no crossing
 if main_peak_db lt 0
   let pm_main_deg = 180
 else

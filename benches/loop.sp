@@ -13,34 +13,30 @@ Shrivo loop bench: phase margin by Tian's injection at fb (loading kept), {iload
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 iload VOUT 0 dc {iload}
-* Tian's current injection into the amplifier side of the probe xdut.vprb_fb (fb_div -> fb)
+* current injection at fb
 iprb  0 xdut.fb dc 0 ac 0
-* the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
+* start .op in the bias's dead state, so that it is found wherever it is a dc solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 op
-* the start latch's metastable balance is a DC solution too: where .op lands there, take this
-* and the following analyses' operating point from a 300 us start from the rails instead
+* take the operating point from a 300 us start where .op lands on the latch's metastable balance
 if v(xdut.xss.charged) < v(VIN) - 0.5
   optran 0 0 0 100n 300u 0
   op
 end
-* operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
+* print op_ok rather than quit, so that a dead regulator fails its row (R9, R12)
 let vo = v(VOUT)
 let ibias = -vvin#branch - @iload[dc]
 let bg = v(xdut.bgood) - v(VIN)
 let op_ok = (abs(vo - 1.8) le 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ibias lt 2m)
 echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
 echo "op_ok = $&op_ok"
-* run 1: voltage injection; run 2: current injection (Tian et al.)
+* voltage, then current injection
 alter @v.xdut.vprb_fb[acmag]=1
 ac dec 40 1 100Meg
 let vva = v(xdut.fb)
@@ -58,7 +54,7 @@ meas ac ph_ugf find tph at=ugf_hz
 let pm_deg = 180 + ph_ugf
 echo "pm_deg = $&pm_deg"
 meas ac gain_dc_db find tdb at=1
-* gain margin where the phase passes -180 degrees, printed only if it does inside the sweep
+* gain margin, where the phase passes -180 degrees
 let past = tph lt -180
 if vecmax(past) > 0
   let gm_db = -vecmax(tdb*past - 1000*(1 - past))

@@ -13,34 +13,31 @@ Shrivo noise bench: output noise 10 Hz-100 kHz at 32 mA with a noiseless referen
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 iload VOUT 0 dc 32m
-* the bias's dead state, so that .op finds it wherever it is a DC solution (R12)
+* start .op in the bias's dead state, so that it is found wherever it is a dc solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 op
-* the start latch's metastable balance is a DC solution too: where .op lands there, take this
-* and the following analyses' operating point from a 300 us start from the rails instead
+* take the operating point from a 300 us start where .op lands on the latch's metastable balance
 if v(xdut.xss.charged) < v(VIN) - 0.5
   optran 0 0 0 100n 300u 0
   op
 end
-* operating point check (R9, R12): judged by a row, so a dead regulator fails and does not crash
+* print op_ok rather than quit, so that a dead regulator fails its row (R9, R12)
 let vo = v(VOUT)
 let ibias = -vvin#branch - 32m
 let bg = v(xdut.bgood) - v(VIN)
 let op_ok = (abs(vo - 1.8) le 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ibias lt 2m)
 echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
 echo "op_ok = $&op_ok"
-* the default sparse solver (KLU breaks .noise); VREF is an ideal source and makes no noise
+* keep the default sparse solver, since KLU breaks .noise
 alter @vref[acmag]=1
 noise v(VOUT) vref dec 20 10 100k
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let noise_uvrms = 1e6*onoise_total
 echo "noise_uvrms = $&noise_uvrms"

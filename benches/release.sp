@@ -12,35 +12,32 @@ Shrivo short-release bench: 10 mA load, 1 Ohm added on VOUT for 200 us, then rem
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
-* the 10 mA load as a resistor, so it draws nothing from a shorted output
+* make the 10 mA load a resistor, so that it draws nothing from a shorted output
 rload VOUT 0 180
-* the short: a conductance stepped from 0 to 1 S in 10 ns at 20 us and back to 0 at 220 us
+* short: 1 S from 20 to 220 us
 vgs   gs 0 pwl(0 0 20u 0 20.01u 1 220u 1 220.01u 0)
 bshort VOUT 0 i = v(VOUT) * v(gs)
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v(gs)
-* bounded: at most 40,000 steps of 10 ns
+* at most 40,000 steps of 10 ns
 tran 10n 400u 0 10n
-* regulating before the short (R9, R12): VOUT within 1.5% of 1.8 V over the last 5 us before it
+* operating point check before the short (R9, R12)
 meas tran vpre_min min v(VOUT) from=15u to=19.9u
 meas tran vpre_max max v(VOUT) from=15u to=19.9u
 let op_ok = (abs(vpre_min - 1.8) lt 0.027) * (abs(vpre_max - 1.8) lt 0.027)
 let iin = -vvin#branch
-* current in the short just before the release
+* short current before release
 let ishort = v(VOUT) * v(gs)
 meas tran ishort_a find ishort at=219.9u
 let short_ma = 1000*ishort_a
 meas tran inrush_a max iin from=220u to=400u
 let release_inrush_ma = 1000*inrush_a
-* settling: the last time VOUT is outside 1.5% of 1.8 V, counted from the release at 220 us
+* settling from the release at 220 us
 let late = time gt 220u
 let bad = late*(abs(v(VOUT) - 1.8) gt 0.027)
 let release_settle_us = 1e6*(vecmax(time*bad) - 220u)

@@ -12,16 +12,14 @@ Shrivo startup bench: EN rising with VIN present into 1 uF and the 0.1 mA load, 
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 pwl(0 0 5u 0 5.1u {vdd})
-* the 0.1 mA minimum load as a resistor, so it draws nothing from a discharged output
+* make the 0.1 mA load a resistor, so that it draws nothing from a discharged output
 rload VOUT 0 18k
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
-* bounded: at most 15,000 steps of 10 ns
+* at most 15,000 steps of 10 ns
 tran 10n 150u 0 10n
 meas tran v_pre find v(VOUT) at=4.9u
 if v_pre > 0.1
@@ -29,13 +27,14 @@ if v_pre > 0.1
   quit 3
 end
 let iin = -vvin#branch
+wrdata startup_tran.txt v(VOUT) iin
 meas tran inrush_a max iin from=5u to=150u
 let inrush_ma = 1000*inrush_a
-* settling: the last time VOUT is outside 1.5% of 1.8 V, counted from EN's rise at 5 us
+* settling from EN's rise at 5 us
 let bad = abs(v(VOUT) - 1.8) gt 0.027
 let settle_us = 1e6*(vecmax(time*bad) - 5u)
 meas tran v_end find v(VOUT) at=149u
-* the limiter's output current into vea: it engaged if it passed 1 uA
+* limiter current into vea
 let ilim = abs(v.xdut.vprb_lim#branch)
 meas tran ilim_peak max ilim from=5u to=150u
 let limiter_engaged = ilim_peak gt 1u

@@ -13,23 +13,21 @@ Shrivo step bench: undershoot and overshoot on a 1 to 32 mA load step with 100 n
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
 iload VOUT 0 pwl(0 1m 20u 1m 20.1u 32m 80u 32m 80.1u 1m)
-* the start latch in its set state: .op can otherwise land on the latch's metastable balance
-* (charged ~1.4 V, ss half reset), a true but unstable DC solution that no start reaches
+* start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 .control
 set num_threads=1
-* ngspice falls back on a transient operating point when Newton, gmin and source stepping fail,
-* and by default runs it for 10 us, which ends mid-start with the start latch half set: run it
-* for 300 us, past the slowest start, so the fallback is the state a start from the rails reaches
+* run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT)
-* bounded: at most 12,000 steps of 10 ns
+* at most 12,000 steps of 10 ns
 tran 10n 140u 0 10n
+wrdata step_tran.txt v(VOUT)
 meas tran v_before find v(VOUT) at=19.9u
 meas tran v_low min v(VOUT) from=20u to=79u
 meas tran v_high max v(VOUT) from=80u to=139u
 meas tran v_end find v(VOUT) at=139u
-* operating point check (R9): regulating before the step and at the end
+* operating point check (R9)
 if abs(v_before - 1.8) > 0.027
   echo "ERROR: operating point check failed: VOUT is not regulating before the step"
   quit 3

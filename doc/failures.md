@@ -133,6 +133,16 @@ bench at one corner.
   optran with Newton skipped); the fallback is also set to 300 us, and a .nodeset puts the latch in
   its set state. The trim bench runs KLU, so the slower operating points keep it at ~1.5 min a run.
 
+### F14. The psr bench measured the disabled regulator at 1 mA
+- Figure: `signoff sim ... psr --corner tt --at vdd=3.0 --at esr=0.05 --at iload=0.001`, the
+  light-load supply rejection curve: op_ok 0, VOUT 50 uV, bgood low, psr_10k_db 104.2.
+- Cause: at 1 mA .op fails Newton, gmin and source stepping and falls back on the transient operating
+  point, which holds each source at its time-0 value: EN low and the load off, from the pwl shapes
+  of the deck's start check. At 32 and 40 mA Newton converges and the fallback is never reached.
+- Fix: after its start check the bench sets EN's and the load's pwl to their dc values, so any
+  fallback regulates at the load under test: op_ok 1 at 1 mA, psr_10k_db 47.2; at 32 mA the
+  figures are unchanged (49.161 and 38.022 dB).
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
