@@ -3,7 +3,7 @@ CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
 
-.PHONY: sim test deps tables readme layout plot cases
+.PHONY: sim test deps tables readme layout plot cases curves ripple
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -17,6 +17,9 @@ layout: deps
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
+
+curves: layout
+	$(PYTHON) scripts/curves.py
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests
