@@ -46,17 +46,6 @@ def simulate(folder, name, text):
         fail(f"ngspice failed in {name}; see {log}")
 
 
-def columns(path, count):
-    """The values of a one-row wrdata file (wr_singlescale), scale dropped."""
-    if not os.path.exists(path):
-        fail(f"{path} was not written")
-    lines = open(path).read().split("\n")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 1 or any(len(r) != count + 1 for r in rows):
-        fail(f"{path}: {count} columns expected after the scale")
-    return np.array([[float(x) for x in r[1:]] for r in rows])
-
-
 def band(freq):
     """The noise band, its ends snapped onto the grid where ngspice's log steps round them."""
     low, high = NOISE_BAND
@@ -87,12 +76,12 @@ def regulator_deck(header, netlist, vdd):
         ".nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0".format(vdd=vdd),
         "* the start latch in its set state: .op can otherwise land on its metastable balance",
         f".nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1",
         # a failed operating point falls back on a transient one, by default 10 us long, which
         # ends mid-start: 300 us reaches the state that a start from the rails settles in
         "optran 1 1 1 100n 300u 0", "op",
         "if v(xdut.xss.charged) < v(VIN) - 0.5", "optran 0 0 0 100n 300u 0", "op", "end",
-        f"wrdata regulator_op.txt {' '.join(OP_NODES)}",
+        f"write regulator_op.raw {' '.join(OP_NODES)}",
         AC, "write regulator_esr_low.raw v(VIN) v(VOUT) v(xdut.vea) v(xdut.vg) v(xdut.fb)",
         f"alter resr = {ESRS['esr_high']}",
         AC, "write regulator_esr_high.raw v(VIN) v(VOUT) v(xdut.vea) v(xdut.vg) v(xdut.fb)",
@@ -141,9 +130,9 @@ def blocks_deck(header, netlist, vdd, op):
         f"vd_start d_start 0 dc {v['start']:.6f}", "vd_code d_code 0 dc 8", *bits,
         "xd_fb d_vin 0 d_vout d_start d_t0 d_t1 d_t2 d_t3 d_fb shrivo_fb",
         "cd_fb d_fb 0 0.05p",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1",
         "op",
-        "wrdata blocks_op.txt v(a_bgood) v(n_bgood) v(f_bgood) v(a_vin) v(f_vg) i(vf_vout) i(vp_vout)",
+        "write blocks_op.raw v(a_bgood) v(n_bgood) v(f_bgood) i(vf_vout)",
         *excite("amplifier_fb", "va_fb", "i(va_vea)"),
         *excite("amplifier_vin", "va_vin", "i(va_vea)"),
         *excite("amplifier_vea", "va_vea", "i(va_vea)"),
@@ -161,9 +150,9 @@ def blocks_deck(header, netlist, vdd, op):
         f"noise v(d_fb) vd_vout dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
         "setplot previous", "write divider_noise.raw onoise_spectrum",
         f"dc va_fb {v['fb'] - 4e-3:.6f} {v['fb'] + 4e-3:.6f} 0.1m",
-        "wrdata amplifier_offset.txt i(va_vea)",
+        "write amplifier_offset.raw i(va_vea)",
         "dc vd_code 0 15 1",
-        "wrdata divider_codes.txt v(d_fb) v(d_vout)",
+        "write divider_codes.raw v(d_fb) v(d_vout)",
         ".endc", ".end", ""])
 
 
@@ -178,7 +167,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
 
     simulate(folder, "regulator", regulator_deck(header, netlist, vdd))
-    op = columns(os.path.join(folder, "regulator_op.txt"), len(OP_NODES))[0]
+    op = [float(np.real(vector(folder, "regulator_op", n)[1][0])) for n in OP_NODES]
     vout, vin, bgood, charged = op[0], op[1], op[8], op[9]
     if abs(vout - 1.8) > 0.027 or bgood < vin - 0.3 or charged < vin - 0.5:
         fail(f"the regulator does not regulate at 32 mA: VOUT {vout:.4f} V, bgood {bgood:.3f} V, "
@@ -186,11 +175,12 @@ def main():
     print("op_ok = 1")
 
     simulate(folder, "blocks", blocks_deck(header, netlist, vdd, op))
-    block_op = columns(os.path.join(folder, "blocks_op.txt"), 7)[0]
-    if min(block_op[:3]) < vdd - 0.3:
-        fail(f"a block's bias did not start: bgood {block_op[:3]}")
-    if abs(block_op[5] - LOAD) > 0.1 * LOAD:
-        fail(f"the follower block's pass current is {block_op[5] * 1e3:.2f} mA, not ~32 mA")
+    bgood = [float(np.real(vector(folder, "blocks_op", n)[1][0])) for n in ("v(a_bgood)", "v(n_bgood)", "v(f_bgood)")]
+    if min(bgood) < vdd - 0.3:
+        fail(f"a block's bias did not start: bgood {bgood}")
+    follower_current = float(np.real(vector(folder, "blocks_op", "i(vf_vout)")[1][0]))
+    if abs(follower_current - LOAD) > 0.1 * LOAD:
+        fail(f"the follower block's pass current is {follower_current * 1e3:.2f} mA, not ~32 mA")
 
     def response(name, vector_name, excitation_sign=1):
         return vector(folder, name, vector_name)[1] * excitation_sign
@@ -244,8 +234,8 @@ def main():
     loop = regulator.loop_gain(b, CAPACITANCE, ESRS["esr_high"])
     share = regulator.ripple_share(b)
     print(f"loop_10k_db = {regulator.interpolate_db(freq, loop, 10e3):.2f}")
-    print(f"k_10k = {np.interp(4, np.log10(freq), np.abs(share)):.4f}")
-    print(f"k_2m = {np.interp(np.log10(2e6), np.log10(freq), np.abs(share)):.4f}")
+    print(f"ripple_share_10k = {np.interp(4, np.log10(freq), np.abs(share)):.4f}")
+    print(f"ripple_share_2m = {np.interp(np.log10(2e6), np.log10(freq), np.abs(share)):.4f}")
 
     # noise: the amplifier's input noise and the divider's, shaped by the loop (50 mOhm)
     f_n, amplifier_density = vector(folder, "amplifier_noise", "inoise_spectrum")
@@ -265,15 +255,20 @@ def main():
         fail(f"noise: {e}")
 
     # offset and trim: VOUT = (VREF + V_os) / beta(code)
-    sweep = np.loadtxt(os.path.join(folder, "amplifier_offset.txt"), skiprows=1)
-    offset = regulator.offset_from_sweep(sweep[:, 0], sweep[:, 1], 1.2)
-    codes = columns(os.path.join(folder, "divider_codes.txt"), 2)
-    if len(codes) != 16:
-        fail(f"divider_codes.txt holds {len(codes)} codes, 16 expected")
-    trim = regulator.trim(1.2, offset, codes[:, 0] / codes[:, 1])
+    fb, current = vector(folder, "amplifier_offset", "i(va_vea)")
+    code, fb_codes = vector(folder, "divider_codes", "v(d_fb)")
+    vout_codes = vector(folder, "divider_codes", "v(d_vout)")[1]
+    if not np.allclose(code, np.arange(16)):
+        fail(f"the divider's sweep holds codes {code}, 0-15 expected")
+    ratios = np.real(fb_codes / vout_codes)
+    try:
+        offset = regulator.offset_from_sweep(fb, np.real(current), 1.2)
+        trim = regulator.trim(1.2, offset, ratios)
+    except MeasureError as e:
+        fail(str(e))
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"vout_code8_v = {vout:.5f}")
-    print(f"model_vout_code8_v = {regulator.output_voltage(1.2, offset, codes[8, 0] / codes[8, 1]):.5f}")
+    print(f"model_vout_code8_v = {regulator.output_voltage(1.2, offset, ratios[8]):.5f}")
     for key in ("code", "error_pct", "untrimmed_error_pct", "span_pct", "step_pct", "step_min_pct"):
         print(f"trim_{key} = {trim[key]:.4f}" if key != "code" else f"trim_code = {trim[key]}")
 
