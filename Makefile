@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
-BENCHES := trim psr loop step startup iq limit limitloop noise offset enable
+BENCHES := trim psr loop step startup iq limit limitloop noise offset release enable model
 
-.PHONY: sim test deps tables readme layout plot cases curves ripple
+.PHONY: sim test deps tables datasheet layout plot cases curves ripple
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -21,6 +21,9 @@ plot: layout
 curves: layout
 	$(PYTHON) scripts/curves.py
 
+ripple: layout
+	$(PYTHON) model/ripple.py
+
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
@@ -35,7 +38,7 @@ test: deps layout
 tables: deps
 	$(PYTHON) sizing/gmid.py
 
-readme: deps
+datasheet: deps
 	$(PYTHON) scripts/results_table.py
 
 cases:

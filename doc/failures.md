@@ -143,6 +143,28 @@ bench at one corner.
   fallback regulates at the load under test: op_ok 1 at 1 mA, psr_10k_db 47.2; at 32 mA the
   figures are unchanged (49.161 and 38.022 dB).
 
+### F15. The trim bench outgrew the time of a sign-off
+- Figure: run 4 (`bash .ci/run` on a fresh clone of 3c9c682) took 36 min 5 s against 30; the trim
+  bench's 95 runs took 60-160 s each for their 44 operating points.
+- Cause: after each trim code ngspice's Newton does not converge from the last solution within its
+  iteration limit, even in a .dc sweep (the tree's inverters swing rail to rail), and falls to gmin
+  stepping: ~2.5 s an operating point. Raising the limit (itl2 200, 500) made it slower, and a shunt
+  on every node (rshunt 1e10, 1e12) did not help, so no node floats.
+- Fix: the codes and the loads are .dc sweeps (the start latch stays set from point to point), and a
+  mismatch sample, which has no span rows, reads codes 6-10 and widens the window only where 1.8 V
+  lies beyond it. The tt corner's figures are unchanged to 1e-4 % (code 8, error 0.0182 %, span
+  6.0288 %); a sample takes ~40 s instead of ~100 s.
+
+### F16. The model read 10 dB more rejection than the transistors
+- Figure: the model bench at tt (3.3 V, 32 mA) on its first cut: 58.6 dB at 10 kHz against 48.7 dB
+  on transistors, and 54.1 against 39.0 dB at 2 MHz.
+- Cause: the divider block was driven only at VOUT. On transistors fb carries VIN ripple of its own,
+  through the trim tree's n-wells and switch capacitances (fb / VOUT read 0.21 at 10 kHz instead of
+  2/3), and the amplifier's gm turns it into current at vea, which raises the ripple share k past 1.
+- Fix: the divider block is also driven at VIN, and its transfer to fb enters k through the
+  amplifier's gm. The model then reads 49.00 against 48.72 dB at 10 kHz and 38.84 against 39.02 dB
+  at 2 MHz.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)

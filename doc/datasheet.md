@@ -1,0 +1,162 @@
+# Shrivo datasheet
+
+Shrivo is a 1.8 V, 40 mA low-dropout post-regulator on SKY130 for the RF rail of an automotive
+GNSS receiver. It takes the 3.0-3.6 V output of a 2 MHz buck converter and rejects its ripple.
+The IP is delivered as hand-written ngspice netlists (cells/), the drawn core (layout/core.py),
+the benches that judge it (benches/) and a Python model of its errors and noise (model/).
+
+## Design
+
+A PMOS-input folded-cascode error amplifier compares the divided output with the 1.2 V
+reference and drives vea. A PMOS source follower in its own n-well buffers vea onto vg, the gate
+of the 14 mm PMOS pass device. Pole-zero tracking keeps the loop stable from 0.1 to 40 mA into
+the off-chip 1 uF: a branch from VIN to vea of M_z, a transistor biased from vg so that its
+resistance falls as the load rises, in parallel with R_p and in series with C_z, places a zero
+that follows the output pole (doc/loop.md). The ripple that reaches VOUT is set by
+PSR(f) = |1 + L(f)| / |Z_out(f) (g_in - gm k(f))|, with L the loop gain, Z_out the output
+impedance, gm and g_in the pass device's gate and supply transconductances and k the share of
+the VIN ripple that vg carries; C_vea from vea to VIN raises k at 2 MHz, where the loop no
+longer helps. Every device is a g5v0d10v5 transistor, res_high_po or cap_mim_m3_1. The design
+reasoning of each block, with its ports, is in doc/design.md.
+
+| block | cell | function |
+|---|---|---|
+| bias | shrivo_bias | beta-multiplier currents, DC start-up, bgood |
+| soft-start | shrivo_ss | VREF / R ramp into C_ss, clamp to fb, vea pre-charge, start flag |
+| error amplifier | shrivo_ea | folded cascode, inputs ref and ss (the lower wins) against fb |
+| buffer | shrivo_buf | PMOS follower with load-proportional bias |
+| pass device | shrivo_pass | 1000 fingers of W=14 L=0.5 |
+| tracking branch | shrivo_track | M_z, R_p, C_z and C_vea between VIN and vea |
+| current limiter | shrivo_ilim | 1:1000 replica, lag-filtered threshold, fast clamp, lifts vea |
+| divider and trim | shrivo_fb | 93-unit divider, 16 taps, transmission-gate tree, C_ff |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VIN | supply | 3.0-3.6 V | input from the buck converter, with its ripple |
+| GND | supply | 0 V | ground |
+| VOUT | output | 1.8 V | regulated output, 0.1-40 mA, into 1 uF with 5-50 mOhm ESR |
+| VREF | input | 1.2 V | reference; the regulator draws no DC current from it |
+| EN | input | 0 or VIN | high enables; low holds the pass device off |
+| TRIM0-TRIM3 | input | 0 or VIN | trim code 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0; code 8 is nominal |
+
+EN and the trim pins are static CMOS levels of the VIN domain; no second supply is needed.
+
+## Operation
+
+**Start-up.** When EN rises with VIN present, the bias starts and raises bgood. The soft-start
+then pulls vea down to a replica of the pass and follower thresholds while the tracking node
+is held at VIN, so C_z starts at its working voltage and the pass device turns on without a
+kick. A latch then releases the ramp: ss rises from VREF / R into C_ss and the amplifier follows
+the lower of ss and VREF, so VOUT ramps to 1.8 V. The ramp current and the limit scale with the
+same resistor, so the inrush stays below the limit at every corner (startup_inrush,
+startup_settle).
+
+**Enable.** EN low turns every bias current off and pulls vg to VIN, holding VOUT off with VIN
+present (enable_off). A short EN toggle with VOUT charged restarts through the same sequence
+(enable_toggle_inrush, enable_toggle_settle).
+
+**Regulation.** In regulation ss has charged past VREF and VREF alone sets the output. The
+trim tree's NMOS halves are off, so the divider path carries only PMOS switches.
+
+**Trim.** The four trim pins select one of 16 divider taps in steps of ~0.4 % over ~6 %
+(trim_span, trim_step). The code is chosen once, at 27 C, 3.3 V and 10 mA, as the one whose VOUT
+lies nearest 1.8 V, and held at every temperature and input (output_accuracy_mismatch). The trim
+bench does the same on every simulated die: at the corners it reads all 16 codes; on a mismatch
+sample it reads codes 6-10 and widens the window only where 1.8 V lies beyond it, having checked
+that VOUT rises with the code.
+
+**Current limit.** A 1:1000 replica of the pass device, held at the pass device's drain voltage,
+senses the load. Past a threshold at 5/16 of VREF its current lifts vea through a lag filter, and
+a fast clamp acts on hard shorts. The limiter is silent up to limit_onset and holds the output
+current above current_limit at every corner; its loop (limiter_stability) and the main loop
+while limiting (limit_main_margin) keep their margins. When a short is released the output
+restarts from the clamped ramp (release_inrush, release_settle).
+
+## Electrical characteristics
+
+Every figure of the specification and of the project's own rows. The source column says where
+a figure comes from: "extracted core" is the regulator on transistors with the error amplifier,
+buffer and tracking branch from their extracted layout (parasitic capacitance) and the other
+blocks from their netlists; "model" is the Python model of model/regulator.py, parameterised
+from block simulations at the same corner (see Model).
+
+<!-- characteristics:begin -->
+<!-- characteristics:end -->
+
+The drawn core alone, each block on its own bench and extracted netlist (signoff/shrivo_core.toml):
+
+<!-- core:begin -->
+<!-- core:end -->
+
+## Curves
+
+The curves are simulated at tt and 27 C with the core from its extraction; doc/plots/curves.md
+names the run of each and its conditions, and doc/plots/ripple.md the run of the ripple spectra.
+
+![Supply rejection against frequency at 1 and 40 mA](plots/psr.png)
+
+![Phase margin against load at both ends of the ESR](plots/phase_margin.png)
+
+![Start-up: VOUT and input current after EN rises](plots/startup.png)
+
+![Load step 1 to 32 mA and back](plots/load_step.png)
+
+![Output noise density](plots/noise.png)
+
+![Output ripple spectrum from the model, 2 MHz triangle at 3.0 and 3.6 V](plots/ripple.png)
+
+![Core layout: tracking branch, error amplifier, buffer](core_layout.png)
+
+## Model of errors and noise
+
+model/regulator.py computes the output's errors and noise from the blocks' small-signal
+parameters. benches/model.py (the model bench) first solves the whole regulator at 32 mA and
+the run's input on transistors, then simulates each block alone at that operating point: the
+amplifier's transconductance, output admittance and supply current with vea held; the tracking
+branch's admittance; the follower's gain and its share of the ripple into the pass gate; the
+pass device's gm, gds and supply transconductance; the divider's ratio, its load and the VIN
+ripple that its switch wells couple onto fb. The model composes them into the loop gain L, the
+ripple share k and the rejection above, and compares the rejection with the transistors' at
+10 kHz at both ends of the ESR (model_psr_10k).
+
+The coupling of VIN onto fb through the trim tree's wells and switches matters: it enters the
+ripple share through the amplifier's gm, so k exceeds 1 at every corner and the rejection at
+10 kHz is set by it as much as by the loop gain. Without that term the model read ~10 dB too much
+rejection at tt.
+
+Output noise is the amplifier's input-referred noise and the divider's noise at fb, added in
+power and shaped by L / (beta (1 + L)); the bench prints it beside the transistors' .noise. The
+output voltage at each code is (VREF + V_os) / beta(code), with V_os the amplifier's offset
+where its output current crosses zero and beta(code) from a sweep of the divider block; from it
+the model gives the trim error after choosing the nearest code, the span and the steps
+(model_trim_step). With one divider step drawn as a single unit instead of four, a planted
+fault that fails trim_step on transistors, the model's step at tt reads 1.60 % instead of
+0.43 % and its trim error 0.79 % instead of 0.02 % (the model bench on the schematic with the
+patch tests/faults/trim_quad_single.patch, run of 2026-12-23 01:20 UTC at tt); the sign-off
+judges the same fault on model_trim_step.
+
+The long ripple spectra come from the same code path: `make ripple` runs the model bench at tt
+for 3.0 and 3.6 V and passes a 10 ms record of a 2 MHz triangle of 20 mV peak to peak through the
+model's transfer (model/ripple.py); the tones and the run are in doc/plots/ripple.md. The model
+bench runs a 10 us record of the same triangle in every sign-off.
+
+## Application notes
+
+**Output capacitor.** 1 uF ceramic with an ESR of 5-50 mOhm; both ends are judged for rejection
+and phase margin. The ESR zero sits above the loop's crossing at both ends.
+
+**Trim procedure.** With the part at 27 C, 3.3 V in and 10 mA load, step the code and keep the
+one whose VOUT lies nearest 1.8 V; hold it in the trim pins' levels. The accuracy row holds that
+code over -40 to 125 C, 3.0-3.6 V and 0.1-40 mA.
+
+**Ripple.** The rejection falls from its 10 kHz value to its 2 MHz value as the loop's gain
+falls; above the crossing it rests on k and on C_out. A buck with more ripple at 2 MHz scales the
+output ripple in proportion (doc/plots/ripple.md).
+
+**What is not met or not built.** The stretch row psr_10k_stretch (50 dB at 10 kHz) is missed;
+the table gives its figure. Outside the sign-off, at the crossing of ss with low resistance and
+capacitance at -40 C and 3.0 V, the current after a short's release exceeds the release_inrush
+limit (doc/crossings.md); it stands in signoff/pending. The layout covers the core only: the pass
+device, the divider, the bias, the soft-start and the limiter are simulated from their netlists.
