@@ -19,8 +19,8 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch
-* at most 50,000 steps of 10 ns
-tran 10n 500u 0 10n
+* at most 10,000 steps of 50 ns
+tran 50n 500u 0 50n
 meas tran vout_off max v(VOUT) from=0 to=200u
 let vout_off_v = vout_off
 meas tran v_on find v(VOUT) at=399u

@@ -5,8 +5,10 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 VINS = [3.0, 3.3, 3.6]
-LOADS = [0.1e-3, 1e-3, 10e-3, 40e-3]
-PROBES = ["v(VOUT)", "v(xdut.bgood)", "v(VIN)", "v(xdut.vea)", "v(xdut.vg)", "v(xdut.xss.charged)"]
+# the load source's steps: 10 mA first, since a fresh operating point at 0.1 mA can fail every
+# DC method and land on the start latch's balance
+LOADS = [10e-3, 40e-3, 1e-3, 0.1e-3]
+PROBES = ["v(VOUT)", "v(xdut.bgood)", "v(VIN)", "v(xdut.vea)", "v(xdut.vg)", "v(xdut.xss.charged)", "v(code)"]
 
 
 def fail(msg):
@@ -53,7 +55,7 @@ def deck(header, netlist, control):
 
 def sweep(tag, temp, analysis, **fixed):
     lines = [f"option temp={temp}"]
-    lines += [f"alter @{name}[dc] = {value:g}" for name, value in fixed.items()]
+    lines += [f"alter @{name}[dc] = {value}" for name, value in fixed.items()]
     return lines + [analysis, f"wrdata {tag}.txt {' '.join(PROBES)}"]
 
 
@@ -94,7 +96,7 @@ def table(folder, tag, count):
 
 
 def alive(row):
-    vout, bgood, vin, vea, vg, charged = row
+    vout, bgood, vin, vea, vg, charged, code = row
     return bgood > vin - 0.3 and vout > 1.0 and charged > vin - 0.5
 
 
@@ -123,41 +125,58 @@ def mismatch(header):
     return any(line.split() == [".param", "MC_MM_SWITCH=1"] for line in open(header))
 
 
+def choose(window):
+    """ngspice's own pick of the code nearest 1.8 V, so that the hold runs in the same deck"""
+    return ["let error = abs(v(VOUT) - 1.8)", f"compose codes values {' '.join(map(str, window))}",
+            "let best = vecmax((error le vecmin(error)) * codes)", "set best = $&best"]
+
+
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = env("SIGNOFF_DIR")
     temp = float(env("SIGNOFF_TEMP"))
     vdd = float(env("SIGNOFF_VDD"))
     ten_ma = LOADS.index(10e-3)
-
-    # code chosen at 27 C, 3.3 V, 10 mA on this die. A mismatch sample has no span rows, so it
-    # reads codes 6-10 (offset and divider mismatch move VOUT ~0.5 code a sigma) and widens the
-    # window only where 1.8 V lies beyond it; VOUT rises with the code, which is checked.
     sample = mismatch(header)
-    window = range(6, 11) if sample else range(16)
-    pick = {}
+    typical = (temp, vdd) == (27, 3.3)
+    hold_sweep = f"dc vload 0 {len(LOADS) - 1} 1 vvin {VINS[0]} {VINS[-1]} {VINS[1] - VINS[0]:.3f}"
+
+    # the code is chosen at 27 C, 3.3 V, 10 mA on this die and held over input and load at the
+    # run's temperature, in one deck. The pick reads codes 7-9 (offset and divider mismatch move
+    # VOUT ~0.5 code a sigma) and widens the window only where 1.8 V lies beyond it; VOUT must rise
+    # with the code. At tt without mismatch it reads all 16, which are the span there. Each sweep
+    # after the first starts from a reset, since continuing from the last point of the one before
+    # (a code or a load far away) can land on a dead state. A reset keeps the sample's mismatch.
+    window = list(range(16)) if typical and not sample else list(range(7, 10))
+    span_here = not sample and not typical
     while True:
-        todo = [c for c in window if c not in pick]
-        plans = [("pick", 27, f"dc vcode {todo[0]} {todo[-1]} 1", {"vvin": 3.3, "vload": ten_ma},
-                  [(c, 3.3, ten_ma) for c in todo])]
-        rows = measure(header, netlist, folder, f"trim_pick_{todo[0]}_{todo[-1]}", plans)["pick"]
-        pick.update({c: r[0] for c, r in zip(todo, rows)})
-        codes = sorted(pick)
-        if any(pick[b] <= pick[a] for a, b in zip(codes, codes[1:])):
+        control = sweep("pick", 27, f"dc vcode {window[0]} {window[-1]} 1", vvin=3.3, vload=ten_ma)
+        control += choose(window)
+        if span_here:
+            control += ["reset"] + sweep("span", temp, "dc vcode 0 15 1", vvin=vdd, vload=ten_ma)
+        control += ["reset"] + sweep("hold", temp, hold_sweep, vcode="$best")
+        simulate(header, netlist, folder, "trim", control)
+        rows = table(folder, "pick", len(window))
+        if not all(alive(r) for r in rows):
+            rows = measure(header, netlist, folder, "trim_pick",
+                           [("pick", 27, f"dc vcode {window[0]} {window[-1]} 1",
+                             {"vvin": 3.3, "vload": ten_ma}, [(c, 3.3, ten_ma) for c in window])])["pick"]
+        pick = {c: r[0] for c, r in zip(window, rows)}
+        if any(pick[b] <= pick[a] for a, b in zip(window, window[1:])):
             fail(f"VOUT does not rise with the code: {pick}")
-        if pick[codes[0]] > 1.8 and codes[0] > 0:
-            window = range(max(0, codes[0] - 5), codes[0])
-        elif pick[codes[-1]] < 1.8 and codes[-1] < 15:
-            window = range(codes[-1] + 1, min(16, codes[-1] + 6))
+        if pick[window[0]] > 1.8 and window[0] > 0:
+            window = list(range(max(0, window[0] - 5), window[-1] + 1))
+        elif pick[window[-1]] < 1.8 and window[-1] < 15:
+            window = list(range(window[0], min(16, window[-1] + 6)))
         else:
             break
     code = min(pick, key=lambda c: abs(pick[c] - 1.8))
 
-    # the code held over input and load at the run's temperature; loads inner, inputs outer
     held_points = [(code, vin, i) for vin in VINS for i in range(len(LOADS))]
-    plans = [("hold", temp, f"dc vload 0 {len(LOADS) - 1} 1 vvin {VINS[0]} {VINS[-1]} {VINS[1] - VINS[0]:.3f}",
-              {"vcode": code}, held_points)]
-    held = measure(header, netlist, folder, "trim_hold", plans)["hold"]
+    held = table(folder, "hold", len(held_points))
+    if not all(alive(h) and round(h[6]) == code for h in held):
+        held = measure(header, netlist, folder, "trim_hold",
+                       [("hold", temp, hold_sweep, {"vcode": code}, held_points)])["hold"]
     error = max(abs(h[0] - 1.8) / 1.8 * 100 for h in held)
     worst = held[held_points.index((code, 3.0, LOADS.index(40e-3)))]
 
@@ -169,13 +188,16 @@ def main():
     if sample:
         return 0
 
-    # span and steps at the run's temperature and supply (the same as the pick's at tt)
-    if (temp, vdd) == (27, 3.3):
+    # span and steps at the run's temperature and supply
+    if typical:
         span = [pick[c] for c in range(16)]
     else:
-        plans = [("span", temp, "dc vcode 0 15 1", {"vvin": vdd, "vload": ten_ma},
-                  [(c, vdd, ten_ma) for c in range(16)])]
-        span = [r[0] for r in measure(header, netlist, folder, "trim_span", plans)["span"]]
+        span_points = [(c, vdd, ten_ma) for c in range(16)]
+        rows = table(folder, "span", 16)
+        if not all(alive(r) for r in rows):
+            rows = measure(header, netlist, folder, "trim_span",
+                           [("span", temp, "dc vcode 0 15 1", {"vvin": vdd, "vload": ten_ma}, span_points)])["span"]
+        span = [r[0] for r in rows]
     print(f"span_pct = {(span[15] - span[0]) / 1.8 * 100:.4f}")
     print(f"step_pct = {max(abs(span[c + 1] - span[c]) for c in range(15)) / 1.8 * 100:.4f}")
     print(f"step_min_pct = {min(abs(span[c + 1] - span[c]) for c in range(15)) / 1.8 * 100:.4f}")

@@ -63,9 +63,9 @@ trim tree's NMOS halves are off, so the divider path carries only PMOS switches.
 **Trim.** The four trim pins select one of 16 divider taps in steps of ~0.4 % over ~6 %
 (trim_span, trim_step). The code is chosen once, at 27 C, 3.3 V and 10 mA, as the one whose VOUT
 lies nearest 1.8 V, and held at every temperature and input (output_accuracy_mismatch). The trim
-bench does the same on every simulated die: at the corners it reads all 16 codes; on a mismatch
-sample it reads codes 6-10 and widens the window only where 1.8 V lies beyond it, having checked
-that VOUT rises with the code.
+bench does the same on every simulated die: it reads codes 7-9 at 27 C and widens the window
+only where 1.8 V lies beyond it, having checked that VOUT rises with the code; the span and the
+steps are read over all 16 codes at each corner's temperature and input.
 
 **Current limit.** A 1:1000 replica of the pass device, held at the pass device's drain voltage,
 senses the load. Past a threshold at 5/16 of VREF its current lifts vea through a lag filter, and

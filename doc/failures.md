@@ -150,10 +150,15 @@ bench at one corner.
   iteration limit, even in a .dc sweep (the tree's inverters swing rail to rail), and falls to gmin
   stepping: ~2.5 s an operating point. Raising the limit (itl2 200, 500) made it slower, and a shunt
   on every node (rshunt 1e10, 1e12) did not help, so no node floats.
-- Fix: the codes and the loads are .dc sweeps (the start latch stays set from point to point), and a
-  mismatch sample, which has no span rows, reads codes 6-10 and widens the window only where 1.8 V
-  lies beyond it. The tt corner's figures are unchanged to 1e-4 % (code 8, error 0.0182 %, span
-  6.0288 %); a sample takes ~40 s instead of ~100 s.
+- Fix: the codes and the loads are .dc sweeps, the pick reads codes 7-9 and widens the window
+  only where 1.8 V lies beyond it (all 16 at tt without mismatch, where they are the span), and
+  the pick, the span and the hold run in one deck, each sweep after the first from a `reset`
+  (which keeps the sample's mismatch). The hold's loads start at 10 mA: a fresh operating point
+  at 0.1 mA and 3.0 V failed every DC method at tt and fell back on the 300 us transient, whose
+  VOUT had not settled (1.79953 V against 1.79983 V from the sweep), which is where run 4's tt
+  output_accuracy of 0.0261 % came from; the bench now reads 0.0182 % there. A mismatch sample
+  takes ~35 s instead of ~100 s, a corner 75-95 s; every other trim figure at the five corners and
+  sample 1 is unchanged.
 
 ### F16. The model read 10 dB more rejection than the transistors
 - Figure: the model bench at tt (3.3 V, 32 mA) on its first cut: 58.6 dB at 10 kHz against 48.7 dB
