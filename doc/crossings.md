@@ -8,8 +8,7 @@ ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 
 core from its extraction. The table below is that command's spec/table.md, copied unchanged.
 
 One row misses at a crossing: the release from a short at ss_rclow_cold starts at 102.2 mA (100 mA
-limit), the current into 1 Ohm there being 101.3 mA. It is listed in signoff/pending; the loop and
-trim benches were not run at the crossings.
+limit), the current into 1 Ohm there being 101.3 mA. It is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -25,3 +24,27 @@ trim benches were not run at the crossings.
 | R11: the short-release bench regulated (VOUT within 1.5% of 1.8 V) before the short | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
 | R11: peak input current after a 1 Ohm short is removed (10 mA load, short held 200 us) | at most 100 | 102.15 | mA | ss_rclow_cold | 70.434 | 102.15 | missed on the schematic |
 | R11: time from the removal of a 200 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 43.572 | us | tt_rchigh | 24.132 | 43.572 | met on the schematic |
+
+## Loop, trim and model
+
+The loop, trim and model benches ran once more at the same crossings, outside CI, with `signoff sim
+signoff/crossings.toml loop trim model --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow
+--samples 0` on commit 562d110, with the core from its extraction; the table is that command's
+spec/table.md, copied unchanged.
+
+Every figure holds except two of the loop bench's 70 operating-point checks: at ss_rclow_hot, 50
+mOhm, 0.3 mA and at tt_rclow, 50 mOhm, 1 mA, .op failed every DC method and fell back on the 300 us
+transient, which ends with VOUT at 1.8000 V but still falling, so the regulator's own current reads
+15.5 uA against the check's 20 uA floor. The phase margins there (60.3 and 57.7 deg) come from that
+state. These two cases are listed in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 1.5% of 1.8 V after trim, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
+| output change from the lowest to the highest trim code (about +-3%) | at least 5.6 | 6.0277 | % | ss_rclow_cold | 6.0277 | 6.0296 | met on the schematic |
+| largest output change between adjacent trim codes (0.4% steps) | at most 0.45 | 0.4252 | % | ss_rclow_hot | 0.4251 | 0.4252 | met on the schematic |
+| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 47.557 | deg | ss_rclow_cold esr=0.005 iload=0.04 | 47.557 | 63.056 | met on the schematic |
+| the Python model's rejection at 10 kHz against the transistors' at the same corner | at most 3 | 0.317 | dB | ss_rclow_cold | 0.271 | 0.317 | met on the schematic |
+| output within 1.5% of 1.8 V after trim at tt, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
+| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 0 |  | ss_rclow_hot esr=0.05 iload=0.0003 | 0 | 1 | missed on the schematic |
+| the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.425 | 0.4253 | met on the schematic |

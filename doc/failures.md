@@ -6,8 +6,9 @@ it), the cause and the fix. The newest entries are at the end of each section.
 Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of 2026-12-22 (commit
 1b2b9a2 with the pending list of that day); "run 2" the whole run on commit b6cad6b; "run 3" the
 whole run on commit 48a8dda (the limit bench on a load ramp); "run 4" the whole run of both
-configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, on the commit that the README's
-table names (the limit loop's lag, the start pre-charge, the drawn core). Block benches
+configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, by `bash .ci/run` on a fresh
+clone of 3c9c682 (the limit loop's lag, the start pre-charge, the drawn core); "run 5" the same on
+the commit that the README's tables name (the model, the faster trim bench). Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
