@@ -141,12 +141,10 @@ def main():
     typical = (temp, vdd) == (27, 3.3)
     hold_sweep = f"dc vload 0 {len(LOADS) - 1} 1 vvin {VINS[0]} {VINS[-1]} {VINS[1] - VINS[0]:.3f}"
 
-    # the code is chosen at 27 C, 3.3 V, 10 mA on this die and held over input and load at the
-    # run's temperature, in one deck. The pick reads codes 7-9 (offset and divider mismatch move
-    # VOUT ~0.5 code a sigma) and widens the window only where 1.8 V lies beyond it; VOUT must rise
-    # with the code. At tt without mismatch it reads all 16, which are the span there. Each sweep
-    # after the first starts from a reset, since continuing from the last point of the one before
-    # (a code or a load far away) can land on a dead state. A reset keeps the sample's mismatch.
+    # pick at 27 C, 3.3 V, 10 mA, then hold at the run's temperature, in one deck
+    # codes 7-9 cover the offset (~0.5 code a sigma); widen only where 1.8 V lies beyond them
+    # start each later sweep from a reset, since continuing from a far code or load can land on a
+    # dead state; a reset keeps the sample's mismatch
     window = list(range(16)) if typical and not sample else list(range(7, 10))
     span_here = not sample and not typical
     while True:

@@ -133,9 +133,10 @@ where its output current crosses zero and beta(code) from a sweep of the divider
 the model gives the trim error after choosing the nearest code, the span and the steps
 (model_trim_step). With one divider step drawn as a single unit instead of four, a planted
 fault that fails trim_step on transistors, the model's step at tt reads 1.60 % instead of
-0.43 % and its trim error 0.79 % instead of 0.02 % (the model bench on the schematic with the
-patch tests/faults/trim_quad_single.patch, run of 2026-12-23 01:20 UTC at tt); the sign-off
-judges the same fault on model_trim_step.
+0.43 % and its trim error 0.79 % instead of 0.02 % (benches/model.py run by hand at 00:45 UTC on
+2026-12-23, in the tt run folder of `signoff sim signoff/shrivo.toml model --corner tt` on commit
+b137f06, with the divider's netlist patched as tests/faults/trim_quad_single.patch does); the
+sign-off judges the same fault on model_trim_step.
 
 The long ripple spectra come from the same code path: `make ripple` runs the model bench at tt
 for 3.0 and 3.6 V and passes a 10 ms record of a 2 MHz triangle of 20 mV peak to peak through the
