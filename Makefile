@@ -24,16 +24,18 @@ curves: layout
 ripple: layout
 	$(PYTHON) model/ripple.py
 
+# the core's sign-off runs beside the regulator's: it needs few cores for ~2 minutes
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
 	@rm -f build/signoff.log build/signoff_core.log; mkdir -p build
-	signoff run $(CORE) 2>&1 | tee build/signoff_core.log; \
-	  last=$$(tail -n 1 build/signoff_core.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: $$last"; exit 1;; esac
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	  last=$$(tail -n 1 build/signoff.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: $$last"; exit 1;; esac
+	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	  wait $$core; echo "== $(CORE)"; cat build/signoff_core.log; \
+	  for log in build/signoff_core.log build/signoff.log; do \
+	    last=$$(tail -n 1 $$log); \
+	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$log: $$last"; exit 1;; esac; \
+	  done
 
 tables: deps
 	$(PYTHON) sizing/gmid.py

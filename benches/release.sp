@@ -24,8 +24,8 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v(gs)
-* at most 40,000 steps of 10 ns
-tran 10n 400u 0 10n
+* at most 32,000 steps of 10 ns; 100 us after the release reads any settling up to the limit and beyond
+tran 10n 320u 0 10n
 * operating point check before the short (R9, R12)
 meas tran vpre_min min v(VOUT) from=15u to=19.9u
 meas tran vpre_max max v(VOUT) from=15u to=19.9u
@@ -35,13 +35,13 @@ let iin = -vvin#branch
 let ishort = v(VOUT) * v(gs)
 meas tran ishort_a find ishort at=219.9u
 let short_ma = 1000*ishort_a
-meas tran inrush_a max iin from=220u to=400u
+meas tran inrush_a max iin from=220u to=320u
 let release_inrush_ma = 1000*inrush_a
 * settling from the release at 220 us
 let late = time gt 220u
 let bad = late*(abs(v(VOUT) - 1.8) gt 0.027)
 let release_settle_us = 1e6*(vecmax(time*bad) - 220u)
-meas tran v_end find v(VOUT) at=399u
+meas tran v_end find v(VOUT) at=319u
 echo "op_ok = $&op_ok"
 echo "short_ma = $&short_ma"
 echo "release_inrush_ma = $&release_inrush_ma"

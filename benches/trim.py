@@ -152,7 +152,8 @@ def main():
         control += choose(window)
         if span_here:
             control += ["reset"] + sweep("span", temp, "dc vcode 0 15 1", vvin=vdd, vload=ten_ma)
-        control += ["reset"] + sweep("hold", temp, hold_sweep, vcode="$best")
+        # a sample's pick ends at code 9, 10 mA, next to the hold's first point: no reset needed
+        control += ([] if sample else ["reset"]) + sweep("hold", temp, hold_sweep, vcode="$best")
         simulate(header, netlist, folder, "trim", control)
         rows = table(folder, "pick", len(window))
         if not all(alive(r) for r in rows):

@@ -122,9 +122,9 @@ ripple share k and the rejection above, and compares the rejection with the tran
 10 kHz at both ends of the ESR (model_psr_10k).
 
 The coupling of VIN onto fb through the trim tree's wells and switches matters: it enters the
-ripple share through the amplifier's gm, so k exceeds 1 at every corner and the rejection at
-10 kHz is set by it as much as by the loop gain. Without that term the model read ~10 dB too much
-rejection at tt.
+ripple share through the amplifier's gm, so k exceeds 1 at every corner, and it sets the drive
+term g_in - gm k and with it the rejection at 10 kHz. Without that term the model read ~10 dB
+too much rejection at tt (doc/failures.md, F16).
 
 Output noise is the amplifier's input-referred noise and the divider's noise at fb, added in
 power and shaped by L / (beta (1 + L)); the bench prints it beside the transistors' .noise. The

@@ -8,7 +8,8 @@ Runs named here: "run 1" is the first whole `signoff run signoff/shrivo.toml` of
 whole run on commit 48a8dda (the limit bench on a load ramp); "run 4" the whole run of both
 configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, by `bash .ci/run` on a fresh
 clone of 3c9c682 (the limit loop's lag, the start pre-charge, the drawn core); "run 5" the same on
-the commit that the README's tables name (the model, the faster trim bench). Block benches
+a57cdff (the model, the faster trim bench); "run 6" the same on the commit that the README's
+tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -170,6 +171,19 @@ bench at one corner.
 - Fix: the divider block is also driven at VIN, and its transfer to fb enters k through the
   amplifier's gm. The model then reads 49.00 against 48.72 dB at 10 kHz and 38.84 against 39.02 dB
   at 2 MHz.
+
+### F17. The sign-off still took over 30 minutes
+- Figure: run 5: `bash .ci/run` on a fresh clone of a57cdff with an empty HOME ended SIGNOFF PASS
+  on both configurations in 30 min 22 s: the regulator's rows 1451 s (the trim bench 113 of its
+  185 run-minutes, eight runs at a time), its planted faults 247 s, the core's sign-off 2 min before
+  them.
+- Cause: the runs share four physical cores as eight threads, so a run under full load takes
+  about twice its time alone, and the core's sign-off and the regulator's ran one after the other.
+- Fix: the core's sign-off runs beside the regulator's; a mismatch sample's hold continues from its
+  pick without a reset; the short-release bench ends 100 us after the release instead of 180 us
+  (release_inrush 99.076 mA and release_settle 47.572 us unchanged at ff_cold and ss_hot,
+  `signoff sim ... release --corner ff_cold,ss_hot`); the enable bench steps at 50 ns instead of 10
+  ns (its figures within 0.02 mA of run 4's).
 
 ## Attempts at missed limits
 
