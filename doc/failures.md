@@ -182,8 +182,9 @@ bench at one corner.
 - Fix: the core's sign-off runs beside the regulator's; a mismatch sample's hold continues from its
   pick without a reset; the short-release bench ends 100 us after the release instead of 180 us
   (release_inrush 99.076 mA and release_settle 47.572 us unchanged at ff_cold and ss_hot,
-  `signoff sim ... release --corner ff_cold,ss_hot`); the enable bench steps at 50 ns instead of 10
-  ns (its figures within 0.02 mA of run 4's).
+  `signoff sim ... release --corner ff_cold,ss_hot`). Run 5 already had the enable bench at 50 ns
+  steps instead of 10 ns (toggle_inrush 0.641 and 0.724 mA at tt and ff_cold against run 4's 0.630
+  and 0.729 mA).
 
 ## Attempts at missed limits
 
