@@ -3,7 +3,7 @@ CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset release enable model
 
-.PHONY: sim test deps tables datasheet layout plot cases curves ripple
+.PHONY: sim test deps tables datasheet layout plot curves ripple
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -42,6 +42,3 @@ tables: deps
 
 datasheet: deps
 	$(PYTHON) scripts/results_table.py
-
-cases:
-	set -e; cd tests/cases; for deck in rc_ac rc_tran rc_noise; do ngspice -b $$deck.sp >/dev/null; done

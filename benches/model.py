@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ sys.path.insert(0, ROOT)
 from model import regulator  # noqa: E402
 from model.measure import (MeasureError, amplitude_spectrum, output_spectrum, rejection_db,  # noqa: E402
                            tones, triangle_ripple)
+from model.command import Command  # noqa: E402
 from model.raw import RawError, read_raw  # noqa: E402
 
 LOAD = 32e-3
@@ -19,31 +19,10 @@ ESRS = {"esr_low": 0.005, "esr_high": 0.05}
 AC = "ac dec 20 10 1G"
 NOISE_BAND = (10.0, 100e3)
 RIPPLE = {"f0": 2e6, "peak_to_peak": 20e-3}
+BENCH = Command("model")
+fail, env, simulate = BENCH.fail, BENCH.env, BENCH.simulate
 OP_NODES = ["v(VOUT)", "v(VIN)", "v(xdut.vea)", "v(xdut.vg)", "v(xdut.fb)", "v(xdut.ss)",
             "v(xdut.release)", "v(xdut.start)", "v(xdut.bgood)", "v(xdut.xss.charged)"]
-
-
-def fail(msg):
-    print(f"model bench error: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail(f"${name} is not set: run this bench through signoff")
-    return v
-
-
-def simulate(folder, name, text):
-    sp, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
-    with open(sp, "w") as f:
-        f.write(text)
-    with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
-    out = open(log).read()
-    if p.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in out.splitlines()):
-        fail(f"ngspice failed in {name}; see {log}")
 
 
 def band(freq):

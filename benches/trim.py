@@ -1,26 +1,19 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+
+from model.command import Command  # noqa: E402
+
+BENCH = Command("trim")
+fail, env = BENCH.fail, BENCH.env
 VINS = [3.0, 3.3, 3.6]
 # the load source's steps: 10 mA first, since a fresh operating point at 0.1 mA can fail every
 # DC method and land on the start latch's balance
 LOADS = [10e-3, 40e-3, 1e-3, 0.1e-3]
 PROBES = ["v(VOUT)", "v(xdut.bgood)", "v(VIN)", "v(xdut.vea)", "v(xdut.vg)", "v(xdut.xss.charged)", "v(code)"]
-
-
-def fail(msg):
-    print(f"trim bench error: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail(f"${name} is not set: run this bench through signoff")
-    return v
 
 
 def deck(header, netlist, control):
@@ -70,14 +63,7 @@ def point(tag, temp, code, vin, load):
 
 
 def simulate(header, netlist, folder, name, control):
-    sp, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
-    with open(sp, "w") as f:
-        f.write(deck(header, netlist, control))
-    with open(log, "w") as f:
-        p = subprocess.run(["ngspice", "-b", sp], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if p.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        fail(f"ngspice failed in {name}; see {log}")
+    BENCH.simulate(folder, name, deck(header, netlist, control))
 
 
 def table(folder, tag, count):

@@ -93,13 +93,20 @@ def read(run, name):
     return np.loadtxt(path, ndmin=2)
 
 
-def stamp(figure, text):
-    figure.text(0.995, 0.005, text, ha="right", va="bottom", fontsize=7, color="0.45")
-
-
-def save(figure, name):
+def finish(figure, name, label):
+    """lay out, stamp with the run and write the plot"""
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.995, 0.005, label, ha="right", va="bottom", fontsize=7, color="0.45")
     figure.savefig(PLOTS / name, dpi=100)
     plt.close(figure)
+
+
+def labels(ax, x, y, legend=None, which="both"):
+    ax.set_xlabel(x)
+    ax.set_ylabel(y)
+    ax.grid(True, which=which, alpha=0.3)
+    if legend:
+        ax.legend(title=legend, fontsize=8, title_fontsize=8)
 
 
 def axes(rows=1, columns=1, **keywords):
@@ -124,13 +131,8 @@ def psr_plot(runs, label):
     for mark in (10e3, 2e6):
         ax.axvline(mark, color="0.6", linestyle=":", linewidth=1)
     ax.set_xlim(100, 20e6)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("supply rejection (dB)")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(title="load", fontsize=8, title_fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(figure, label)
-    save(figure, "psr.png")
+    labels(ax, "frequency (Hz)", "supply rejection (dB)", legend="load")
+    finish(figure, "psr.png", label)
 
 
 def phase_margin_plot(runs, label):
@@ -143,13 +145,8 @@ def phase_margin_plot(runs, label):
     ax.annotate("45 deg limit", (0.1, 45), xytext=(2, -12), textcoords="offset points", fontsize=8,
                 color="tab:red")
     ax.set_ylim(30, 90)
-    ax.set_xlabel("load current (mA)")
-    ax.set_ylabel("phase margin (deg)")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(title="ESR", fontsize=8, title_fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(figure, label)
-    save(figure, "phase_margin.png")
+    labels(ax, "load current (mA)", "phase margin (deg)", legend="ESR")
+    finish(figure, "phase_margin.png", label)
 
 
 def startup_plot(run, label):
@@ -165,9 +162,7 @@ def startup_plot(run, label):
     bottom.set_xlim(0, time[-1])
     for ax in (top, bottom):
         ax.grid(True, alpha=0.3)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(figure, label)
-    save(figure, "startup.png")
+    finish(figure, "startup.png", label)
 
 
 def step_plot(run, label):
@@ -183,9 +178,7 @@ def step_plot(run, label):
         ax.set_xlabel(f"time (us); {text}")
         ax.grid(True, alpha=0.3)
     rise.set_ylabel("VOUT (mV)")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(figure, label)
-    save(figure, "load_step.png")
+    finish(figure, "load_step.png", label)
 
 
 def noise_plot(run, label):
@@ -193,12 +186,8 @@ def noise_plot(run, label):
     figure, ax = axes()
     ax.loglog(data[:, 0], 1e9 * data[:, 1])
     ax.set_xlim(10, 100e3)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("output noise (nV/rtHz)")
-    ax.grid(True, which="both", alpha=0.3)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    stamp(figure, label)
-    save(figure, "noise.png")
+    labels(ax, "frequency (Hz)", "output noise (nV/rtHz)")
+    finish(figure, "noise.png", label)
 
 
 def commit():

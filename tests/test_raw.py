@@ -1,8 +1,6 @@
-"""Tests of the raw-file reader (model/raw.py) on the files that the decks in tests/cases write."""
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,15 +9,21 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model.measure import integrated_noise  # noqa: E402
 from model.raw import RawError, find_plot, read_raw  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+RAW = None
 FORMATS = ["binary", "ascii"]
 R, C = 1e3, 159.15494e-9
 CORNER = 1 / (2 * math.pi * R * C)
 KT = 1.380649e-23 * 300.15
 
 
+@pytest.fixture(autouse=True)
+def made(raw_files):
+    global RAW
+    RAW = raw_files
+
+
 def case(deck, fmt):
-    return read_raw(CASES / f"{deck}_{fmt}.raw")
+    return read_raw(RAW / f"{deck}_{fmt}.raw")
 
 
 @pytest.mark.parametrize("fmt", FORMATS)
@@ -74,7 +78,7 @@ def test_noise_of_the_resistor(fmt):
 
 
 def damaged(tmp_path, name, change):
-    data = (CASES / name).read_bytes()
+    data = (RAW / name).read_bytes()
     path = tmp_path / name
     path.write_bytes(change(data))
     return path

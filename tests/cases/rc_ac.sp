@@ -1,5 +1,5 @@
 RC low-pass, ac response and operating point
-* generates rc_ac_binary.raw and rc_ac_ascii.raw, two plots each (op, then ac): make cases
+* writes rc_ac_binary.raw and rc_ac_ascii.raw (op, then ac); tests/conftest.py runs it in a temporary folder
 vin in 0 dc 1 ac 1
 * corner 1/(2 pi R C) = 1.0000 kHz, a point of the dec 10 grid
 r1 in out 1k

@@ -1,5 +1,5 @@
 Resistor into a capacitor, output noise
-* generates rc_noise_binary.raw and rc_noise_ascii.raw, two plots each (spectra, totals): make cases
+* writes rc_noise_binary.raw and rc_noise_ascii.raw (spectra, totals); tests/conftest.py runs it in a temporary folder
 vin in 0 dc 0 ac 1
 * 4kTR at 27 C is 4.07 nV/sqrt(Hz); corner 1.0000 kHz
 r1 in out 1k

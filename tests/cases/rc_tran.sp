@@ -1,5 +1,5 @@
 RC low-pass, step response and dc transfer
-* generates rc_tran_binary.raw and rc_tran_ascii.raw, two plots each (dc, then tran): make cases
+* writes rc_tran_binary.raw and rc_tran_ascii.raw (dc, then tran); tests/conftest.py runs it in a temporary folder
 vin in 0 dc 1
 * time constant R C = 1 ms
 r1 in out 1k

@@ -104,8 +104,7 @@ signoff/pending, which CI prints with its reason.
 
 Other targets: `make curves` and `make ripple` remake the datasheet's plots (doc/plots/),
 `make datasheet` its tables and the tables above from the last sign-off run
-(scripts/results_table.py), `make plot` the layout picture, `make tables` the gm/ID tables and
-`make cases` the raw files of tests/cases/.
+(scripts/results_table.py), `make plot` the layout picture and `make tables` the gm/ID tables.
 
 <!-- timing:begin -->
 The tables above come from run 6 of doc/failures.md: `bash .ci/run` on a fresh clone of commit
@@ -124,6 +123,6 @@ run by benches/blocks/run.py, at the five corners and at the crossings), sizing/
 look-up), signoff/ (the configurations, the locked limits, pending; crossings.toml adds the
 crossing corners for runs outside CI), model/ (the model of errors and noise and the measurement
 code it shares with the benches),
-tests/ (pytest, the inputs it reads under tests/cases/, the planted faults under tests/faults/),
+tests/ (pytest, the decks whose raw files it reads under tests/cases/, the planted faults under tests/faults/),
 doc/ (the datasheet, its plots, the design notes, loop analysis, the design review table, failures,
 crossings).
