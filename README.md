@@ -112,6 +112,9 @@ b4f87bc with an empty HOME, on this 8-thread machine. It exited 0 after 28 min 7
 both configurations end SIGNOFF PASS, the regulator's rows take 1427 s and its three planted
 faults 250 s, and the core's sign-off (DRC, LVS, its rows and its planted fault) runs beside them.
 Two items that were run outside CI, at the crossings, stand in signoff/pending (doc/crossings.md).
+Run 7, the same on f90dbb1 (the command benches' shared helpers, the test raw files made by
+pytest), gave every value of run 6 unchanged and exited 0 in 31 min 43 s: the same runs took ~12 %
+longer on this machine, so the half-hour is not held with margin (doc/failures.md, F17).
 <!-- timing:end -->
 
 ## Layout of the repository

@@ -185,6 +185,12 @@ bench at one corner.
   `signoff sim ... release --corner ff_cold,ss_hot`). Run 5 already had the enable bench at 50 ns
   steps instead of 10 ns (toggle_inrush 0.641 and 0.724 mA at tt and ff_cold against run 4's 0.630
   and 0.729 mA).
+- Result: run 6 took 28 min 7 s. Run 7, the same benches on f90dbb1, gave every value of run 6
+  and took 31 min 43 s: the trim bench's runs took 127 run-minutes instead of 113 and the faults
+  334 s instead of 250, on an otherwise idle machine. KLU in the trim bench's deck was tried for a
+  further cut and was several times slower (a mismatch sample over 10 min against 70 s), so it was
+  not taken. The half-hour is not held with margin; the trim bench's operating points (F15) remain
+  the place to cut.
 
 ## Attempts at missed limits
 
