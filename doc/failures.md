@@ -192,6 +192,27 @@ bench at one corner.
   not taken. The half-hour is not held with margin; the trim bench's operating points (F15) remain
   the place to cut.
 
+### F18. Every operating point of the trim bench started from the rails
+- Figure: `signoff sim signoff/shrivo.toml trim --corner tt` on cd76cd3: 58 s for 28 operating
+  points, each ending in gmin stepping. A pass device in a loop closed by an ideal amplifier shows
+  the same thing: the .dc sweep over a 1 % load change needs gmin stepping at every point under the
+  sign-off's `ngbehavior=hsa`, and at the first point only without it.
+- Cause: with ngspice's HSPICE compatibility, a .dc sweep solves each point from the rails (the
+  full operating-point procedure from the junction guesses), not from the point before. F15's
+  reading, that Newton fails from the neighbouring solution because the tree's inverters swing,
+  was wrong. From nodesets near the answer, Newton converges in a few iterations, but stops at the
+  default 1e-3 of a node's voltage: VOUT read up to 27 uV off at code 0.
+- Fix: a first deck solves 27 C, 3.3 V, 10 mA and code 8 from the rails and lists its node
+  voltages, all but the trim tree's inner nodes. In the bench's deck each nodeset is a parameter,
+  and every group of points (the span, each supply of the hold) starts with an operating point at
+  its first point, whose voltages become the nodesets (alterparam, then reset). The sweeps run at
+  reltol 1e-6. At the five corners every trim figure is unchanged; a corner takes ~20 s instead of
+  60-90 s and a mismatch sample ~12 s instead of ~35 s (`signoff sim ... trim --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 4`, 3 min 51 s against 9 min 20 s on cd76cd3).
+- Found with it: some samples' hold points had come from the transient fallback, which had not
+  settled, at 1 mA or 0.1 mA. Sample 3 of ss_cold at 27 C read error_pct 0.2291 %, now 0.0794 %,
+  and sample 1 of tt at 27 C 0.0137 %, now 0.0125 %; the other points agree within 0.1 uV.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
