@@ -30,7 +30,9 @@ limit), the current into 1 Ohm there being 101.3 mA. It is listed in signoff/pen
 The loop, trim and model benches ran once more at the same crossings, outside CI, with `signoff sim
 signoff/crossings.toml loop trim model --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow
 --samples 0` on commit 562d110, with the core from its extraction; the table is that command's
-spec/table.md, copied unchanged.
+spec/table.md, copied unchanged. The trim bench alone ran again at the five crossings on commit
+3d98aa8, after its operating points were reworked (doc/failures.md, F18), and gave the same trim
+figures.
 
 Every figure holds except two of the loop bench's 70 operating-point checks: at ss_rclow_hot, 50
 mOhm, 0.3 mA and at tt_rclow, 50 mOhm, 1 mA, .op failed every DC method and fell back on the 300 us

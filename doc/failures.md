@@ -9,7 +9,8 @@ whole run on commit 48a8dda (the limit bench on a load ramp); "run 4" the whole 
 configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, by `bash .ci/run` on a fresh
 clone of 3c9c682 (the limit loop's lag, the start pre-charge, the drawn core); "run 5" the same on
 a57cdff (the model, the faster trim bench); "run 6" the same on the commit that the README's
-tables name (b4f87bc); "run 7" the same on f90dbb1. Block benches
+tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on the commit that
+the README's tables name (3d98aa8). Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -212,6 +213,9 @@ bench at one corner.
 - Found with it: some samples' hold points had come from the transient fallback, which had not
   settled, at 1 mA or 0.1 mA. Sample 3 of ss_cold at 27 C read error_pct 0.2291 %, now 0.0794 %,
   and sample 1 of tt at 27 C 0.0137 %, now 0.0125 %; the other points agree within 0.1 uV.
+- Result: run 8 took 8 min 50 s (the regulator's rows 432 s, its faults 93 s); the 95 trim runs
+  took 21.5 run-minutes, read from their folders' file times. Every value in the README's and the
+  datasheet's tables is the same as in run 6.
 
 ## Attempts at missed limits
 
