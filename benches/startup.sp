@@ -8,12 +8,12 @@ Shrivo startup bench: EN rising with VIN present into 1 uF and the 0.1 mA load, 
 .include cells/shrivo_ilim.spice
 .include cells/shrivo_fb.spice
 .include cells/shrivo_ldo.spice
-.param vdd=3.3 esr=0.05
+.param vdd=3.3 esr=0.05 rload=18k
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 pwl(0 0 5u 0 5.1u {vdd})
-* make the 0.1 mA load a resistor, so that it draws nothing from a discharged output
-rload VOUT 0 18k
+* make the load a resistor (0.1 mA at 18k), so that it draws nothing from a discharged output
+rload VOUT 0 {rload}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
