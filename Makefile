@@ -2,6 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
 CORE := signoff/shrivo_core.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset release enable model
+SAMPLES ?= 0
+JOBS ?= $(shell nproc)
 
 .PHONY: sim test deps tables datasheet layout plot curves ripple
 
@@ -9,8 +11,9 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
 
-sim: deps
-	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt; done
+# mismatch samples are left to make test, or asked for: make sim SAMPLES=30
+sim: layout
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples $(SAMPLES) -j $(JOBS)
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds

@@ -12,10 +12,11 @@ Shrivo limit bench: the load at which the limiter starts (onset_ma), the load at
 .include $ROOT/benches/fixture.spice
 vvin  VIN 0 dc {vdd}
 ven   EN  0 dc {vdd}
-* load: v(rc) ohm, 180 to 1 over 9 ms
-* ramp the load in a slow transient, since a .dc sweep lost the limiter's onset at ss_hot and ff_hot
-* the output capacitor takes ~0.5 mA (1 %) of the load where VOUT falls fastest
-vrc   rc 0 pwl(0 180 9m 1 10m 1)
+* load: v(rc) ohm, 60 to 1 over 3 ms, then held
+* ramp the load in a slow transient, since a .dc sweep lost the limiter's onset at ss_hot and ff_hot;
+* the load rises 40 mA/ms at 60 mA, and the output capacitor takes ~0.5 mA (1 %) of the load where
+* VOUT falls fastest
+vrc   rc 0 pwl(0 60 3m 1 4m 1)
 vil   VOUT nl 0
 bload nl 0 i = v(nl) / v(rc)
 * start .op in the bias's dead state, so that it is found wherever it is a dc solution (R12)
@@ -32,7 +33,7 @@ if v(xdut.xss.charged) < v(VIN) - 0.5
   optran 0 0 0 100n 300u 0
   op
 end
-* operating point check at 10 mA (R9)
+* operating point check at 30 mA (R9)
 let vo = v(VOUT)
 let ibias = -vvin#branch - vil#branch
 let bg = v(xdut.bgood) - v(VIN)
@@ -40,9 +41,9 @@ echo "op check: vout $&vo V, regulator current $&ibias A, bgood - vin $&bg V"
 let op_ok = (abs(vo - 1.8) lt 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ibias lt 2m)
 echo "op_ok = $&op_ok"
 * load ramp, current from vil
-* at most 10,000 steps of 1 us
+* at most 4,000 steps of 1 us
 save v(VOUT) vil#branch v.xdut.vprb_lim#branch
-tran 1u 10m 0 1u
+tran 1u 4m 0 1u
 let iout = vil#branch
 let iout_ma = 1000*iout
 meas tran limit_a find iout when v(VOUT)=1.764 fall=1
@@ -51,11 +52,14 @@ let limit_ma = 1000*limit_a
 let ilim = v.xdut.vprb_lim#branch
 meas tran onset_a find iout when ilim=0.1u rise=1
 let onset_ma = 1000*onset_a
-meas tran short_a find iout at=9.99m
+meas tran short_a find iout at=3.99m
 let short_ma = 1000*short_a
-meas tran vout_short find v(VOUT) at=9.99m
+meas tran vout_short find v(VOUT) at=3.99m
 echo "onset_ma = $&onset_ma"
 echo "limit_ma = $&limit_ma"
 echo "short_ma = $&short_ma"
+* the share of the limit that a short carries
+let foldback = short_ma/limit_ma
+echo "foldback = $&foldback"
 .endc
 .end

@@ -71,14 +71,15 @@ let mdb = db(tm)
 let mph = 180/pi*cph(tm)
 let main_peak_db = vecmax(mdb)
 echo "main_peak_db = $&main_peak_db"
-* print a margin of 180 where the main loop's gain stays below 0 dB, since there is no crossing
+* judge the gain margin where the main loop's gain stays below 0 dB, and the phase margin only where it crosses
 if main_peak_db lt 0
-  let pm_main_deg = 180
+  let main_gain_margin_db = -main_peak_db
+  echo "main_gain_margin_db = $&main_gain_margin_db"
 else
   meas ac ugf_main_hz when mdb=0 fall=last
   meas ac ph_main find mph at=ugf_main_hz
   let pm_main_deg = 180 + ph_main
+  echo "pm_main_deg = $&pm_main_deg"
 end
-echo "pm_main_deg = $&pm_main_deg"
 .endc
 .end

@@ -3,7 +3,7 @@
 * ib diode: 1 uA in the shared W=4 L=2 unit, gm/ID 10.8 (pfet_L2_tt)
 XMB0 ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail: 16 units, 16 uA; Vsd >= 0.3 V is enough at ss_cold (R1)
-XMT t ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT t ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA copies into the NMOS bias diodes
 XMB1 vbn ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 vbnc ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -57,24 +57,24 @@ XTU2 nt6 nt7 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XTU3 nt7 nt8 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 XTU4 nt8 tap0 gnd sky130_fd_pr__res_high_po w=0.69 l=10
 * 15 quads between the taps: 4 units in parallel (m=4) = 0.25 unit, one 0.4 % step each
-XQ0 tap0 tap1 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ1 tap1 tap2 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ2 tap2 tap3 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ3 tap3 tap4 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ4 tap4 tap5 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ5 tap5 tap6 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ6 tap6 tap7 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ7 tap7 tap8 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ8 tap8 tap9 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ9 tap9 tap10 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ10 tap10 tap11 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ11 tap11 tap12 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ12 tap12 tap13 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ13 tap13 tap14 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
-XQ14 tap14 tap15 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQ0 tap0 tap1 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ1 tap1 tap2 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ2 tap2 tap3 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ3 tap3 tap4 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ4 tap4 tap5 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ5 tap5 tap6 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ6 tap6 tap7 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ7 tap7 tap8 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ8 tap8 tap9 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ9 tap9 tap10 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ10 tap10 tap11 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ11 tap11 tap12 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ12 tap12 tap13 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ13 tap13 tap14 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
+XQ14 tap14 tap15 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
 * bottom: one quad under tap15, then 60 units (12 x five) to gnd
 * bottom quad: the 0.25 unit that puts tap 8 at 62 units exactly
-XQB tap15 nb0 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4
+XQB tap15 nb0 gnd sky130_fd_pr__res_high_po w=0.69 l=10 m=4 mult=4
 XB1 nb0 nb1 gnd shrivo_fb_r5
 XB2 nb1 nb2 gnd shrivo_fb_r5
 XB3 nb2 nb3 gnd shrivo_fb_r5

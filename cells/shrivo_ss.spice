@@ -52,13 +52,13 @@ XR25 r24 gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 * (0.08 uA/um, gm/ID ~13, pfet_L4_tt). L=4, not 2: MPO sits at Vsd ~2.5 V during the ramp against
 * the diode's ~1.2 V, and gds/ID of L=2 (0.06-0.09 /V) made the ramp 12 % fast at tt and 37 % at
 * ff_cold; L=4 (0.024-0.045 /V) brings that to ~5-10 %
-XMPR rd rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPR rd rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPO ss rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ramp capacitor: 9 MIM units of 30 x 28 um, 15.3 pF: T = 2 R_ss C_ss = 36 us at tt, an inrush of
 * 1 uF x 1.8 V / 36 us = 50 mA. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read
 * at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt, so the ramp is
 * 48 us at ss_hot (settling ~53 us against 60) and 27 us at ff_cold (67 mA against 100)
-XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9
+XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9 mult=9
 * clamp: ss <= fb + ~38 mV
 * tail: one unit, 1 uA
 XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,13 +66,13 @@ XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XMCA gnd ss ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCB d fb ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ref device: four of the same fingers, so with fb = ref the fb side carries 1/5 of the tail
-XMCC gnd ref ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCC gnd ref ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dead zone: 0.6 uA sink on d (0.6 of the NMOS diode's W=4): the fb side's first 0.6 uA goes here
 XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * the excess into the diode MND, mirrored 1:20 into ss by MNS (twenty fingers of MND's size); the
 * high ratio makes the clamp sharp: 0.025 uA over the dead zone already sinks the whole ramp
 XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset while bgood is low (R3) and until the pre-charge is done
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,7 +99,7 @@ XMI k ib ia vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * k diode: what the replica leaves of the 1 uA; the pull-down is 40 of its fingers (40 uA: 1.8 V of
 * vea over C_z's 26 pF in ~1.5 us); servo crossing ~1 MHz, the k pole (~0.15 pF) ~8 MHz
 XMKD k k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * enable switch, on from bgood until charged; L=4 makes it the pull-down's ceiling, 31-60 uA over
 * the corners (nfet_L4 at Vgs = vin): the bias overshoots several times at bgood, and 40 x that
 * dragged x down through C_z faster than the hold switch could supply it
@@ -136,11 +136,11 @@ XRN release hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 * tail: one unit, 1 uA
 XMFT ft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair in weak inversion (<= 0.25 uA/um), wells at the tail: ss side four fingers, ref side one
-XMFA fa ss ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA fa ss ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFB fo ref ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1:2 mirror of the ss side into fo: fo rises once I(ref) > 2 I(ss), ss > ref + nUT ln 8
 XMFD fa fa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFM fo fa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFM fo fa gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gain stage: fo reaches only ~ref + Vsg, so it switches an NMOS against 0.5 uA, not an inverter
 XMFS fs ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN fs fo gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,7 +36,7 @@ XMH x release vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * C_z: 14 x 30x30 um MIM = 25.5 pF, the dominant pole with the amplifier's output resistance;
 * top plate on vea, bottom plate on x over a met2 shield at vin (R8), whose ~1.3 pF to vin the
 * extraction carries
-XCZ vea x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+XCZ vea x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14 mult=14
 * C_vea: 0.3 pF from vea to vin ties vea to vin at 2 MHz, so vg carries the ripple (R7)
 XCVEA vea vin sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends shrivo_track

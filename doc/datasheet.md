@@ -152,6 +152,11 @@ names the run of each and its conditions, and doc/plots/ripple.md the run of the
 
 ![Load step 1 to 32 mA and back](plots/load_step.png)
 
+On the unloading edge VOUT rises 27.9 mV above its value 59 us later (overshoot_mv at tt, ESR
+5 mOhm, from `signoff sim signoff/shrivo.toml step --corner tt --samples 0` at commit eb7e2f3;
+36.0 mV at ss_hot): no path in the regulator sinks current, so the edge is set by the load and the
+divider discharging the 1 uF, at about 1 mV/us.
+
 ![Output noise density](plots/noise.png)
 
 ![Output ripple spectrum from the model, 2 MHz triangle at 3.0 and 3.6 V](plots/ripple.png)
