@@ -13,8 +13,8 @@ XMNB nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=0.58 as=0.
 XMR rd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * bleed: 0.5 uA (the unit at twice its length) keeps the drain defined at no load
 XMBL rd ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nmos drain hold into s: A1 lowers its gate until rd = vout, so rd follows vout down to ~s;
-* 1-10 uA/um at 10-100 uA, vc = s + Vgs 0.9-1.9 V, inside A1's range
+* nmos drain hold into s: A1 sets its gate so that rd = vout, and below vout ~1.1 V it is fully on
+* and rd rests at s; 1-10 uA/um at 10-100 uA, vc = s + Vgs 0.9-1.9 V, inside A1's range
 XMNC rd vc s gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * sense resistor: seven units in parallel, 6.80 kOhm (tt); the limit scales as 1/R like the ramp
 XRS1 s gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
@@ -24,7 +24,7 @@ XRS4 s gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XRS5 s gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XRS6 s gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XRS7 s gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
-* A1, nmos half: works for vout above ~1.1 V
+* A1: holds rd at vout for vout above ~1.1 V
 * tail: 1 uA, two nmos units
 XMT1 t1 nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair, rd on the diode side so that vc rises with rd: 0.5 uA a side, gm/ID 15 (nfet_L2)
@@ -33,20 +33,10 @@ XM2 vc vout t1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * mirror: 0.5 uA at gm/ID 10 (pfet_L2)
 XMP1 a1 a1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMP2 vc a1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* A1, pmos half: works for vout below ~1.7 V at 3.0 V in. Its vout side reaches vc through the
-* nmos half's mirror, since a pair drain on vc conducts backwards once vc is a threshold above
-* vout and held XMNC half on in a short
-* tail: 1 uA, one pmos unit
-XMT1P t1p ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair: 0.5 uA a side, gm/ID ~20 (pfet_L2); n-well on t1p
-XM1P a1p rd t1p t1p sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2P b1p vout t1p t1p sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* rd side sinks from vc, vout side sinks from a1 and so sources into vc: 0.5 uA at gm/ID 15 (nfet_L2)
-XMN1P a1p a1p gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2P vc a1p gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3P b1p b1p gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4P a1 b1p gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A1 compensation: Miller from vc to rd, gm ~8-16 uS into 1 pF, 1.3-2.6 MHz; two units in series
+* pull-up: 0.1 uA (W/L a tenth of the unit's). Below vout ~1.1 V the pair's tail starves, and this
+* turns XMNC fully on, so rd rests at s instead of floating
+XMPU vc ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A1 compensation: Miller from vc to rd, gm(M2) ~8 uS into 1 pF, 1.3 MHz; two units in series
 * move the right-half-plane zero to the left (1/gm of XMNC is below 95 kOhm from 1 uA up)
 XCC vc cc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRZ1 cc rz1 gnd sky130_fd_pr__res_high_po w=0.69 l=100
