@@ -18,7 +18,7 @@ regulator runs on its extracted netlist.
        │ start-up │ VREF/R ramp,│ (+ref,+ss,-fb)│  (follower)  │  14 mm     │
        └──┬───────┘ ss<=fb+38mV,└──▲──────▲─────┘   ▲          └─────┬──────┘
           │         vea pre-charge   │      │ fb      │ tracking: VIN-(Mz||Rp)-Cz-vea
-  VREF ───┴──────────────────────────┘      │         └ limiter (1:1000 replica, own lag,
+  VREF ───┴──────────────────────────┘      │         └ limiter (1:1000 replica, foldback,
  TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp) lifts vea
 ```
 

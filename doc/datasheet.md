@@ -27,7 +27,7 @@ reasoning of each block, with its ports, is in doc/design.md.
 | buffer | shrivo_buf | PMOS follower with load-proportional bias |
 | pass device | shrivo_pass | 1000 fingers of W=14 L=0.5 |
 | tracking branch | shrivo_track | M_z, R_p, C_z and C_vea between VIN and vea |
-| current limiter | shrivo_ilim | 1:1000 replica, lag-filtered threshold, fast clamp, lifts vea |
+| current limiter | shrivo_ilim | 1:1000 replica, threshold folded back with VOUT, lag filter, fast clamp, lifts vea |
 | divider and trim | shrivo_fb | 93-unit divider, 16 taps, transmission-gate tree, C_ff |
 
 ## Pins
@@ -67,12 +67,20 @@ bench does the same on every simulated die: it reads codes 7-9 at 27 C and widen
 only where 1.8 V lies beyond it, having checked that VOUT rises with the code; the span and the
 steps are read over all 16 codes at each corner's temperature and input.
 
-**Current limit.** A 1:1000 replica of the pass device, held at the pass device's drain voltage,
-senses the load. Past a threshold at 5/16 of VREF its current lifts vea through a lag filter, and
-a fast clamp acts on hard shorts. The limiter is silent up to limit_onset and holds the output
-current above current_limit at every corner; its loop (limiter_stability) and the main loop
-while limiting (limit_main_margin) keep their margins. When a short is released the output
-restarts from the clamped ramp (release_inrush, release_settle).
+**Current limit.** A 1:1000 replica of the pass device senses the load; its drain is held at the
+pass device's drain voltage down to VOUT ~1.1 V and at the sense node below that. Past a threshold
+that falls linearly with VOUT, to 0.65 of its full value at VOUT 0, its current lifts vea through
+a lag filter, and a fast clamp acts on hard shorts. The limiter is silent up to limit_onset and
+holds the output current above current_limit at every corner and on every simulated die
+(limit_onset_mismatch, current_limit_mismatch). A short carries 0.70-0.73 of the limit
+(limit_foldback), less than the soft-start ramp asks at the fast corners, so a released short
+restarts on the ramp (release_inrush, release_inrush_mismatch, release_settle). A start into a
+resistor of 45 Ohm or more reaches regulation within the settling row (startup_resistive_settle).
+A load that draws a fixed current at any output voltage and more than the short's current (43.5 mA
+at ss_hot, `signoff sim signoff/shrivo.toml limit --corner ss_hot` on commit a03a900) can
+hold the output down; resistive and supply-following loads cannot. The
+limit loop (limiter_stability) and the main loop while limiting (limit_main_gain_margin) keep
+their margins.
 
 ## Electrical characteristics
 
@@ -210,7 +218,5 @@ falls; above the crossing it rests on k and on C_out. A buck with more ripple at
 output ripple in proportion (doc/plots/ripple.md).
 
 **What is not met or not built.** The stretch row psr_10k_stretch (50 dB at 10 kHz) is missed;
-the table gives its figure. Outside the sign-off, at the crossing of ss with low resistance and
-capacitance at -40 C and 3.0 V, the current after a short's release exceeds the release_inrush
-limit (doc/crossings.md); it stands in signoff/pending. The layout covers the core only: the pass
-device, the divider, the bias, the soft-start and the limiter are simulated from their netlists.
+the table gives its figure. The layout covers the core only: the pass device, the divider, the
+bias, the soft-start and the limiter are simulated from their netlists.

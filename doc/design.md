@@ -237,52 +237,78 @@ stack tens of uA while start is high.
 
 ## shrivo_ilim
 
-The current limiter: a 1:1000 replica of the pass device whose current, over a threshold set
-from VREF, lifts vea (R4).
+The current limiter: a 1:1000 replica of the pass device whose current, over a threshold that
+folds back with VOUT, lifts vea (R4, R15).
 
 | port | direction | carries |
 |---|---|---|
 | vin | supply | VIN |
 | gnd | supply | ground |
 | bgood | input | low pulls g6 to vin, the output off |
-| ib | input | 1 uA sink from shrivo_bias (ib_lim) |
-| ref | input | VREF, for the thresholds |
+| ib | input | 1 uA sink from shrivo_bias (ib_lim), held by the diode XMPB, the limiter's PMOS unit |
+| ref | input | VREF, for the threshold (0.54 uA) |
 | vg | input | the pass device's gate, the replica's gate |
-| vout | input | VOUT, the level the replica's drain is held to |
+| vout | input | VOUT, the level the replica's drain is held to, and the foldback (0.38 uA) |
 | vea | output | current into the amplifier's output node, through vprb_lim |
 
-Sense: the replica MR is held at the pass device's drain voltage by A1 and the cascode MC, so it
-carries I_load / 1000 into the sense resistor RS; the sense node s follows the load. In a short
-A1 rails and vc rests at 0 V, so rd sits at Vsg(MC), ~1.15 V, the higher of the two, and the
-replica stays saturated and still senses the load.
+Sense: the replica MR carries I_load / 1000 into the sense resistor RS (seven w=0.69 l=100
+units in parallel, the soft-start ramp resistor's unit, so the limit and the ramp scale alike
+over the corners). Its drain rd is held at VOUT by XMNC, an NMOS between rd and the sense node s
+whose gate vc A1 sets. A PMOS cascode, as in the first cut, cannot bring rd below its own Vsg
+(~1.15 V): into a short the replica then saw 2.4 V against the pass device's 3.5 V, and
+channel-length modulation put 1.26x the limit into the short (F10). A1 is an NMOS pair and holds
+rd at VOUT down to VOUT ~1.1 V, where its tail starves; a 0.1 uA pull-up then drives vc high and
+XMNC fully on, so rd rests at s plus ~30 mV (0.40 V against VOUT 0.07 V into 1 Ohm at ff_cold).
+The replica's Vds is then within 0.4 V of the pass device's in a short, ~6 % of current, and
+between 0.4 and 1.1 V of VOUT the replica reads up to ~10 % high, which only lowers the foldback
+there. A second, PMOS half that held rd at VOUT all the way down left the regulator's .op without
+a solution at tt and 40 mA (F20). A Miller capacitor from vc to rd, 1 pF in series with two units
+(95 kOhm), makes vc the dominant pole of the hold loop, gm/C ~1.3 MHz; rd's pole, gm(XMNC) over
+~0.1 pF, sits above 20 MHz from 1 uA up.
 
-Threshold: 16 equal segments from ref put vt at 5/16 VREF (0.375 V) and the clamp's tap rt7 at
-9/16 VREF (1.8 vt). The threshold sits between two rows that move together: the onset at ss_hot
-(>= 44 mA) and the current into 1 Ohm at ff_cold, where a release from a short starts (<= 100
-mA). Their ratio is 2.23 against the 2.27 that the rows allow; 4/14 of VREF put the onset at
-39.9 mA, 5/15 the release at 105.4 mA (doc/failures.md, F10).
+Threshold: vt is a node of three strings of w=0.35 l=150 units, 8 from ref, 4 to ground and 22
+from vout, so vt = 0.551 V at VOUT 1.8 V and 0.357 V at VOUT 0: a continuous foldback, linear
+in VOUT, with no comparator and so no second operating point (F10's first foldback had one).
+The limit at VOUT V is I(V) = I(1.8 V) x vt(V) / vt(1.8 V) less the knee's offset, so a resistive
+load R meets it once only and a start into R stalls only if V/R exceeds I(V) somewhere, which
+for R >= 45 Ohm would need the limit at 1.8 V below 40 mA (current_limit). XMCL holds the vout
+string's first node above ~-0.7 V, so an ideal current load that pulls VOUT below ground cannot
+fold vt to 0 (F22). The fast clamp's threshold vclamp is a tap five units above vt, 1.74 vt at
+VOUT 1.8 V.
 
-Lag (R14): without it the loop gain (43.8 dB, pole ~4 kHz) flattens at 12-13 dB from the
-tracking zero 1/(2 pi R_z C_z), ~150 kHz, to ~2 MHz, where vea is R_z and the gain is
-G_lim R_z gm(pass), and it crossed at 8.6 MHz among the vg and g6 poles. R_f C_f (476 kOhm into
-3.64 pF) puts a pole p_f at 92 kHz, below that zero: the gain falls at -20 dB/decade to
-f_c ~ 4.5 p_f ~ 0.4 MHz, where the phase is -90 - atan(f_c/p_f) + atan(f_c/z) - ~15 (poles from
-2 MHz) ~ -112 deg. The DC gain, and with it the knee of the limit, is unchanged. The sense node
-never rails, so the lag slews nothing, but it delays the answer to a step by ~0.3 R_f C_f
-(0.5 us); the fast clamp covers shorts.
+Window (R15): the two ends of the old window were one threshold read at two corners. Now the onset
+at the slow corners is set by vt(1.8 V) / RS, while the current after a released short is set by
+the soft-start: the foldback puts 0.70-0.73 of the limit into 1 Ohm (limit_foldback), below the
+ramp's own demand at the fast corners (C_out x 1.8 V / T_ramp, ~67 mA at ff_cold, plus the 10 mA
+load), so on release the limiter lets go early and VOUT restarts on the ramp. A foldback of 0.81
+left the release at the short's own current (88 mA at ff_cold), F21. The onset is then free to
+sit high: 58.2 mA at ss_hot against 44 (limit_onset), 4.7 % sigma over mismatch.
 
-A2 compares the filtered sense with vt. A dead zone of 0.5 uA takes the vt side's first quarter
-of the tail, so the weak-inversion tail's leakage at 125 C (2-4 uA into vea at 30-40 mA, which
-the amplifier sank only with a 16-29 mV input error) does not reach the output (F1). Over the
-dead zone the vt side's current is mirrored 1:10 into vea by MP6:MP7, a full scale of
-10 x (2 - 0.5) uA = 15 uA, above the amplifier's sink.
+Knee: the onset is where A2's vt side carries its dead zone (a quarter of the tail) plus 10 nA,
+~60-80 mV below vt; the 2 %-low point is where the limiter's output matches the amplifier's sink
+at 24 mV of input error, ~3 uA. The pair's swing between them is a fixed few nUT, so a larger
+vt narrows the knee: at 0.551 V it is 6.7-7.1 % of the onset (onset to limit_ma), against 16 % at
+the first cut's 0.375 V.
 
-Fast clamp: unfiltered s against rt7. While the limit acts s sits near vt, 0.19 V below rt7, and
-the clamp's own 0.25 uA dead zone takes its leakage (at 125 C the rt7 side carried 24 nA, 2 %,
-which through MP7 made 40 % of the limiter's output there, F9), so it adds no unfiltered path to
-the loop. In a short s runs far past the lagging node and the clamp pulls g6 at once: without
-it a 1 Ohm short at ff_cold drew 280 mA for 0.7 us while C_f charged (F8). Its 2 uA tail gives
-17.5 uA over the dead zone; with 1 uA the short's peak was 221 mA.
+Lag (R14): R_f C_f (571 kOhm into 3.64 pF) puts a pole p_f at 77 kHz below the tracking zero, so
+the limit loop's gain falls at -20 dB/decade to a crossing at 0.30-0.80 MHz. The sense gain is
+30 % above the first cut's (RS 6.8 against 5.2 kOhm), and with the first cut's 92 kHz lag the
+crossing reached 1 MHz at ff_hot, 55 deg; a 61 kHz lag gave 67 deg there but left the main loop
+only 3.6 dB below 0 dB while limiting at ss_hot (F23). The lag delays the answer to a step by
+~0.3 R_f C_f (0.6 us); the fast clamp covers shorts.
 
-Every mirror is drawn of equal fingers, or as the diode's width at twice its length for half the
-current (F5).
+A2 compares the filtered sense with vt. Its pair is 2 x W=16 L=2 a side, 64 um2, since its offset
+moves the limit as a share of vt; its tail and dead zone are whole units of the limiter's PMOS
+and NMOS units, so their ratio is drawn, not read near a full scale. A dead zone of 0.5 uA takes
+the vt side's first quarter of the tail, so the weak-inversion tail's leakage at 125 C does not
+reach the output (F1). Over the dead zone the vt side's current is mirrored 1:10 into vea by
+MP6:MP7, a full scale of 15 uA, above the amplifier's 12 uA sink; limiting takes 4-9 uA of it.
+
+Fast clamp: unfiltered s against vclamp. While the limit acts s sits near vt, and the clamp's own
+0.25 uA dead zone takes its leakage (F9), so it adds no unfiltered path to the loop. In a hard
+short s runs far past the lagging node and the clamp pulls g6 at once, so the peak lasts ~1 us
+(F8).
+
+Every mirror is drawn of equal fingers, or as the unit's width at twice its length for half the
+current (F5); every array of kit devices carries mult equal to its m, so its mismatch is that of
+its fingers.

@@ -112,6 +112,9 @@ bench at one corner.
 - Fix: the threshold from 5/15 to 5/16 of VREF. Onset 44.4 mA at ss_hot, release 99.1 mA and
   98.8 mA into 1 Ohm at ff_cold (`signoff sim`); both rows hold with under 1 mA to spare, since one
   threshold sets both and their ratio (2.23) nearly fills what the rows allow (2.27).
+- Closed by the second limiter (doc/design.md, shrivo_ilim; F19-F23): the replica's drain follows
+  VOUT to the sense node and the threshold folds back with VOUT, so a released short restarts on
+  the soft-start's ramp and the onset is set apart from it.
 
 ### F11. Latch-up and contact rules in the first drawn core
 - Figure: Magic DRC of the first layout: 33 places more than 15 um from a tap (LU.2, LU.3; 26 P
@@ -216,6 +219,69 @@ bench at one corner.
 - Result: run 8 took 8 min 50 s (the regulator's rows 432 s, its faults 93 s); the 95 trim runs
   took 21.5 run-minutes, read from their folders' file times. Every value in the README's and the
   datasheet's tables is the same as in run 6.
+
+### F19. A released short rode the foldback line instead of the ramp
+- Figure: benches/release.sp at ff_cold through `python3 benches/blocks/run.py` on the first
+  foldback (threshold 0.60 of its value at VOUT 0, drain hold of one NMOS-pair amplifier; the work
+  tree before commit 1a8314d): 81.7 mA after the release, with the limiter sourcing
+  4-6 uA until VOUT reached 1.5 V; at VOUT ~1.1 V the replica's drain jumped from s to VOUT and
+  the input current from 71 to 80 mA.
+- Cause: the short's current, 58 mA, was below what the soft-start ramp asks at ff_cold (~63 mA
+  into C_out plus the load), so the clamp held ss at fb + ~38 mV and the recovery followed the
+  foldback line up to where it meets the full limit; below 1.1 V the replica read high, since its
+  drain rested at s while VOUT was above it.
+- Fix: see F21 for the foldback's depth; the drain hold's jump stays (F20) and costs ~2 mA.
+
+### F20. The drain hold's PMOS half
+- Figure: `signoff sim signoff/shrivo.toml limit --corner tt` with a PMOS pair beside the NMOS
+  pair, its drain on vc: rd 0.69 V into 1 Ohm against s 0.45 V, since the pair's drain conducted
+  backwards once vc stood a threshold above VOUT. Routed through the NMOS half's mirror, rd
+  followed VOUT to s + 30 mV; but a plain `op` of the regulator at tt, 40 mA (the loop bench's
+  deck, `python3 benches/blocks/run.py` on commit 6e1c208) then failed gmin and source stepping
+  and fell back on a transient that had not settled (loop_operating_point 0 at tt, 5 mOhm, 40 mA,
+  regulator current 9.8 mA). Without the PMOS half, or without the foldback, true gmin stepping
+  converged.
+- Cause: not found; the PMOS half's two mirrors add a high-gain path that is active while the
+  solver walks VOUT up from 0 V.
+- Fix: the NMOS pair alone, and a 0.1 uA pull-up on vc that turns XMNC fully on where the pair's
+  tail starves (VOUT below ~1.1 V): rd rests at s there. All 70 loop points and 10 limitloop
+  points then check good (`signoff sim signoff/shrivo.toml loop limitloop --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`).
+
+### F21. A deep-set short current became the release current
+- Figure: `signoff sim signoff/shrivo.toml release --corner ff_cold` with the threshold at 0.81 of
+  its full value at VOUT 0: short 85.5 mA, release_inrush 85.7 mA; the limit bench's foldback
+  (short over 2 %-low load) was 0.91-0.95, not 0.81, since in a short the replica's drain rests
+  at s and the limiter sits deeper in its knee.
+- Cause: a short current above the ramp's demand carries on into C_out at the release, so the
+  release reads the short's own current.
+- Fix: 8, 4 and 22 units (0.65 of the full threshold at VOUT 0): foldback 0.70-0.73, short
+  67.8 mA and release_inrush 83.2 mA at ff_cold, where the ramp sets the release; ten samples
+  read 77.2-85.6 mA, sigma 2.8 mA (`signoff sim ... release --corner ff_cold --samples 10`).
+
+### F22. An ideal load held the folded-back regulator below ground
+- Figure: `signoff sim signoff/shrivo.toml step --corner tt` on 1a8314d: .op converged through
+  gmin stepping to VOUT -10.8 V, vea 3.21 V, vg at VIN; undershoot read 1803 mV.
+- Cause: the threshold's VOUT string takes vt below 0 once an ideal current source pulls VOUT
+  below ground, the limiter turns the pass device off, and that state is a dc solution.
+- Fix: XMCL, an NMOS diode from ground to the string's first node, holds vt above ~0.27 V: step
+  at tt and ss_hot regulates (op_ok 1, undershoot 21.8 and 26.5 mV).
+
+### F23. The limit loop's lag against the main loop's gain while limiting
+- Figure: `signoff sim signoff/shrivo.toml limitloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+  worst of 1 and 10 Ohm:
+
+  | R_f, C_f | p_f | limiter_stability | main loop's peak gain while limiting |
+  |---|---|---|---|
+  | 476 kOhm, 3.64 pF | 92 kHz | 54.9 deg (ff_hot) | -5.9 dB (ss_hot) |
+  | 476 kOhm, 5.46 pF | 61 kHz | 67.2 deg (ss_hot) | -3.6 dB (ss_hot) |
+  | 571 kOhm, 3.64 pF | 77 kHz | 69.0 deg (ff_hot) | -4.4 dB (ss_hot) |
+
+- Cause: the sense resistor is 30 % above the first cut's, so the limit loop crossed higher, near
+  1 MHz at ff_hot among the vg poles; a lower lag moves the crossing down but leaves more of the
+  main loop's own gain where the limit loop stops suppressing it.
+- Fix: 12 units into two MIM units (the last row). The main loop's gain while limiting peaks at
+  420-530 kHz with a phase within 20 deg of 0 and reaches -180 deg only some 50 dB down.
 
 ## Attempts at missed limits
 
