@@ -1,52 +1,86 @@
 # Crossings
 
-The regulator's start, rejection, limit and short-release benches also run at the crossings that
-the specification's ranges allow beyond its five corners (signoff/crossings.toml): ss with res and
-cap low at -40 and 125 C (3.0 V), ff at 3.0 V and 125 C, and tt with passives at both ends. They
-were run once, outside CI, with `signoff sim signoff/crossings.toml psr startup limit release --corner
-ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 3c9c682, with the
-core from its extraction. The table below is that command's spec/table.md, copied unchanged.
+The regulator's benches also run at the crossings that the specification's ranges allow beyond its
+five corners (signoff/crossings.toml): ss and ff with res and cap low at -40 and 125 C (3.0 V), and
+tt with passives at both ends. They run outside CI, with the core from its extraction; each table
+below is made of rows of a command's spec/table.md, copied unchanged.
 
-One row misses at a crossing: the release from a short at ss_rclow_cold starts at 102.2 mA (100 mA
-limit), the current into 1 Ohm there being 101.3 mA. It is listed in signoff/pending.
+## Start, limit and short release
+
+The start, limit, limit-loop and short-release benches ran on commit f47a1cf, whose limiter holds
+the replica's drain with the NMOS half alone and a 0.1 uA pull-up (commit a03a900, doc/failures.md
+F20), with `signoff sim signoff/crossings.toml release limit limitloop startup --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 2 --out
+build/crossings_limiter`; the table is that command's. The start bench runs the resistive-start row
+at 45 and 90 Ohm, as that row's `at` gives, beside the 18 kOhm load of the other two rows.
+`--samples 0` leaves out the three mismatch rows, which the sign-off judges at their binding
+corners.
+
+Every row holds at every crossing. The release from a short, which missed its limit at ss_rclow_cold
+before the foldback, holds there: the current into 1 Ohm just before the release is 67.5 mA, against
+101.3 mA with the first limiter. No row judges the input current of the resistive starts; it peaks
+at 96.8 mA, into 45 Ohm at ss_rclow_cold with the load's own 40 mA included. At tt_rclow the
+limit-loop bench reaches its operating point only through the transient that .op falls back on, at
+both loads; both points check good.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time from enable until the output stays within 1.5% of 1.8 V | at most 60 | 47.728 | us | tt_rchigh | 27.549 | 47.728 | met on the schematic |
+| peak input current during start-up | at most 100 | 79.594 | mA | ss_rclow_cold | 44.259 | 79.594 | met on the schematic |
+| load current the limiter allows before the output falls out of regulation | at least 40 | 67.075 | mA | tt_rchigh | 67.075 | 95.023 | met on the schematic |
+| phase margin of the current-limit loop while it limits into 10 and 1 ohm | at least 45 | 70.949 | deg | ss_rclow_cold rload=1 | 70.949 | 75.949 | met on the schematic |
+| load at which the limiter first sources 0.1 uA into vea: silent over the whole load range | at least 44 | 62.947 | mA | tt_rchigh | 62.947 | 89.443 | met on the schematic |
+| R15: current into 1 Ohm over the load at 2 % low; the threshold folds back with VOUT to 0.65 of its value | at most 0.8 | 0.73607 |  | ff_3v0_cold | 0.70324 | 0.73607 | met on the schematic |
+| R9, R12: the limit bench starts regulating at 30 mA, from the bias's dead state as the solver's first guess | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
+| R9, R12: the limitloop bench is limiting (VOUT 2% low), the limiter sources into vea, bgood high | at least 1 | 1 |  | ss_rclow_cold rload=1 | 1 | 1 | met on the schematic |
+| R13: the main loop's gain (Tian's injection at fb) while limiting into 10 and 1 ohm stays this far below 0 dB at every frequency: a bound on any crossing, since the phase at the peak is within 20 deg of 0 and reaches -180 deg only some 50 dB down; where the gain crosses 0 dB the bench prints pm_main_deg instead and this row reads it as missing | at least 3 | 5.4778 | dB | ss_rclow_hot rload=10 | 5.4778 | 9.4203 | met on the schematic |
+| R11: the short-release bench regulated (VOUT within 1.5% of 1.8 V) before the short | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
+| R11: peak input current after a 1 Ohm short is removed (10 mA load, short held 50 us) | at most 100 | 84.084 | mA | ss_rclow_cold | 47.858 | 84.084 | met on the schematic |
+| R15: start into 45 and 90 Ohm (40 and 20 mA at 1.8 V): the foldback neither stops nor slows a start past the settling row | at most 60 | 52.448 | us | tt_rchigh rload=45 | 27.86 | 52.448 | met on the schematic |
+| R11: time from the removal of a 50 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 44.313 | us | tt_rchigh | 24.782 | 44.313 | met on the schematic |
+
+## Rejection
+
+The rejection bench last ran at the crossings on commit 3c9c682, before the limiter's redesign and
+before ff_3v0_cold was among them, with `signoff sim signoff/crossings.toml psr startup limit
+release --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0`. Its rows
+from that command's table:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | supply rejection at 10 kHz, 32 mA, 3.0 V input | at least 40 | 48.468 | dB | tt_rchigh esr=0.005 vdd=3.0 | 48.468 | 50.496 | met on the schematic |
 | supply rejection at 2 MHz (the buck's ripple), 32 mA, 3.0 V input | at least 30 | 35.924 | dB | tt_rclow esr=0.05 vdd=3.0 | 35.924 | 41.162 | met on the schematic |
 | stretch: supply rejection at 10 kHz | at least 50 | 48.468 | dB | tt_rchigh esr=0.005 vdd=3.0 | 48.468 | 50.496 | missed on the schematic (stretch) |
-| time from enable until the output stays within 1.5% of 1.8 V | at most 60 | 47.722 | us | tt_rchigh | 27.547 | 47.722 | met on the schematic |
-| peak input current during start-up | at most 100 | 81.673 | mA | ss_rclow_cold | 44.254 | 81.673 | met on the schematic |
-| load current the limiter allows before the output falls out of regulation | at least 40 | 56.405 | mA | tt_rchigh | 56.405 | 81.055 | met on the schematic |
 | R9, R12: the psr bench's operating point regulates (VOUT within 1.5%, bgood high, bias current in its band) | at least 1 | 1 |  | ss_rclow_cold esr=0.005 vdd=3.0 | 1 | 1 | met on the schematic |
-| load at which the limiter first sources 0.1 uA into vea: silent over the whole load range | at least 44 | 49.471 | mA | tt_rchigh | 49.471 | 71.934 | met on the schematic |
-| R9, R12: the limit bench starts regulating at 10 mA, from the bias's dead state as the solver's first guess | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
-| R11: the short-release bench regulated (VOUT within 1.5% of 1.8 V) before the short | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
-| R11: peak input current after a 1 Ohm short is removed (10 mA load, short held 200 us) | at most 100 | 102.15 | mA | ss_rclow_cold | 70.434 | 102.15 | missed on the schematic |
-| R11: time from the removal of a 200 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 43.572 | us | tt_rchigh | 24.132 | 43.572 | met on the schematic |
 
 ## Loop, trim and model
 
-The loop, trim and model benches ran once more at the same crossings, outside CI, with `signoff sim
-signoff/crossings.toml loop trim model --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow
---samples 0` on commit 562d110, with the core from its extraction; the table is that command's
-spec/table.md, copied unchanged. The trim bench alone ran again at the five crossings on commit
-3d98aa8, after its operating points were reworked (doc/failures.md, F18), and gave the same trim
-figures.
+The loop bench ran at the six crossings on commit f47a1cf, with `signoff sim signoff/crossings.toml
+loop --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 2
+--out build/crossings_loop_all`; its two rows below come from that command's table. The other six
+rows come from `signoff sim signoff/crossings.toml loop trim model --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 562d110, before the
+limiter's redesign. The trim bench alone ran again at those five crossings on commit 3d98aa8, after
+its operating points were reworked (doc/failures.md, F18), and gave the same trim figures.
 
-Every figure holds except two of the loop bench's 70 operating-point checks: at ss_rclow_hot, 50
-mOhm, 0.3 mA and at tt_rclow, 50 mOhm, 1 mA, .op failed every DC method and fell back on the 300 us
-transient, which ends with VOUT at 1.8000 V but still falling, so the regulator's own current reads
-15.5 uA against the check's 20 uA floor. The phase margins there (60.3 and 57.7 deg) come from that
-state. These two cases are listed in signoff/pending.
+The phase margin is least at ff_3v0_cold with 5 mOhm at 40 mA; at the other five crossings it is
+least at ss_rclow_cold, 47.6 deg, at the same load. Of the loop bench's 84 operating points, 83
+regulate. At six, .op fails gmin and source stepping and falls back on the 300 us transient:
+ss_rclow_hot at 40 mA and tt_rclow at 0.3 and 1 mA, each at both ESRs. Those transients end with
+VOUT within 0.2 mV of 1.8 V, but the two ESRs, which leave the dc state alone, read different
+regulator currents at the same load: 132 and 161 uA at ss_rclow_hot, 40 mA; 39 and 181 uA at
+tt_rclow, 0.3 mA; 42 and -3.6 uA at tt_rclow, 1 mA, where tt_rclow's points that converge read 85 uA
+at 0.1 mA and 91 uA at 3 mA. The six states have not settled, and the last, with 50 mOhm, fails its
+check against the 20 uA floor; it is listed in signoff/pending. The six margins are 51.4 to 59.7
+deg.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output within 1.5% of 1.8 V after trim, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
 | output change from the lowest to the highest trim code (about +-3%) | at least 5.6 | 6.0277 | % | ss_rclow_cold | 6.0277 | 6.0296 | met on the schematic |
 | largest output change between adjacent trim codes (0.4% steps) | at most 0.45 | 0.4252 | % | ss_rclow_hot | 0.4251 | 0.4252 | met on the schematic |
-| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 47.557 | deg | ss_rclow_cold esr=0.005 iload=0.04 | 47.557 | 63.056 | met on the schematic |
+| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 45.541 | deg | ff_3v0_cold esr=0.005 iload=0.04 | 45.541 | 63.055 | met on the schematic |
 | the Python model's rejection at 10 kHz against the transistors' at the same corner | at most 3 | 0.317 | dB | ss_rclow_cold | 0.271 | 0.317 | met on the schematic |
 | output within 1.5% of 1.8 V after trim at tt, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
-| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 0 |  | ss_rclow_hot esr=0.05 iload=0.0003 | 0 | 1 | missed on the schematic |
+| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 0 |  | tt_rclow esr=0.05 iload=0.001 | 0 | 1 | missed on the schematic |
 | the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.425 | 0.4253 | met on the schematic |
