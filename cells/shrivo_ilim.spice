@@ -46,10 +46,11 @@ XRZ2 rz1 rd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 * units of w=0.35 l=150 (150 kOhm, tt): 8 from ref, 4 to gnd, 22 from vout, so
 * vt = (ref / 8 + vout / 22) / (1/8 + 1/4 + 1/22): 0.551 V at vout 1.8 V, 0.357 V at vout 0;
 * 0.54 uA from ref, 0.38 uA from vout
-* clamp: holds rb1 above ~-0.7 V, so vt stays above ~0.27 V. Without it an ideal current load that
-* pulls vout below ground folds vt to 0 and the regulator held off is a dc solution (VOUT -10.8 V
-* from .op at tt with 1 mA)
-XMCL gnd gnd rb1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp: a follower from vin, one nmos unit, holds rb1 above ~0 V, so vt stays at its short-circuit
+* value. Without it an ideal current load that pulls vout below ground folds vt to 0 and the
+* regulator held off is a dc solution (VOUT -10.8 V from .op at tt with 1 mA); a diode to ground
+* (-0.7 V) still let vt fall below a 40 mA load's limit, and .op at ss_hot fell back on a transient
+XMCL vin nb rb1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRA1 ref ra1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRA2 ra1 ra2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRA3 ra2 vclamp gnd sky130_fd_pr__res_high_po w=0.35 l=150

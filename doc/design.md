@@ -271,9 +271,9 @@ from vout, so vt = 0.551 V at VOUT 1.8 V and 0.357 V at VOUT 0: a continuous fol
 in VOUT, with no comparator and so no second operating point (F10's first foldback had one).
 The limit at VOUT V is I(V) = I(1.8 V) x vt(V) / vt(1.8 V) less the knee's offset, so a resistive
 load R meets it once only and a start into R stalls only if V/R exceeds I(V) somewhere, which
-for R >= 45 Ohm would need the limit at 1.8 V below 40 mA (current_limit). XMCL holds the vout
-string's first node above ~-0.7 V, so an ideal current load that pulls VOUT below ground cannot
-fold vt to 0 (F22). The fast clamp's threshold vclamp is a tap five units above vt, 1.74 vt at
+for R >= 45 Ohm would need the limit at 1.8 V below 40 mA (current_limit). XMCL, a follower from vin, holds the vout
+string's first node above ~0 V, so an ideal current load that pulls VOUT below ground cannot
+fold vt below its short-circuit value (F22). The fast clamp's threshold vclamp is a tap five units above vt, 1.74 vt at
 VOUT 1.8 V.
 
 Window (R15): the two ends of the old window were one threshold read at two corners. Now the onset
@@ -282,7 +282,51 @@ the soft-start: the foldback puts 0.70-0.73 of the limit into 1 Ohm (limit_foldb
 ramp's own demand at the fast corners (C_out x 1.8 V / T_ramp, ~67 mA at ff_cold, plus the 10 mA
 load), so on release the limiter lets go early and VOUT restarts on the ramp. A foldback of 0.81
 left the release at the short's own current (88 mA at ff_cold), F21. The onset is then free to
-sit high: 58.2 mA at ss_hot against 44 (limit_onset), 4.7 % sigma over mismatch.
+sit high: 58.0 mA at ss_hot against 44 (limit_onset), 3.2 % sigma over mismatch (below).
+
+Mismatch (R15): the onset's sigma at ss_hot is the root sum of the device groups' shares below. The
+sign-off's models (libs.tech/combined/continuous) give a MOSFET one mismatch term, a threshold shift
+of sw_mm_vth0 / sqrt(W L mult), 12.0 mV um for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5
+(models_global.spice). The voff, nfactor and toxe slopes of the pm3 files in libs.ref are not loaded
+for these devices, so a device's sigma of Vgs is that term alone, at any bias, and two devices read
+against each other add theirs in quadrature. A res_high_po body moves by 2.06 % um / sqrt(w l mult).
+The capacitors, R_f and R_z carry no DC current; XMNC sits inside A1's loop, and the fast clamp is
+off at the onset, so none of them has a share.
+
+The sensitivities follow from onset = 1000 (s_on / RS - I_bleed). s_on is the sense voltage at which
+A2's vt side carries the dead zone plus 8 nA, 473.5 mV, so a millivolt at A2's input moves the onset
+by 1 / s_on, scaled by I_RS / I_R. An error between the replica and the pass array moves it by their
+gm/ID. An error in the dead zone's ratio to the tail moves the trip by I_z / g_d per unit of ratio
+(0.89 mV per %), where g_d = gm_A gm_V / (gm_A + gm_V) is the pair's transconductance at the trip;
+XMPB feeds both and cancels. vt moves by 0.35, 0.24 and -0.59 of a relative change in the
+conductance of the ref, vout and ground strings. A1's offset moves the replica's Vds, which changes
+its current by gds/ID (0.208 /V). The bleed is 0.86 % of the replica's current. gm/ID, currents and
+voltages come from the limit bench's circuit held at the onset by a resistive load:
+`python3 benches/blocks/run.py benches/blocks/limit_op.sp ss_hot`.
+
+| group | devices | W x L x mult (um) | gm/ID (1/V) | sigma of Vgs (mV) | sensitivity (% of onset per mV) | share (% of onset) |
+|---|---|---|---|---|---|---|
+| replica against the pass array | XMR | 14 x 0.5 x 1 | 5.78 | 4.54 | 0.578 | 2.62 |
+| pass array | XMP in shrivo_pass | 14 x 0.5 x 1000 | as XMR | 0.14 | as XMR | 0.08 |
+| A2's pair | XMPA against XMPV | 16 x 2 x 2 each | 13.7, 15.2 | 2.12 | 0.213 | 0.45 |
+| dead zone against its mirror | XMNZ against XMNB | 2 x 4 x 1, 2 x 4 x 2 | 8.8 | 3.55 | 0.166 | 0.59 |
+| tail against the dead zone's source | XMPT2 against XMPB2 | 4 x 4 x 2, 4 x 4 x 1 | 6.8 | 3.67 | 0.129 | 0.48 |
+| A1's offset | XM1/XM2; XMP1/XMP2; XMPU against XMPB; XMT1 | 2 x 2; 1.6 x 2; 1 x 10; 2 x 4 x 2 | 12.3/11.5; 8.7; 5.5; 8.8 | 8.5 at A1's input (pair 5.8, mirror 6.2) | 0.0208 | 0.18 |
+| threshold network's ratio | XRA1-8, XRC1-4, XRB1-22 | 0.35 x 150 each | - | 0.51 at vt | as A2's pair | 0.11 |
+| sense resistor RS | XRS1-7 | 0.69 x 100, 7 in parallel | - | 0.094 % of RS | 1.009 per % | 0.09 |
+| VOUT's own error (the regulator) | - | - | - | 3.98 at VOUT | 0.0230 | 0.09 |
+| output mirror | XMN4/XMN5; XMP6 against XMP7 | 2 x 2; 2 x 1 against 2 x 1 x 10 | 13.2; 15.4 at 8 nA | 5.8; 8.9 | 0.0037; 0.0043 | 0.04 |
+| bleed | XMBL against XMPB | 4 x 8, 4 x 4 | 6.8 | 3.67 | 0.0059 | 0.02 |
+| root sum of squares | | | | | | 2.78 (1.61 mA) |
+
+The replica carries 89 % of the variance, and its area is fixed by the 1:1000 ratio, so a larger
+device elsewhere gains little. The sample run
+`signoff sim signoff/shrivo.toml limit --corner ss_hot --samples 30 -j 2 --out build/mismatch_limit`
+reads the nominal onset at 57.979 mA and, over its 30 samples, 52.755-60.218 mA with a sigma of 1.84
+mA; VOUT's sigma in the table is that of the same run's operating-point checks. Thirty samples
+estimate a sigma to about +-13 % (one standard error, 1 / sqrt(2 x 29)), 1.47-2.47 mA at 95 % around
+1.84 mA, so the run agrees with the table, and limit_onset's 44 mA lies 8.7 of the table's sigmas
+below the nominal onset.
 
 Knee: the onset is where A2's vt side carries its dead zone (a quarter of the tail) plus 10 nA,
 ~60-80 mV below vt; the 2 %-low point is where the limiter's output matches the amplifier's sink

@@ -264,8 +264,27 @@ bench at one corner.
   gmin stepping to VOUT -10.8 V, vea 3.21 V, vg at VIN; undershoot read 1803 mV.
 - Cause: the threshold's VOUT string takes vt below 0 once an ideal current source pulls VOUT
   below ground, the limiter turns the pass device off, and that state is a dc solution.
-- Fix: XMCL, an NMOS diode from ground to the string's first node, holds vt above ~0.27 V: step
-  at tt and ss_hot regulates (op_ok 1, undershoot 21.8 and 26.5 mV).
+- Fix: XMCL, an NMOS diode from ground to the string's first node, held vt above ~0.27 V: step
+  at tt and ss_hot regulated (op_ok 1, undershoot 21.8 and 26.5 mV). That floor still lay below
+  a 40 mA load's limit at ss_hot, and .op of the loop bench there at 30 and 40 mA fell back on
+  the transient (the sign-off's note, `bash .ci/run` on a fresh clone of 1acc298). XMCL became a
+  follower from vin with its gate on the limiter's NMOS bias, which holds the node above ~0 V and
+  vt at its short-circuit value: those points converge, and the short's current rises by under
+  1 % (short_ma 43.9 against 43.5 mA at ss_hot, `signoff sim ... limit --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot`).
+
+### F24. Operating points that still fall back on the transient
+- Figure: `signoff sim signoff/shrivo.toml loop step noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0` on the limiter of F22's fix: .op falls back on the 300 us transient at the loop
+  bench's ff_hot 30 and 40 mA points (both ESRs), the noise bench at ff_hot and the step bench at
+  ss_hot; on eb7e2f3 the same three benches converged at those points. Every one of them passes
+  its operating-point check (VOUT within 27 mV of 1.8 V, the regulator current 81-269 uA, the
+  step bench's VOUT changing by 0 V over its last 5 us before the step).
+- Cause: not found; the limiter's drain hold and foldback add high-gain paths that the solver's
+  gmin and source stepping walk through.
+- Left: the rows at those points are judged on the transient's state, which their checks show
+  settled; a further cut would give the decks nodesets of the limiter's nodes.
+
 
 ### F23. The limit loop's lag against the main loop's gain while limiting
 - Figure: `signoff sim signoff/shrivo.toml limitloop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
@@ -282,6 +301,15 @@ bench at one corner.
   main loop's own gain where the limit loop stops suppressing it.
 - Fix: 12 units into two MIM units (the last row). The main loop's gain while limiting peaks at
   420-530 kHz with a phase within 20 deg of 0 and reaches -180 deg only some 50 dB down.
+
+### F25. Planted faults that no longer applied
+- Figure: `bash .ci/run` on a fresh clone of 1acc298: SIGNOFF FAIL, the faults trim_quad_single,
+  trim_quad_single_model and drain_hold_fixed ended in errors, since their patches no longer
+  applied (every other item passed; 21 min 10 s).
+- Cause: mult on the divider's quads changed the lines that trim_quad_single's patch names, and
+  drain_hold_fixed was written against the drain hold's PMOS half (F20).
+- Fix: both patches made again against the cells; drain_hold_fixed then reads limit_foldback
+  0.88-0.93 at the five corners (`signoff sim ... limit` on a patched clone), against 0.8.
 
 ## Attempts at missed limits
 
