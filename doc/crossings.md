@@ -15,6 +15,9 @@ build/crossings_limiter`; the table is that command's. The start bench runs the 
 at 45 and 90 Ohm, as that row's `at` gives, beside the 18 kOhm load of the other two rows.
 `--samples 0` leaves out the three mismatch rows, which the sign-off judges at their binding
 corners.
+These runs predate the drain string's clamp as a follower (commit 98b5dc1, doc/failures.md F22),
+which was not run at the crossings; at the five corners it moves the short's current by under 1 %
+and leaves the onset, the limit and the release as they were.
 
 Every row holds at every crossing. The release from a short, which missed its limit at ss_rclow_cold
 before the foldback, holds there: the current into 1 Ohm just before the release is 67.5 mA, against

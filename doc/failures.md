@@ -9,8 +9,8 @@ whole run on commit 48a8dda (the limit bench on a load ramp); "run 4" the whole 
 configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, by `bash .ci/run` on a fresh
 clone of 3c9c682 (the limit loop's lag, the start pre-charge, the drawn core); "run 5" the same on
 a57cdff (the model, the faster trim bench); "run 6" the same on the commit that the README's
-tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on the commit that
-the README's tables name (3d98aa8). Block benches
+tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on 3d98aa8; "run 9" the
+same on the commit that the README's tables name (98b5dc1). Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
