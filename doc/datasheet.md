@@ -202,7 +202,7 @@ the model gives the trim error after choosing the nearest code, the span and the
 (model_trim_step). With one divider step drawn as a single unit instead of four, a planted
 fault (tests/faults/trim_quad_single.patch) that fails trim_step on transistors, the model's step
 reads 1.60 % at every corner instead of 0.43 %, and its trim error at tt 0.79 % instead of
-0.02 %; the sign-off's fault check trim_quad_single_model judges it on model_trim_step (run 9 of
+0.02 %; the sign-off's fault check trim_quad_single_model judges it on model_trim_step (run 8 of
 doc/failures.md).
 
 The long ripple spectra come from the same code path: `make ripple` runs the model bench at tt
