@@ -89,9 +89,9 @@ def blocks_deck(header, netlist, vdd, op):
         "xn_ea n_vin 0 n_bgood n_ib n_ref n_ss n_fb n_vea shrivo_ea",
         "vn_ref n_ref 0 dc 1.2", f"vn_ss n_ss 0 dc {v['ss']:.6f}", f"vn_fb n_fb 0 dc {v['fb']:.6f} ac 0",
         f"rn_load n_vea n_hold 1k noisy=0", f"vn_hold n_hold 0 dc {v['vea']:.6f}",
-        "* tracking branch: vea and VIN driven, vg at its operating point",
+        "* tracking branch: vea and VIN driven; M_z's gates (vg) ride on VIN, as vg carries its ripple",
         f"vt_vin t_vin 0 dc {vdd} ac 0", f"vt_vea t_vea 0 dc {v['vea']:.6f} ac 0",
-        f"vt_vg t_vg 0 dc {v['vg']:.6f}", f"vt_release t_release 0 dc {v['release']:.6f}",
+        f"vt_vg t_vg t_vin dc {v['vg'] - vdd:.6f}", f"vt_release t_release 0 dc {v['release']:.6f}",
         "xt_track t_vin t_vg t_vea t_release shrivo_track",
         "* follower into the pass gate, VOUT held; the top cell's 0.1 pF vg wire estimate",
         f"vf_vin f_vin 0 dc {vdd} ac 0",
@@ -107,13 +107,14 @@ def blocks_deck(header, netlist, vdd, op):
         "* divider at code 8 and swept over the codes; the top cell's 0.05 pF fb wire estimate",
         f"vd_vin d_vin 0 dc {vdd} ac 0", f"vd_vout d_vout 0 dc {v['vout']:.6f} ac 0",
         f"vd_start d_start 0 dc {v['start']:.6f}", "vd_code d_code 0 dc 8", *bits,
+        "id_fb 0 d_fb dc 0 ac 0",
         "xd_fb d_vin 0 d_vout d_start d_t0 d_t1 d_t2 d_t3 d_fb shrivo_fb",
         "cd_fb d_fb 0 0.05p",
         ".control", "set num_threads=1",
         "op",
         "write blocks_op.raw v(a_bgood) v(n_bgood) v(f_bgood) i(vf_vout)",
-        *excite("amplifier_fb", "va_fb", "i(va_vea)"),
-        *excite("amplifier_vin", "va_vin", "i(va_vea)"),
+        *excite("amplifier_fb", "va_fb", "i(va_vea) i(va_fb)"),
+        *excite("amplifier_vin", "va_vin", "i(va_vea) i(va_fb)"),
         *excite("amplifier_vea", "va_vea", "i(va_vea)"),
         *excite("track_vea", "vt_vea", "i(vt_vea)"),
         *excite("track_vin", "vt_vin", "i(vt_vea)"),
@@ -124,6 +125,7 @@ def blocks_deck(header, netlist, vdd, op):
         *excite("pass_vin", "vp_vin", "i(vp_vout)"),
         *excite("divider", "vd_vout", "v(d_fb) i(vd_vout)"),
         *excite("divider_vin", "vd_vin", "v(d_fb)"),
+        *excite("divider_output", "id_fb", "v(d_fb)"),
         f"noise v(n_vea) vn_fb dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
         "setplot previous", "write amplifier_noise.raw inoise_spectrum",
         f"noise v(d_fb) vd_vout dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
@@ -172,6 +174,8 @@ def main():
         amplifier_gm=response("amplifier_fb", "i(va_vea)"),
         amplifier_supply=response("amplifier_vin", "i(va_vea)"),
         amplifier_output=-response("amplifier_vea", "i(va_vea)"),
+        amplifier_input=-response("amplifier_fb", "i(va_fb)"),
+        amplifier_input_supply=response("amplifier_vin", "i(va_fb)"),
         track=-response("track_vea", "i(vt_vea)"),
         track_supply=response("track_vin", "i(vt_vea)"),
         follower_input=-response("follower_vea", "i(vf_vea)"),
@@ -182,6 +186,7 @@ def main():
         pass_supply=response("pass_vin", "i(vp_vout)"),
         divider=response("divider", "v(d_fb)"),
         divider_supply=response("divider_vin", "v(d_fb)"),
+        divider_output=response("divider_output", "v(d_fb)"),
         divider_load=-response("divider", "i(vd_vout)"))
 
     # rejection: model against transistors at both ends of the ESR
@@ -208,6 +213,7 @@ def main():
                    np.column_stack([freq, transfer_m.real, transfer_m.imag, transfer_t.real, transfer_t.imag]),
                    header="freq_hz model_re model_im transistors_re transistors_im")
     print(f"psr_10k_error_db = {max(errors):.3f}")
+    print(f"psr_2m_error_db = {max(abs(m - t) for m, t in psr_2m.values()):.3f}")
 
     # the loop's own figures at 10 kHz and 2 MHz, 50 mOhm
     loop = regulator.loop_gain(b, CAPACITANCE, ESRS["esr_high"])

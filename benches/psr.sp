@@ -14,6 +14,8 @@ vvin  VIN 0 dc {vdd} ac 1
 * EN and the load take their dc values in .op and .ac, and rise from 0 in the start-up transient
 ven   EN  0 dc {vdd} pwl(0 0 5u 0 5.1u {vdd})
 iload VOUT 0 dc {iload} pwl(0 0)
+* current injection at fb, for 1 + L at 2 MHz
+iprb  0 xdut.fb dc 0 ac 0
 * start .op in the bias's dead state, so that it is found wherever it is a dc solution (R12)
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 * start .op with the start latch set, since its metastable balance is a dc solution no start reaches
@@ -22,7 +24,7 @@ iload VOUT 0 dc {iload} pwl(0 0)
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
-save v(VOUT) v(VIN) v(xdut.vg) v(xdut.bgood) v(xdut.xss.charged) vvin#branch
+save v(VOUT) v(VIN) v(xdut.vg) v(xdut.fb) v(xdut.bgood) v(xdut.xss.charged) vvin#branch v.xdut.vprb_fb#branch
 * start from EN low first, since .op finds the running state even where no start reaches it
 * at most 9,000 steps of 10 ns
 tran 10n 90u 0 10n
@@ -52,9 +54,29 @@ ac dec 20 100 20Meg
 wrdata psr_ac.txt v(VIN) v(VOUT)
 let rej = db(v(VIN)/v(VOUT))
 let kg = mag(v(xdut.vg)/v(VIN))
+let kph = 180/pi*cph(v(xdut.vg)/v(VIN))
 meas ac psr_10k_db find rej at=10k
 meas ac psr_2m_db find rej at=2Meg
+meas ac psr_4m_db find rej at=4Meg
+meas ac psr_6m_db find rej at=6Meg
 meas ac k_2m find kg at=2Meg
-meas ac psr_min_db min rej from=100 to=10Meg
+meas ac k_2m_deg find kph at=2Meg
+meas ac psr_min_db min rej from=100k to=10Meg
+* 1 + L at 2 MHz by Tian's voltage and current injection at fb, with VIN quiet
+alter @vvin[acmag]=0
+alter @v.xdut.vprb_fb[acmag]=1
+ac lin 1 2Meg 2Meg
+let vva = v(xdut.fb)
+alter @v.xdut.vprb_fb[acmag]=0
+alter @iprb[acmag]=1
+ac lin 1 2Meg 2Meg
+let vib = v.xdut.vprb_fb#branch
+let tv = -(ac2.vva + 1)/ac2.vva
+let ti = -vib/(1 + vib)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let one_plus_l_2m = mag(1 + tl)
+let one_plus_l_2m_deg = 180/pi*cph(1 + tl)
+echo "one_plus_l_2m = $&one_plus_l_2m"
+echo "one_plus_l_2m_deg = $&one_plus_l_2m_deg"
 .endc
 .end

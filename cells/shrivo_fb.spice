@@ -1,4 +1,4 @@
-* 2:1 selector: y = a when s = 0 (sb = vin), y = b when s = 1; transmission gates whose NMOS
+* 2:1 selector: y = a when s = 0 (sb high), y = b when s = 1; transmission gates whose NMOS
 * gates sn, sbn follow s, sb only while start is high
 .subckt shrivo_fb_sel a b y s sb sn sbn
 * path a: PMOS W=20 L=0.5, closed with its gate (s) at 0; well tied to a (no body effect);
@@ -13,13 +13,14 @@ XNB y sn b gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 .ends shrivo_fb_sel
 
 * trim-pin buffer: two minimum inverters, tp = pin level, tn = its complement; tpn, tnn the same
-* levels gated by start (start's level, or 0)
-.subckt shrivo_fb_buf t tp tn tpn tnn start vin gnd
+* levels gated by start (start's level, or 0); tq, tqn the pin level and complement between gnd
+* and vout, for the PMOS switch gates
+.subckt shrivo_fb_buf t tp tn tpn tnn tq tqn start vin vout gnd
 * first inverter NMOS, minimum: drives only the second inverter
 XN1 tn t gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * first inverter PMOS, 2x the NMOS width
 XP1 tn t vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second inverter NMOS, minimum: drives up to 16 switch gates (~0.5 pF), static signal
+* second inverter NMOS, minimum: drives the gating and the vout inverters, static signal
 XN2 tp tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * second inverter PMOS, 2x the NMOS width
 XP2 tp tn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,6 +33,14 @@ XN5 tpn tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XP4 tnn tp start start sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 tnn tn start gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN6 tnn tp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS switch gates from vout, not vin: an off switch's gate in accumulation is ~30 fF (W L Cox)
+* to its well, which is tied to a tap, and fifteen of them at vin put 15 % of vin's 2 MHz ripple
+* on fb. vout is quiet and still turns the switches off, their taps sitting at 2/3 of it.
+* Minimum devices: up to 16 switch gates (~0.5 pF), static signal
+XN7 tqn tp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP7 tqn tp vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN8 tq tqn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP8 tq tqn vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends shrivo_fb_buf
 
 * five divider units in series (the shared unit, w=0.69 l=10, ~4.9 kOhm each; body at gnd)
@@ -88,26 +97,26 @@ XB10 nb9 nb10 gnd shrivo_fb_r5
 XB11 nb10 nb11 gnd shrivo_fb_r5
 XB12 nb11 gnd gnd shrivo_fb_r5
 * trim-pin buffers (p = pin level, n = complement; a final n: gated by start, for the NMOS)
-XBUF0 t0 t0p t0n t0pn t0nn start vin gnd shrivo_fb_buf
-XBUF1 t1 t1p t1n t1pn t1nn start vin gnd shrivo_fb_buf
-XBUF2 t2 t2p t2n t2pn t2nn start vin gnd shrivo_fb_buf
-XBUF3 t3 t3p t3n t3pn t3nn start vin gnd shrivo_fb_buf
+XBUF0 t0 t0p t0n t0pn t0nn t0q t0qn start vin vout gnd shrivo_fb_buf
+XBUF1 t1 t1p t1n t1pn t1nn t1q t1qn start vin vout gnd shrivo_fb_buf
+XBUF2 t2 t2p t2n t2pn t2nn t2q t2qn start vin vout gnd shrivo_fb_buf
+XBUF3 t3 t3p t3n t3pn t3nn t3q t3qn start vin vout gnd shrivo_fb_buf
 * selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
-XS1_0 tap0 tap1 l1_0 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_1 tap2 tap3 l1_1 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_2 tap4 tap5 l1_2 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_3 tap6 tap7 l1_3 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_4 tap8 tap9 l1_4 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_5 tap10 tap11 l1_5 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_6 tap12 tap13 l1_6 t0p t0n t0pn t0nn shrivo_fb_sel
-XS1_7 tap14 tap15 l1_7 t0p t0n t0pn t0nn shrivo_fb_sel
-XS2_0 l1_0 l1_1 l2_0 t1p t1n t1pn t1nn shrivo_fb_sel
-XS2_1 l1_2 l1_3 l2_1 t1p t1n t1pn t1nn shrivo_fb_sel
-XS2_2 l1_4 l1_5 l2_2 t1p t1n t1pn t1nn shrivo_fb_sel
-XS2_3 l1_6 l1_7 l2_3 t1p t1n t1pn t1nn shrivo_fb_sel
-XS3_0 l2_0 l2_1 l3_0 t2p t2n t2pn t2nn shrivo_fb_sel
-XS3_1 l2_2 l2_3 l3_1 t2p t2n t2pn t2nn shrivo_fb_sel
-XS4 l3_0 l3_1 fb t3p t3n t3pn t3nn shrivo_fb_sel
+XS1_0 tap0 tap1 l1_0 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_1 tap2 tap3 l1_1 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_2 tap4 tap5 l1_2 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_3 tap6 tap7 l1_3 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_4 tap8 tap9 l1_4 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_5 tap10 tap11 l1_5 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_6 tap12 tap13 l1_6 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS1_7 tap14 tap15 l1_7 t0q t0qn t0pn t0nn shrivo_fb_sel
+XS2_0 l1_0 l1_1 l2_0 t1q t1qn t1pn t1nn shrivo_fb_sel
+XS2_1 l1_2 l1_3 l2_1 t1q t1qn t1pn t1nn shrivo_fb_sel
+XS2_2 l1_4 l1_5 l2_2 t1q t1qn t1pn t1nn shrivo_fb_sel
+XS2_3 l1_6 l1_7 l2_3 t1q t1qn t1pn t1nn shrivo_fb_sel
+XS3_0 l2_0 l2_1 l3_0 t2q t2qn t2pn t2nn shrivo_fb_sel
+XS3_1 l2_2 l2_3 l3_1 t2q t2qn t2pn t2nn shrivo_fb_sel
+XS4 l3_0 l3_1 fb t3q t3qn t3pn t3nn shrivo_fb_sel
 * C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
 XCFF fb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends shrivo_fb

@@ -154,4 +154,11 @@ XSN2 start startb sf gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * start falls through a ~50 nA sink (1/40 of the NMOS bias diode's W/L): the tree's NMOS gates
 * couple into the taps, and a fast fall dips fb by ~30 mV at the end of the start
 XSNC sf vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start keeper: once start is below the inverter's ~1.5 V, where the tree's NMOS halves are off,
+* hold it at ground. The 50 nA sink alone left it at ~0.7 MOhm, and the gate lines it feeds
+* carried 14 % of vin's 2 MHz ripple into the taps
+XKP keep start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN keep start gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold: ~20 kOhm on, and weak against XSP2 so that a new start still rises
+XKH start keep gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends shrivo_ss

@@ -23,8 +23,11 @@ class Blocks:
     pass_gm: np.ndarray               # out of the pass drain per volt at vg
     pass_gds: np.ndarray              # out of the pass drain per volt at VOUT
     pass_supply: np.ndarray           # out of the pass drain per volt at VIN
+    amplifier_input: np.ndarray       # out of fb into the amplifier's input per volt at fb
+    amplifier_input_supply: np.ndarray  # into fb per volt at VIN, fb held: the input pair's wells
     divider: np.ndarray               # fb / VOUT
     divider_supply: np.ndarray        # fb / VIN, VOUT held: the tree's wells and switches
+    divider_output: np.ndarray        # fb per ampere into fb, VOUT and VIN held
     divider_load: np.ndarray          # into the divider per volt at VOUT
 
 
@@ -32,9 +35,24 @@ def vea_impedance(b):
     return 1 / (b.amplifier_output + b.track + b.follower_input)
 
 
+def input_loading(b):
+    """fb as a share of the divider's open-circuit voltage, the amplifier's input in place."""
+    return 1 / (1 + b.divider_output * b.amplifier_input)
+
+
+def feedback(b):
+    """beta: fb / VOUT with the amplifier's input on fb."""
+    return b.divider * input_loading(b)
+
+
+def feedback_supply(b):
+    """fb / VIN with VOUT still: the tree's coupling and the current the input pair drives into fb."""
+    return (b.divider_supply + b.divider_output * b.amplifier_input_supply) * input_loading(b)
+
+
 def ripple_share(b):
     """k: the share of the VIN ripple that vg carries with the loop open (VOUT still)."""
-    into_vea = b.amplifier_supply + b.track_supply + b.amplifier_gm * b.divider_supply
+    into_vea = b.amplifier_supply + b.track_supply + b.amplifier_gm * feedback_supply(b)
     vea_share = into_vea * vea_impedance(b)
     return b.follower_supply + b.follower * vea_share
 
@@ -48,7 +66,7 @@ def output_impedance(b, capacitance, esr):
 def loop_gain(b, capacitance, esr):
     """L = beta A_v H_f gm Z_out, around fb -> vea -> vg -> VOUT -> fb."""
     gain_to_vea = b.amplifier_gm * vea_impedance(b)
-    return b.divider * gain_to_vea * b.follower * b.pass_gm * output_impedance(b, capacitance, esr)
+    return feedback(b) * gain_to_vea * b.follower * b.pass_gm * output_impedance(b, capacitance, esr)
 
 
 def supply_transfer(b, capacitance, esr):
@@ -60,7 +78,7 @@ def supply_transfer(b, capacitance, esr):
 def noise_gain(b, capacitance, esr):
     """VOUT per volt of noise in series with fb: L / (beta (1 + L))."""
     loop = loop_gain(b, capacitance, esr)
-    return loop / (b.divider * (1 + loop))
+    return loop / (feedback(b) * (1 + loop))
 
 
 def output_noise_density(b, capacitance, esr, amplifier_density, divider_density):

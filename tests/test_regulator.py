@@ -23,8 +23,11 @@ def blocks(**change):
         pass_gm=0.30 + 0 * s,
         pass_gds=0.0076 + s * 2e-12,
         pass_supply=0.3057 + 0 * s,
+        amplifier_input=s * 0.2e-12,
+        amplifier_input_supply=s * 0.01e-12,
         divider=0.667 / (1 + s / (2 * np.pi * 50e6)),
         divider_supply=s * 2e-8 / (1 + s * 1e-7),
+        divider_output=1 / (1 / 30e3 + s * 2.7e-12),
         divider_load=2e-6 + 0 * s)
     values.update(change)
     return regulator.Blocks(**values)
@@ -47,9 +50,10 @@ def nodal(b, capacitance, esr):
         # vea: currents in = currents out
         a[2] = [0, 0, b.amplifier_output[i] + b.track[i] + b.follower_input[i], -b.amplifier_gm[i]]
         rhs[2] = b.amplifier_supply[i] + b.track_supply[i]
-        # fb = divider VOUT + divider_supply VIN
-        a[3] = [-b.divider[i], 0, 0, 1]
-        rhs[3] = b.divider_supply[i]
+        # fb: the divider's open-circuit voltage through its output impedance, into the amplifier
+        z = b.divider_output[i]
+        a[3] = [-b.divider[i], 0, 0, 1 + z * b.amplifier_input[i]]
+        rhs[3] = b.divider_supply[i] + z * b.amplifier_input_supply[i]
         out.append(np.linalg.solve(a, rhs)[0])
     return np.array(out)
 
