@@ -18,7 +18,8 @@ PLOTS = ROOT / "doc" / "plots"
 CORNER = "tt"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
 
-PSR_LOADS = [0.001, 0.04]
+PSR_LOADS = [0.001, 0.032]
+PSR_INPUTS = [3.0, 3.6]
 LOOP_LOADS = [0.0001, 0.0003, 0.001, 0.003, 0.01, 0.03, 0.04]
 LOOP_ESRS = [0.005, 0.05]
 
@@ -116,22 +117,26 @@ def axes(rows=1, columns=1, **keywords):
 
 def psr_plot(runs, label):
     figure, ax = axes()
-    for run in sorted(runs, key=lambda r: r.param("iload")):
+    for run in sorted(runs, key=lambda r: (r.param("iload"), r.param("vdd"))):
         data = read(run, "psr_ac.txt")
         frequency = data[:, 0]
         vin = np.hypot(data[:, 1], data[:, 2])
         vout = np.hypot(data[:, 4], data[:, 5])
         rejection = 20 * np.log10(vin / vout)
-        ax.semilogx(frequency, rejection, label=f"{1000 * run.param('iload'):g} mA")
-        for mark in (10e3, 2e6):
-            value = np.interp(np.log10(mark), np.log10(frequency), rejection)
-            ax.plot(mark, value, "k.", markersize=5)
-            ax.annotate(f"{value:.1f} dB", (mark, value), xytext=(4, 4), textcoords="offset points",
-                        fontsize=8)
+        dashed = "--" if run.param("vdd") > 3.3 else "-"
+        ax.semilogx(frequency, rejection, dashed,
+                    label=f"{1000 * run.param('iload'):g} mA, {run.param('vdd'):g} V")
+        if run.param("iload") == max(PSR_LOADS):
+            for mark in (10e3, 2e6):
+                value = np.interp(np.log10(mark), np.log10(frequency), rejection)
+                ax.plot(mark, value, "k.", markersize=5)
+                offset = (4, 4) if run.param("vdd") > 3.3 else (4, -10)
+                ax.annotate(f"{value:.1f} dB", (mark, value), xytext=offset, textcoords="offset points",
+                            fontsize=8)
     for mark in (10e3, 2e6):
         ax.axvline(mark, color="0.6", linestyle=":", linewidth=1)
     ax.set_xlim(100, 20e6)
-    labels(ax, "frequency (Hz)", "supply rejection (dB)", legend="load")
+    labels(ax, "frequency (Hz)", "supply rejection (dB)", legend="load, VIN")
     finish(figure, "psr.png", label)
 
 
@@ -206,7 +211,7 @@ def main():
     version = commit()
     label = f"scripts/curves.py, {CORNER}, {version}, {when}"
 
-    psr = simulate("psr", {"vdd": [3.0], "esr": [0.05], "iload": PSR_LOADS}, ["psr_10k_db", "psr_2m_db"])
+    psr = simulate("psr", {"vdd": PSR_INPUTS, "esr": [0.05], "iload": PSR_LOADS}, ["psr_10k_db", "psr_2m_db"])
     loop = simulate("loop", {"esr": LOOP_ESRS, "iload": LOOP_LOADS}, ["pm_deg"])
     (startup,) = simulate("startup", {}, ["settle_us", "inrush_ma"])
     (step,) = simulate("step", {"esr": [0.05]}, ["undershoot_mv", "overshoot_mv"])
@@ -218,13 +223,14 @@ def main():
     step_plot(step, label)
     noise_plot(noise, label)
 
-    light, full = sorted(psr, key=lambda r: r.param("iload"))
+    full = {r.param("vdd"): r for r in psr if r.param("iload") == max(PSR_LOADS)}
     margins = [r.figures["pm_deg"] for r in loop]
     rows = [
-        ("psr.png", "Supply rejection 20 log10 \\|v(VIN)/v(VOUT)\\| against frequency at 1 mA and 40 mA; "
-         f"at 40 mA it is {full.figures['psr_10k_db']:.1f} dB at 10 kHz and "
-         f"{full.figures['psr_2m_db']:.1f} dB at 2 MHz.",
-         "psr", "VIN 3.0 V, ESR 50 mOhm, load 1 and 40 mA"),
+        ("psr.png", "Supply rejection 20 log10 \\|v(VIN)/v(VOUT)\\| against frequency at 1 mA and 32 mA, "
+         "3.0 and 3.6 V; at 32 mA it is "
+         + " and ".join(f"{full[v].figures['psr_2m_db']:.1f} dB" for v in PSR_INPUTS)
+         + " at 2 MHz (3.0 and 3.6 V).",
+         "psr", "ESR 50 mOhm, VIN 3.0 and 3.6 V, load 1 and 32 mA"),
         ("phase_margin.png", "Loop phase margin against load at both ends of the capacitor's ESR, "
          f"from {min(margins):.1f} to {max(margins):.1f} deg; the limit is 45 deg.",
          "loop", "VIN 3.3 V, ESR 5 and 50 mOhm, load 0.1 to 40 mA"),

@@ -123,9 +123,9 @@ working voltage (R10).
 
 | port | direction | carries |
 |---|---|---|
-| vin | supply | VIN, for the trim-pin buffers |
+| vin | supply | VIN, for the trim-pin buffers' NMOS-gate drives |
 | gnd | supply | ground |
-| vout | input | VOUT, the divider's top |
+| vout | input | VOUT, the divider's top and the supply of the PMOS switch gates |
 | start | input | VIN-domain flag from shrivo_ss, high while ss < ref + ~0.1 V: enables the NMOS halves |
 | t0..t3 | input | trim code (0 / vin levels), code = 8 t3 + 4 t2 + 2 t1 + t0; each step raises VOUT 0.4 % |
 | fb | output | the selected tap, to the amplifier's fb input (no DC load) |
@@ -139,8 +139,8 @@ Every element is the same unit, so the ratios hold over process and temperature.
 Thermal noise at fb (code 8): R_top || R_bot = 31 || 62 units = 101 kOhm -> ~41 nV/rtHz.
 
 Tree: 4 levels of 2:1 selectors (t0 at the taps .. t3 at fb), 30 transmission gates, no DC current.
-Each gate: PMOS W=20 L=0.5 in its own n-well tied to its tap-side node (gate 0 to close), and a
-W=2 L=0.5 NMOS (gate vin to close). The PMOS carries the regulating taps (~1.2 V): R_on of
+Each gate: PMOS W=20 L=0.5 in its own n-well tied to its tap-side node (gate 0 to close, vout to
+open), and a W=2 L=0.5 NMOS (gate vin to close). The PMOS carries the regulating taps (~1.2 V): R_on of
 W=20 ~2.1 kOhm tt, ~4.8 kOhm ss_cold, so the 4-switch path is 8-19 kOhm against the divider's
 101 kOhm (8-19 % of its noise power). The NMOS is there for the start: a PMOS-only tree opens
 while the taps are below its |Vth| (VOUT < ~1.5 V), fb then followed VOUT through C_ff and the
@@ -158,8 +158,15 @@ Noise: benches/blocks/fb_switch_noise.sp found a fully-on NMOS read at only 0.46
 C_ff: MIM 30 x 30 um (~1.8 pF, c1 bottom plate on vout) from vout to fb: ~2x the fb node's
 capacitance (EA input pair 0.3-0.6 pF plus the tree's last level ~0.2 pF).
 
-Trim pins: two inverters each (the pin drives one inverter gate; the selectors use both phases),
-and two start-gated drives for the NMOS gates.
+Trim pins: two inverters each from vin (the pin drives one inverter gate), two start-gated drives
+for the NMOS gates, and two inverters from vout for the PMOS gates. An open PMOS switch's gate is
+in accumulation, 31 fF to its well (W=20 L=0.5 at 2 MHz, benches/blocks/run.py at tt), and the
+well is tied to a tap. With the gates at vin, the fifteen open switches put VIN's ripple on the
+divider through ~0.47 pF: fb carried 0.145 of it at 2 MHz, twelve times the 2/3 of VOUT's ripple
+(benches/blocks/psr_nodes.sp at tt on the cells of b436486), and the rejection at 2 MHz fell to
+35.9 dB (doc/failures.md F26). From vout the open gates carry only
+VOUT's ripple and still sit above their taps (2/3 of VOUT) in a start. Below ~1 V of VOUT the vout
+inverters do not switch; the PMOS switches are then off anyway, their taps below |Vth|.
 
 ## shrivo_bias
 
@@ -229,7 +236,12 @@ against the amplifier's 12 uA) is past the trip. The stack stays closed while st
 
 Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
 ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
-limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us.
+limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us
+through a 50 nA sink. Below ~1.5 V, where the NMOS halves are already off, an inverter on start
+turns on a keeper (W=0.42 L=2, ~20 kOhm) that holds it at ground: on the sink alone start rested
+at ~0.7 MOhm, carried 0.14 of VIN's 2 MHz ripple (0.004 with the keeper, benches/blocks/psr_nodes.sp
+at tt), and passed it to the NMOS gate lines and the
+taps. The keeper is weak against the start's pull-up (W=2 L=0.5), so a new start still rises.
 
 Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
 vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its

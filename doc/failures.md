@@ -311,6 +311,34 @@ bench at one corner.
 - Fix: both patches made again against the cells; drain_hold_fixed then reads limit_foldback
   0.88-0.93 at the five corners (`signoff sim ... limit` on a patched clone), against 0.8.
 
+### F26. The trim tree's open switches carried VIN onto fb
+- Figure: run 9, psr_2m 35.85 dB at ff_cold (3.0 V, 50 mOhm) and 38.0 dB at tt; the psr bench's
+  |vg / VIN| 1.25 at tt. benches/blocks/psr_nodes.sp at tt on the cells of b436486: fb carries 0.145
+  of VIN at 2 MHz against VOUT's 0.018, vea 1.97 and vg 1.62.
+- Cause: an open PMOS switch of the tree has its gate at the trim buffer's high level, which was
+  vin, and is in accumulation: 31 fF to its n-well (W=20 L=0.5, benches/blocks/run.py at tt), and
+  the well is tied to a tap. Fifteen of them put ~0.47 pF from VIN onto the divider, whose taps sit
+  at ~25 kOhm at 2 MHz. The amplifier's gm turned fb's ripple into current at vea, lagging through
+  vea's half-capacitive impedance (R16). The start flag, resting at ~0.7 MOhm on its 50 nA sink,
+  added 0.14 of VIN on the NMOS gate lines.
+- Fix: the PMOS gates are driven from vout by two more inverters a trim pin, and a keeper holds
+  start at ground below ~1.5 V. The same deck reads fb 0.0034, vea 1.016, vg 1.003 and start
+  0.004 of VIN; psr_2m is 52.9-55.8 dB over the five corners, 3.0 and 3.6 V and both ESRs
+  (`signoff sim signoff/shrivo.toml psr` on a0dbaa7, 20 runs).
+
+### F27. The model missed the current that the input pair drives into fb
+- Figure: `signoff sim signoff/shrivo.toml model --corner tt` on the cells of F26's fix, before the
+  model's change: psr_2m_model_db 52.56 dB against 53.75 dB on transistors (50 mOhm), 1.2 dB apart.
+- Cause: the model's divider block drove fb from VOUT and VIN but held fb against the amplifier, so
+  it missed the current that the input pair's wells and drains, riding on VIN through the tail and
+  the folding nodes, drive into fb (0.004 of VIN there), and the amplifier's loading of fb. Its
+  tracking block held M_z's gates at a quiet vg, where they ride on VIN. Once the tree no longer
+  coupled VIN, these terms were the largest left.
+- Fix: the blocks deck measures the amplifier's input admittance and its input current per volt of
+  VIN with fb held, and the divider's output impedance; fb is their node equation. The tracking
+  block's vg follows VIN. The model then reads within 0.44-0.52 dB of the transistors at 2 MHz at
+  the five corners (`signoff sim signoff/shrivo.toml model` on a0dbaa7).
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)

@@ -3,7 +3,8 @@
 The figures on this page are computed by hand from the sized cells (cells/shrivo_ea.spice,
 shrivo_buf.spice, shrivo_pass.spice, shrivo_track.spice, shrivo_fb.spice) and the gm/ID tables
 (sizing/tables/*_tt.csv), at tt. The simulated figures are the sign-off's loop and psr benches
-(benches/loop.sp, benches/psr.sp); this page is the hand side and is not a simulation result.
+(benches/loop.sp, benches/psr.sp); this page is the hand side. The section on 2 MHz takes its
+device values from the model bench's blocks and does the algebra by hand.
 
 ## Values used
 
@@ -43,6 +44,60 @@ PSR = |1 + L| / |gm(pass) Z_out (1 - k)|, k the share of the VIN ripple carried 
 
 - 10 kHz, 32 mA: |L| ~ 25 (28 dB) from the table; C_z ties vea to VIN through ~0.6 MOhm against
   the amplifier's ~25 MOhm, so k ~ 0.97; gm Z_out = 0.29 x 15.9 Ohm = 4.6; PSR ~ 25 / (4.6 x 0.03) ~ 45 dB.
-- 2 MHz, 32 mA: |L| << 1; |Z_out| = |ESR + 1/(j w C)| = 0.09 Ohm at 50 mOhm; vea sits on C(vea)
-  to VIN (1.3 pF) against ~0.3 pF to ground, k(vea) ~ 0.8, and C_gs of the pass device against
-  the follower's 1/gm lifts k(vg) to ~0.85; PSR ~ 1 / (0.29 x 0.09 x 0.15) ~ 48 dB.
+- 2 MHz, 32 mA: the next section.
+
+## Rejection at 2 MHz (R16)
+
+VOUT / VIN = Z_out (g_in - gm k) / (1 + L), with g_in = gm + gds the pass device's transconductance
+from VIN and k = vg / VIN with VOUT still, all phasors. The pass device cancels its own ripple
+current when k = 1 + gds/gm. The values below are the blocks of the model bench at tt, 32 mA, 2 MHz
+(`signoff sim signoff/shrivo.toml model --corner tt` on a0dbaa7, the drawn core extracted); the
+algebra is by hand.
+
+| quantity | value | from |
+|---|---|---|
+| gm, g_in of the pass device | 0.298 S, 0.306 S: ideal k = 1.026 | pass block |
+| \|Z_out\| | 0.094 Ohm (50 mOhm), 0.080 Ohm (5 mOhm) | 1 uF and its ESR |
+| conductance at vg to VIN | 0.92 mS: follower gm_f 0.63 mS, load-sense diode 0.29 mS | follower block |
+| C_gs of the pass device, vg to VIN | 13.3 pF | follower block |
+| C_gd of the pass device and the wire, vg to VOUT and ground | 2.6 pF | follower block |
+| admittance from vea to VIN | 15.7 + j21.6 uS: R_z 60 kOhm with x's 1.3 pF shield, through C_z; C_vea 0.3 pF | tracking block |
+| capacitance from vea to ground | 0.12 pF: amplifier output 0.095 pF, follower gate 0.028 pF | amplifier and follower blocks |
+| gm(ea) | 0.127 mS | amplifier block |
+| fb / VIN | 0.004 at +30 deg, the input pair's wells and drains | model, closed loop |
+
+k is the share that vea takes, times the share that vg takes of it:
+
+- vg: Y_vg = 0.92 mS + j w (13.3 + 2.6) pF = 0.92 + j0.20 mS. Only the 2.6 pF is not tied to VIN, so
+  k_f = 1 - j w 2.6 pF / Y_vg = 0.993 at -2.0 deg.
+- vea: the division of its admittance to VIN by the total is 0.955 at -1.9 deg; the amplifier adds
+  gm(ea) Z_vea (fb / VIN) = 0.127 mS x 35.8 kOhm at -56 deg x 0.004 at +30 deg = 0.021 at -26 deg,
+  so k_vea = 0.973 at -2.4 deg.
+- k = k_vea k_f = 0.966 at -4.4 deg, and 1.026 - k = 0.063 + j0.074: |g_in - gm k| = 29 mS.
+- L = beta gm(ea) Z_vea A_f gm Z_out = 0.79 x 0.127 mS x 35.8 kOhm x 0.67 x 0.298 S x 0.094 Ohm =
+  0.067 at -127 deg (50 mOhm), so 1 + L = 0.962 at -3.2 deg; 0.948 at -1.5 deg at 5 mOhm. The loop
+  still gains a little at 2 MHz: |1 + L| < 1 costs 0.3-0.5 dB.
+- PSR = |1 + L| / (|Z_out| |g_in - gm k|) = 51.0 dB (50 mOhm), 52.3 dB (5 mOhm).
+
+The psr bench reads k 0.981 at -3.3 deg, 1 + L 0.965 at -2.9 deg and 53.7 dB (55.0 dB at 5 mOhm)
+at tt, 3.0 V: the hand analysis has k 1.5 % low with 1 deg more lag, 2.7 dB on the safe side.
+
+45 dB needs |g_in - gm k| <= ~57 mS, |1.026 - k| <= 0.19; against tt's 1.026 the design sits at
+0.07-0.08 over the corners, 3.0 and 3.6 V and both ESRs, about 70 % of it in quadrature. What moves k is a ratio of
+admittances that track: R_z follows the pass device's threshold (M_z is four of its length), the
+follower and the load sense carry currents set by the load, and the capacitances are MIM and gate
+oxide. The spread is 0.972-0.986 and -3.0 to -3.7 deg.
+
+k cannot reach 1.026 from capacitances: a division of VIN is at most 1, and the only term above it
+is the amplifier's injection through fb, which scales with gm(ea), 1.7x from 125 C to -40 C, and is
+the coupling this design keeps small. The lag comes from the ground-side capacitances: C_gd of the
+pass device, fixed by its size, and vea's 0.12 pF. Moving more of vea onto VIN would raise k_vea
+but add to C(vea), whose pole is only 2.4-3.2x the crossing at 0.1-1 mA, since VIN is ground to
+the loop.
+
+VIN is kept off fb by design: the trim tree's open PMOS gates are driven from VOUT, so their
+accumulation capacitance couples VOUT's ripple, not VIN's, into the taps (doc/design.md,
+shrivo_fb); start, which drives the NMOS gate lines, is held at ground in regulation. Before this,
+fifteen open gates at VIN put 0.145 of VIN on fb, the amplifier's term was 0.66 instead of 0.021,
+and |k| was 1.25 (doc/failures.md F26). fb's route is not drawn yet: its wire estimate is 0.05 pF
+to ground, and the divider's extraction replaces it (R18).
