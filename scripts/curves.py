@@ -213,7 +213,7 @@ def main():
 
     psr = simulate("psr", {"vdd": PSR_INPUTS, "esr": [0.05], "iload": PSR_LOADS}, ["psr_10k_db", "psr_2m_db"])
     loop = simulate("loop", {"esr": LOOP_ESRS, "iload": LOOP_LOADS}, ["pm_deg"])
-    (startup,) = simulate("startup", {}, ["settle_us", "inrush_ma"])
+    (startup,) = simulate("startup", {"rload": ["18k"]}, ["settle_us", "inrush_ma"])
     (step,) = simulate("step", {"esr": [0.05]}, ["undershoot_mv", "overshoot_mv"])
     (noise,) = simulate("noise", {}, ["noise_uvrms"])
 
