@@ -57,8 +57,7 @@ one of medium severity a project row or a measurement, and one of low severity a
      - psr_2m at 50 mOhm, fast corners
      - high
      - 0.3 pF MIM from vea to VIN; crossover far from 2 MHz
-     - psr_2m at both ESRs, every corner, run 9 (prints k_2m), on the extracted core; the model
-       bench's psr_2m_model_db and ripple_share_2m beside the transistors' psr_2m_db
+     - psr_2m at both ESRs, every corner, run 10, on the extracted core; R16 below
    * - R8 order of the tracking branch
      - every load: no zero if C_z sits on VIN
      - high
@@ -119,8 +118,11 @@ one of medium severity a project row or a measurement, and one of low severity a
    * - R16 k as a phasor at 2 MHz
      - psr_2m at tt, 3.0 V, 32 mA
      - high
-     - not built yet: VIN kept off fb, then k set from the capacitances at vea and vg
-     - none yet; the psr bench prints k_2m, psr_2m is met at every corner in run 9
+     - VIN kept off fb: the trim tree's open PMOS gates driven from VOUT, start held at ground in
+       regulation; k = 0.97-0.99 at -3.0 to -3.7 deg from the admittances at vea and vg, with no
+       load added on vea (doc/loop.md); the model solves fb with the input pair's current
+     - psr_2m_margin and psr_2m_margin_stretch at every corner, 3.0 and 3.6 V, both ESRs (the
+       bench prints k and 1 + L at 2 MHz), and model_psr_2m at every corner, run 10
    * - R17 one pass finger geometry
      - the limiter's rows once the pass device is drawn with wider fingers
      - high
