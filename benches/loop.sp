@@ -40,11 +40,13 @@ echo "op_ok = $&op_ok"
 alter @v.xdut.vprb_fb[acmag]=1
 ac dec 40 1 100Meg
 let vva = v(xdut.fb)
+* name the plot: a transient operating point inside ac can leave the plots numbered otherwise
+set tianplot = $curplot
 alter @v.xdut.vprb_fb[acmag]=0
 alter @iprb[acmag]=1
 ac dec 40 1 100Meg
 let vib = v.xdut.vprb_fb#branch
-let tv = -(ac1.vva + 1)/ac1.vva
+let tv = -({$tianplot}.vva + 1)/{$tianplot}.vva
 let ti = -vib/(1 + vib)
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)

@@ -67,11 +67,13 @@ alter @vvin[acmag]=0
 alter @v.xdut.vprb_fb[acmag]=1
 ac lin 1 2Meg 2Meg
 let vva = v(xdut.fb)
+* name the plot: a transient operating point inside ac can leave the plots numbered otherwise
+set tianplot = $curplot
 alter @v.xdut.vprb_fb[acmag]=0
 alter @iprb[acmag]=1
 ac lin 1 2Meg 2Meg
 let vib = v.xdut.vprb_fb#branch
-let tv = -(ac2.vva + 1)/ac2.vva
+let tv = -({$tianplot}.vva + 1)/{$tianplot}.vva
 let ti = -vib/(1 + vib)
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let one_plus_l_2m = mag(1 + tl)
