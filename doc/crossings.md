@@ -42,48 +42,54 @@ both loads; both points check good.
 | R15: start into 45 and 90 Ohm (40 and 20 mA at 1.8 V): the foldback neither stops nor slows a start past the settling row | at most 60 | 52.448 | us | tt_rchigh rload=45 | 27.86 | 52.448 | met on the schematic |
 | R11: time from the removal of a 50 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 44.313 | us | tt_rchigh | 24.782 | 44.313 | met on the schematic |
 
-## Rejection
+## Rejection and model
 
-The rejection bench last ran at the crossings on commit 3c9c682, before the limiter's redesign and
-before ff_3v0_cold was among them, with `signoff sim signoff/crossings.toml psr startup limit
-release --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0`. Its rows
-from that command's table:
+The rejection and model benches ran at the six crossings on commit 2acc30b, whose trim tree drives
+its open PMOS gates from VOUT (doc/failures.md F26), with `signoff sim signoff/crossings.toml psr
+model --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 4
+--out build/crossings_psr`; the table is that command's. The rows whose `at` names 3.6 V run the
+crossings at 3.6 V as well, so ff_3v0_cold at 3.6 V is ff_cold. Every row holds; the 2 MHz
+rejection is least there, 52.9 dB with 50 mOhm.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| supply rejection at 10 kHz, 32 mA, 3.0 V input | at least 40 | 48.468 | dB | tt_rchigh esr=0.005 vdd=3.0 | 48.468 | 50.496 | met on the schematic |
-| supply rejection at 2 MHz (the buck's ripple), 32 mA, 3.0 V input | at least 30 | 35.924 | dB | tt_rclow esr=0.05 vdd=3.0 | 35.924 | 41.162 | met on the schematic |
-| stretch: supply rejection at 10 kHz | at least 50 | 48.468 | dB | tt_rchigh esr=0.005 vdd=3.0 | 48.468 | 50.496 | missed on the schematic (stretch) |
+| supply rejection at 10 kHz, 32 mA, 3.0 V input | at least 40 | 55.871 | dB | tt_rchigh esr=0.005 vdd=3.0 | 55.871 | 61.312 | met on the schematic |
+| supply rejection at 2 MHz (the buck's ripple), 32 mA, 3.0 V input | at least 30 | 53.08 | dB | ff_3v0_cold esr=0.05 vdd=3.0 | 53.08 | 56.184 | met on the schematic |
+| stretch: supply rejection at 10 kHz | at least 50 | 55.871 | dB | tt_rchigh esr=0.005 vdd=3.0 | 55.871 | 61.312 | met on the schematic (stretch) |
+| the Python model's rejection at 10 kHz against the transistors' at the same corner | at most 3 | 0.915 | dB | tt_rclow | 0.694 | 0.915 | met on the schematic |
 | R9, R12: the psr bench's operating point regulates (VOUT within 1.5%, bgood high, bias current in its band) | at least 1 | 1 |  | ss_rclow_cold esr=0.005 vdd=3.0 | 1 | 1 | met on the schematic |
+| R16: rejection of the buck's 2 MHz ripple at 32 mA, at both ends of the input and of the ESR | at least 45 | 52.877 | dB | ff_3v0_cold esr=0.05 vdd=3.6 | 52.877 | 56.254 | met on the schematic |
+| stretch: rejection of the 2 MHz ripple | at least 50 | 52.877 | dB | ff_3v0_cold esr=0.05 vdd=3.6 | 52.877 | 56.254 | met on the schematic (stretch) |
+| the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.4248 | 0.4253 | met on the schematic |
+| R16: the Python model's rejection at 2 MHz against the transistors' at the same corner, at both ESRs | at most 1 | 0.596 | dB | ss_rclow_cold | 0.466 | 0.596 | met on the schematic |
 
-## Loop, trim and model
+## Loop and trim
 
-The loop bench ran at the six crossings on commit f47a1cf, with `signoff sim signoff/crossings.toml
-loop --corner ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 2
---out build/crossings_loop_all`; its two rows below come from that command's table. The other six
-rows come from `signoff sim signoff/crossings.toml loop trim model --corner
+The loop bench ran at the six crossings on the benches of commit 654f415, whose Tian step reads its
+first ac plot by name (a transient operating point inside ac had left `ac1.vva` undefined at
+tt_rchigh, 0.1 mA), with `signoff sim signoff/crossings.toml loop --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 8 --out
+build/crossings_loop3`; its two rows below come from that command's table. The other four rows
+come from `signoff sim signoff/crossings.toml loop trim model --corner
 ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,tt_rchigh,tt_rclow --samples 0` on commit 562d110, before the
 limiter's redesign. The trim bench alone ran again at those five crossings on commit 3d98aa8, after
 its operating points were reworked (doc/failures.md, F18), and gave the same trim figures.
 
-The phase margin is least at ff_3v0_cold with 5 mOhm at 40 mA; at the other five crossings it is
-least at ss_rclow_cold, 47.6 deg, at the same load. Of the loop bench's 84 operating points, 83
-regulate. At six, .op fails gmin and source stepping and falls back on the 300 us transient:
-ss_rclow_hot at 40 mA and tt_rclow at 0.3 and 1 mA, each at both ESRs. Those transients end with
-VOUT within 0.2 mV of 1.8 V, but the two ESRs, which leave the dc state alone, read different
-regulator currents at the same load: 132 and 161 uA at ss_rclow_hot, 40 mA; 39 and 181 uA at
-tt_rclow, 0.3 mA; 42 and -3.6 uA at tt_rclow, 1 mA, where tt_rclow's points that converge read 85 uA
-at 0.1 mA and 91 uA at 3 mA. The six states have not settled, and the last, with 50 mOhm, fails its
-check against the 20 uA floor; it is listed in signoff/pending. The six margins are 51.4 to 59.7
-deg.
+The phase margin is least at ff_3v0_cold with 5 mOhm at 40 mA, 50.0 deg (45.5 deg on f47a1cf,
+before the trim tree's open gates moved from VIN to VOUT); at ss_rclow_cold it is 51.8 deg. All 84
+operating points regulate, tt_rclow at 1 mA with 50 mOhm included, which failed its check on
+f47a1cf. At six, .op fails gmin and source stepping and falls back on the 300 us transient:
+ss_rclow_hot at 1 mA, tt_rchigh at 0.1 mA and tt_rclow at 0.3 mA, each at both ESRs. Four of them
+end with VOUT within 0.2 mV of 1.8 V and regulator currents of 86-201 uA. The two at tt_rchigh,
+0.1 mA, have not settled: VOUT is 8.2 mV (5 mOhm) and 0.6 mV (50 mOhm) low and the regulator draws
+246 and 310 uA, against 62 uA at 0.3 mA there. They pass the check, and their margins (63.7 and
+64.6 deg) are read on that state.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | output within 1.5% of 1.8 V after trim, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
 | output change from the lowest to the highest trim code (about +-3%) | at least 5.6 | 6.0277 | % | ss_rclow_cold | 6.0277 | 6.0296 | met on the schematic |
 | largest output change between adjacent trim codes (0.4% steps) | at most 0.45 | 0.4252 | % | ss_rclow_hot | 0.4251 | 0.4252 | met on the schematic |
-| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 45.541 | deg | ff_3v0_cold esr=0.005 iload=0.04 | 45.541 | 63.055 | met on the schematic |
-| the Python model's rejection at 10 kHz against the transistors' at the same corner | at most 3 | 0.317 | dB | ss_rclow_cold | 0.271 | 0.317 | met on the schematic |
+| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 50.044 | deg | ff_3v0_cold esr=0.005 iload=0.04 | 50.044 | 65.968 | met on the schematic |
 | output within 1.5% of 1.8 V after trim at tt, 3.0-3.6 V in, 0.1-40 mA | at most 1.5 | 0.036 | % | ss_rclow_cold | 0.0052 | 0.036 | met on the schematic |
-| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 0 |  | tt_rclow esr=0.05 iload=0.001 | 0 | 1 | missed on the schematic |
-| the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.425 | 0.4253 | met on the schematic |
+| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 1 |  | ss_rclow_cold esr=0.005 iload=0.0001 | 1 | 1 | met on the schematic |
