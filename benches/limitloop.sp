@@ -20,6 +20,8 @@ iprf  0 xdut.fb dc 0 ac 0
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 * start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
+* and with start held low by its keeper, the state of regulation
+.nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start

@@ -55,6 +55,8 @@ def regulator_deck(header, netlist, vdd):
         ".nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0".format(vdd=vdd),
         "* the start latch in its set state: .op can otherwise land on its metastable balance",
         f".nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0",
+        "* and with start held low by its keeper, the state of regulation",
+        f".nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}",
         ".control", "set num_threads=1",
         # a failed operating point falls back on a transient one, by default 10 us long, which
         # ends mid-start: 300 us reaches the state that a start from the rails settles in

@@ -19,6 +19,8 @@ vgs   gs 0 pwl(0 0 20u 0 20.01u 1 70u 1 70.01u 0)
 bshort VOUT 0 i = v(VOUT) * v(gs)
 * start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
+* and with start held low by its keeper, the state of regulation
+.nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start

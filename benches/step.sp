@@ -15,6 +15,8 @@ ven   EN  0 dc {vdd}
 iload VOUT 0 pwl(0 1m 20u 1m 20.1u 32m 80u 32m 80.1u 1m)
 * start .op with the start latch set, since its metastable balance is a dc solution no start reaches
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
+* and with start held low by its keeper, the state of regulation
+.nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start

@@ -31,7 +31,8 @@ def deck(header, netlist, control, seeds=()):
     else:
         nodesets = [".nodeset v(xdut.xbias.pg)=3.3 v(xdut.xbias.ng)=0",
                     "* the start latch in its set state: .op can otherwise land on its metastable balance",
-                    ".nodeset v(xdut.xss.charged)=3.3 v(xdut.xss.chargedb)=0"]
+                    ".nodeset v(xdut.xss.charged)=3.3 v(xdut.xss.chargedb)=0",
+                    ".nodeset v(xdut.start)=0 v(xdut.xss.keep)=3.3"]
     return "\n".join([
         "Shrivo trim bench",
         f".include {header}",

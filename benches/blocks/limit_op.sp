@@ -24,6 +24,8 @@ vil   VOUT nl 0
 rload nl 0 31.13
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
+* and with start held low by its keeper, the state of regulation
+.nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
 .control
 set num_threads=1
 * a tight tolerance, since 1 mV at A2's input moves the output ~40 nA

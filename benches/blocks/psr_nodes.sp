@@ -21,6 +21,8 @@ ven   EN  0 dc {vdd}
 iload VOUT 0 dc 32m
 .nodeset v(xdut.xbias.pg)={vdd} v(xdut.xbias.ng)=0
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
+* and with start held low by its keeper, the state of regulation
+.nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
 .control
 set num_threads=1
 op

@@ -10,7 +10,8 @@ configurations, signoff/shrivo_core.toml and signoff/shrivo.toml, by `bash .ci/r
 clone of 3c9c682 (the limit loop's lag, the start pre-charge, the drawn core); "run 5" the same on
 a57cdff (the model, the faster trim bench); "run 6" the same on the commit that the README's
 tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on 3d98aa8; "run 9" the
-same on the commit that the README's tables name (98b5dc1). Block benches
+same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the same on the commit
+that the README's tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -338,6 +339,20 @@ bench at one corner.
   VIN with fb held, and the divider's output impedance; fb is their node equation. The tracking
   block's vg follows VIN. The model then reads within 0.44-0.52 dB of the transistors at 2 MHz at
   the five corners (`signoff sim signoff/shrivo.toml model` on a0dbaa7).
+
+### F28. The start keeper cost the loop bench its operating point at ss_hot, 40 mA
+- Figure: run 10, SIGNOFF FAIL: loop_operating_point 0 at ss_hot, 40 mA, both ESRs; every other
+  row and fault passed. The bench's op check read VOUT 1.007 V and a regulator current of 15.5 mA.
+- Cause: with start's keeper, .op failed gmin and source stepping there and fell back on the
+  300 us transient, which ended mid-start: start still high, ss at 0.715 V on the clamp above fb,
+  and VOUT charging at 15 mA under the folded limit beside the 40 mA load. Without the keeper, .op
+  had converged at that point.
+- Fix: the decks that take an operating point in regulation give start and the keeper's output
+  their regulating levels as .nodeset (start 0 V, keep at VIN), beside the start latch's. `signoff
+  sim signoff/shrivo.toml loop psr step noise iq limit limitloop release model --samples 0` at the
+  five corners then met every row; .op still falls back on the transient at the loop bench's ff_hot
+  30-40 mA points, noise at ff_hot, psr at ff_hot 3.6 V and limitloop at ss_cold 10 Ohm, each
+  passing its operating-point check (F24).
 
 ## Attempts at missed limits
 
