@@ -17,6 +17,7 @@ sim: layout
 
 layout: deps
 	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/bias.py build/gds
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
