@@ -18,6 +18,8 @@ sim: layout
 layout: deps
 	$(PYTHON) layout/core.py build/gds
 	$(PYTHON) layout/bias.py build/gds
+	$(PYTHON) layout/ilim.py build/gds
+	$(PYTHON) layout/ss.py build/gds
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds doc/core_layout.png

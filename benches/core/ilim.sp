@@ -1,0 +1,25 @@
+shrivo_ilim threshold at VOUT 1.8 V
+.include cells/shrivo_ilim.spice
+.param vdd=3.3
+vvin vin 0 dc {vdd}
+vbg bgood 0 dc {vdd}
+ib ib 0 1u
+vref ref 0 dc 1.2
+* the pass device's gate at a few mA, the limiter silent
+vvg vg vin dc -1.0
+vvout vout 0 dc 1.8
+vvea vea 0 dc 1.0
+xilim vin 0 bgood ib ref vg vout vea shrivo_ilim
+.control
+set num_threads=1
+op
+let vt = v(xilim.vt)
+* silent: no more than 0.1 uA out of the limiter into vea
+let into_vea = i(vvea)
+let op_ok = (into_vea lt 0.1u)
+echo "op_ok = $&op_ok"
+echo "ilim_threshold_v = $&vt"
+let into_vea_ua = 1e6*into_vea
+echo "ilim_into_vea_ua = $&into_vea_ua"
+.endc
+.end
