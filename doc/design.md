@@ -192,6 +192,11 @@ MS2 sinks more than the pull-up, at ~25 % of the nominal current.
 Budget (tt): the core 2 x 1 uA, the four outputs 4 x 1 uA and the sense pull-up ~0.3 uA, ~6.3 uA
 against the architecture's 8 uA.
 
+Layout (layout/bias.py, 78 x 92 um): MN1 : MN2 common-centroid as B B A B B, MN2 four W=8
+fingers around MN1, the four output sinks beside them at the same size; the 12 resistor units in
+one row on the substrate with a shorted dummy at each end; the PMOS mirror on one shared source,
+the pull-up chain folded over two rows.
+
 ## shrivo_ss
 
 | port | direction | carries |
@@ -246,6 +251,13 @@ taps. The keeper is weak against the start's pull-up (W=2 L=0.5), so a new start
 Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
 vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
 stack tens of uA while start is high.
+
+Layout (layout/ss.py, 144 x 176 um): transistors in rows on their own wells (the clamp's, the
+start flag's and the replica's PMOS at ct, ft and n1); the OTA pair A B B A, the clamp ref-ref |
+ss fb | ref-ref, the start pair ss | ref | ss, the ramp mirror diode | output | diode; the 40
+pull-down fingers, the k diode and the replica devices on one diffusion; XMRP one finger at W=14
+L=0.5. R_ss is 25 units in one row with a shorted dummy at each end; the nine ramp MIM units
+(30 x 28 um) and XCO lie over the transistor rows, their bottom plates one met3 sheet on gnd.
 
 ## shrivo_ilim
 
@@ -368,3 +380,11 @@ short s runs far past the lagging node and the clamp pulls g6 at once, so the pe
 Every mirror is drawn of equal fingers, or as the unit's width at twice its length for half the
 current (F5); every array of kit devices carries mult equal to its m, so its mismatch is that of
 its fingers.
+
+Layout (layout/ilim.py, 96 x 233 um): an NMOS row and a PMOS row; MP7 as ten W=2 L=1 fingers
+with MP6 as its end finger and a dummy on g6 beyond it; XMR one finger at W=14 L=0.5; XMNC two W=5
+fingers. The resistors in two rows, one a width, with dummies at both ends on gnd: the w=0.69
+row holds the Miller units, the seven sense units in parallel and the twelve lag units; the
+w=0.35 row holds the threshold string. C_f's two MIM units have their gnd bottom plate over the
+threshold string, which it shields; C_c lies over the sense and lag units (~10 fF into the lag
+chain by estimate, against C_f's 3.64 pF). The A2 pair A B B A with dummies on its own well.
