@@ -1,10 +1,8 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(__file__))
-from core import BUS_PITCH, R_HEAD, R_PITCH, Layout, resistor, row, spines, stacked
+from core import BUS_PITCH, R_HEAD, R_PITCH, Layout, resistor, row, spines, stacked, write
 
 
 def shrivo_bias():
@@ -64,11 +62,7 @@ def shrivo_bias():
 
 
 def main(out):
-    os.makedirs(out, exist_ok=True)
-    cell = shrivo_bias()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(os.path.join(out, cell.name + ".gds"))
+    write(shrivo_bias(), out)
 
 
 if __name__ == "__main__":

@@ -286,12 +286,12 @@ MIM = 30.0
 MIM_PITCH = 32.0
 
 
-def resistor(lay, x, y0, length):
+def resistor(lay, x, y0, length, width=R_W):
     """one res_high_po segment, vertical; returns the head contact centres (bottom, top)"""
     y1 = y0 + R_HEAD + length + R_HEAD
-    lay.box("poly", x, y0, x + R_W, y1)
-    lay.box("polyres", x, y0 + R_HEAD, x + R_W, y1 - R_HEAD)
-    cx = x + R_W / 2
+    lay.box("poly", x, y0, x + width, y1)
+    lay.box("polyres", x, y0 + R_HEAD, x + width, y1 - R_HEAD)
+    cx = x + width / 2
     heads = []
     for ya in (y0 + 0.08, y1 - 0.08 - 2.0):
         lay.box("licon", cx - 0.095, ya, cx + 0.095, ya + 2.0)
@@ -377,26 +377,33 @@ def shrivo_track():
     return lay.cell
 
 
-def mim(lay, x, y, size):
-    """one cap_mim_m3_1: capm on the met3 plate, via3 array to met4 (top plate)"""
-    lay.box("capm", x, y, x + size, y + size)
-    lay.box("met4", x, y, x + size, y + size)
+def mim(lay, x, y, size, height=None):
+    """one cap_mim_m3_1 of size x height (square by default): capm on the met3 plate, via3 array
+    to met4 (top plate)"""
+    height = size if height is None else height
+    lay.box("capm", x, y, x + size, y + height)
+    lay.box("met4", x, y, x + size, y + height)
     pitch = 3.0
-    n = int((size - 2.0) // pitch) + 1
-    off = (size - (n - 1) * pitch) / 2
-    for i in range(n):
-        for j in range(n):
-            cx, cy = x + off + i * pitch, y + off + j * pitch
+    nx = int((size - 2.0) // pitch) + 1
+    ny = int((height - 2.0) // pitch) + 1
+    ox = (size - (nx - 1) * pitch) / 2
+    oy = (height - (ny - 1) * pitch) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = x + ox + i * pitch, y + oy + j * pitch
             lay.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
 
 
-def main(out):
+def write(cell, out):
     os.makedirs(out, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(os.path.join(out, cell.name + ".gds"))
+
+
+def main(out):
     for make in (shrivo_ea, shrivo_buf, shrivo_track):
-        cell = make()
-        lib = gdstk.Library(unit=1e-6, precision=1e-9)
-        lib.add(cell)
-        lib.write_gds(os.path.join(out, cell.name + ".gds"))
+        write(make(), out)
 
 
 if __name__ == "__main__":

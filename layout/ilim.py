@@ -1,28 +1,12 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(__file__))
-from core import BUS_PITCH, R_HEAD, Layout, mim, row  # noqa: E402
+from core import BUS_PITCH, R_HEAD, Layout, mim, resistor, row, write  # noqa: E402
 
 R_PITCH_WIDE = 1.5
 R_PITCH_NARROW = 0.8
 TRACK = 1.2       # first channel track from the resistor's end
-
-
-def resistor(lay, x, y0, width, length):
-    """core.py's resistor with the width free: one res_high_po unit, vertical"""
-    y1 = y0 + R_HEAD + length + R_HEAD
-    lay.box("poly", x, y0, x + width, y1)
-    lay.box("polyres", x, y0 + R_HEAD, x + width, y1 - R_HEAD)
-    cx = x + width / 2
-    heads = []
-    for ya in (y0 + 0.08, y1 - 0.08 - 2.0):
-        lay.box("licon", cx - 0.095, ya, cx + 0.095, ya + 2.0)
-        lay.box("li", cx - 0.175, ya - 0.08, cx + 0.175, ya + 2.08)
-        heads.append((cx, ya + 1.0))
-    return heads
 
 
 def chain(nodes):
@@ -36,7 +20,7 @@ def chain(nodes):
 
 def resistor_row(lay, x0, y0, width, length, pitch, units):
     """units side by side; equal neighbouring ends strapped in li; returns the outside pins"""
-    heads = [resistor(lay, x0 + i * pitch, y0, width, length) for i in range(len(units))]
+    heads = [resistor(lay, x0 + i * pitch, y0, length, width) for i in range(len(units))]
     y1 = y0 + 2 * R_HEAD + length
     x1 = x0 + (len(units) - 1) * pitch + width
     lay.box("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -182,11 +166,7 @@ def shrivo_ilim():
 
 
 def main(out):
-    os.makedirs(out, exist_ok=True)
-    cell = shrivo_ilim()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(os.path.join(out, cell.name + ".gds"))
+    write(shrivo_ilim(), out)
 
 
 if __name__ == "__main__":

@@ -1,25 +1,8 @@
 import os
 import sys
 
-import gdstk
-
 sys.path.insert(0, os.path.dirname(__file__))
-from core import Layout, R_HEAD, R_PITCH, R_W, resistor, row, spines  # noqa: E402
-
-
-def mim_unit(lay, x, y, w, h):
-    """one cap_mim_m3_1 of w x h: capm on the met3 plate, via3 array to met4 (top plate)"""
-    lay.box("capm", x, y, x + w, y + h)
-    lay.box("met4", x, y, x + w, y + h)
-    pitch = 3.0
-    nx = int((w - 2.0) // pitch) + 1
-    ny = int((h - 2.0) // pitch) + 1
-    ox = (w - (nx - 1) * pitch) / 2
-    oy = (h - (ny - 1) * pitch) / 2
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = x + ox + i * pitch, y + oy + j * pitch
-            lay.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+from core import Layout, R_HEAD, R_PITCH, R_W, mim, resistor, row, spines, write  # noqa: E402
 
 
 def head_to_bus(lay, net, head, y, x0):
@@ -202,10 +185,10 @@ def shrivo_ss():
     my0 = 0.0
     for i in range(3):
         for j in range(3):
-            mim_unit(lay, mx0 + i * (width + gap), my0 + j * (height + gap), width, height)
+            mim(lay, mx0 + i * (width + gap), my0 + j * (height + gap), width, height)
     lay.box("met4", mx0, my0, mx0 + 3 * width + 2 * gap, my0 + 3 * height + 2 * gap)
     ox, oy = mx0, my0 + 3 * (height + gap)
-    mim_unit(lay, ox, oy, 22.0, 22.0)
+    mim(lay, ox, oy, 22.0, 22.0)
     lay.box("met3", x_gnd - 0.25, my0 - 1.0, mx0 + 3 * width + 2 * gap + 1.0, oy + 23.0)
     # top plates to their spines on met4
     for net, yv, xa in (("ss", my0 + 10.0, mx0), ("og", oy + 11.0, ox)):
@@ -218,11 +201,7 @@ def shrivo_ss():
 
 
 def main(out):
-    os.makedirs(out, exist_ok=True)
-    cell = shrivo_ss()
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(os.path.join(out, cell.name + ".gds"))
+    write(shrivo_ss(), out)
 
 
 if __name__ == "__main__":
