@@ -1,6 +1,6 @@
 * 2:1 selector: y = a when s = 0 (sb high), y = b when s = 1; transmission gates whose NMOS
 * gates sn, sbn follow s, sb only while start is high
-.subckt shrivo_fb_sel a b y s sb sn sbn
+.subckt shrivo_fb_sel a b y s sb sn sbn gnd
 * path a: PMOS W=20 L=0.5, closed with its gate (s) at 0; well tied to a (no body effect);
 * R_on ~2.1 kOhm tt / 4.8 kOhm ss_cold at 1.2 V (fb_switch_noise.sp scaled from W = 4)
 XPA y s a a sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -102,21 +102,21 @@ XBUF1 t1 t1p t1n t1pn t1nn t1q t1qn start vin vout gnd shrivo_fb_buf
 XBUF2 t2 t2p t2n t2pn t2nn t2q t2qn start vin vout gnd shrivo_fb_buf
 XBUF3 t3 t3p t3n t3pn t3nn t3q t3qn start vin vout gnd shrivo_fb_buf
 * selector tree: level 1 (t0) at the taps .. level 4 (t3) at fb
-XS1_0 tap0 tap1 l1_0 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_1 tap2 tap3 l1_1 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_2 tap4 tap5 l1_2 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_3 tap6 tap7 l1_3 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_4 tap8 tap9 l1_4 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_5 tap10 tap11 l1_5 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_6 tap12 tap13 l1_6 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS1_7 tap14 tap15 l1_7 t0q t0qn t0pn t0nn shrivo_fb_sel
-XS2_0 l1_0 l1_1 l2_0 t1q t1qn t1pn t1nn shrivo_fb_sel
-XS2_1 l1_2 l1_3 l2_1 t1q t1qn t1pn t1nn shrivo_fb_sel
-XS2_2 l1_4 l1_5 l2_2 t1q t1qn t1pn t1nn shrivo_fb_sel
-XS2_3 l1_6 l1_7 l2_3 t1q t1qn t1pn t1nn shrivo_fb_sel
-XS3_0 l2_0 l2_1 l3_0 t2q t2qn t2pn t2nn shrivo_fb_sel
-XS3_1 l2_2 l2_3 l3_1 t2q t2qn t2pn t2nn shrivo_fb_sel
-XS4 l3_0 l3_1 fb t3q t3qn t3pn t3nn shrivo_fb_sel
+XS1_0 tap0 tap1 l1_0 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_1 tap2 tap3 l1_1 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_2 tap4 tap5 l1_2 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_3 tap6 tap7 l1_3 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_4 tap8 tap9 l1_4 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_5 tap10 tap11 l1_5 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_6 tap12 tap13 l1_6 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS1_7 tap14 tap15 l1_7 t0q t0qn t0pn t0nn gnd shrivo_fb_sel
+XS2_0 l1_0 l1_1 l2_0 t1q t1qn t1pn t1nn gnd shrivo_fb_sel
+XS2_1 l1_2 l1_3 l2_1 t1q t1qn t1pn t1nn gnd shrivo_fb_sel
+XS2_2 l1_4 l1_5 l2_2 t1q t1qn t1pn t1nn gnd shrivo_fb_sel
+XS2_3 l1_6 l1_7 l2_3 t1q t1qn t1pn t1nn gnd shrivo_fb_sel
+XS3_0 l2_0 l2_1 l3_0 t2q t2qn t2pn t2nn gnd shrivo_fb_sel
+XS3_1 l2_2 l2_3 l3_1 t2q t2qn t2pn t2nn gnd shrivo_fb_sel
+XS4 l3_0 l3_1 fb t3q t3qn t3pn t3nn gnd shrivo_fb_sel
 * C_ff: MIM 30 x 30 um, ~1.8 pF, top plate (c0) on fb, bottom plate (c1) on vout
 XCFF fb vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends shrivo_fb

@@ -1,4 +1,4 @@
-.subckt shrivo_ilim vin gnd bgood ib ref vg vout vea
+.subckt shrivo_ilim vin gnd bgood ib ref vout rd vea
 
 * bias
 * ib diode, the limiter's pmos unit: 1 uA in W=4 L=4 (gm/ID ~12, pfet_L4), 16 um2 for its copies' match
@@ -8,9 +8,8 @@ XMPB2 nb ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 * nmos diode, two of the nmos unit W=2 L=4 (0.5 uA each, gm/ID ~18, nfet_L4)
 XMNB nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica and its drain hold
-* replica: one more pass finger, its own instance for its own mismatch draw
-XMR rd vg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* replica's drain hold
+* the replica finger sits in the pass array (shrivo_pass); rd is its drain
 * bleed: 0.5 uA (the unit at twice its length) keeps the drain defined at no load
 XMBL rd ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nmos drain hold into s: A1 sets its gate so that rd = vout, and below vout ~1.1 V it is fully on

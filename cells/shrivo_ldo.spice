@@ -3,9 +3,9 @@ xbias  VIN GND EN bgood ib_ea ib_buf ib_lim ib_ss shrivo_bias
 xss    VIN GND bgood ib_ss VREF fb vea ss release start shrivo_ss
 xea    VIN GND bgood ib_ea VREF ss fb vea shrivo_ea
 xbuf   VIN GND bgood ib_buf vea vg shrivo_buf
-xpass  VIN vg VOUT shrivo_pass
+xpass  VIN vg VOUT rd shrivo_pass
 xtrack VIN vg vea release shrivo_track
-xilim  VIN GND bgood ib_lim VREF vg VOUT vea_lim shrivo_ilim
+xilim  VIN GND bgood ib_lim VREF VOUT rd vea_lim shrivo_ilim
 xfb    VIN GND VOUT start TRIM0 TRIM1 TRIM2 TRIM3 fb_div shrivo_fb
 * loop probes
 * zero-volt breaks for Tian's injection in the main loop (fb) and the limit loop (vea); wires in

@@ -2,85 +2,17 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from core import BUS_PITCH, R_HEAD, Layout, mim, resistor, row, write  # noqa: E402
+from core import (BUS_PITCH, TRACK, Layout, chain, channel, mim, plate_to_spine,  # noqa: E402
+                  resistor_row, row, top_to_spine, write)
 
 R_PITCH_WIDE = 1.5
 R_PITCH_NARROW = 0.8
-TRACK = 1.2       # first channel track from the resistor's end
-
-
-def chain(nodes):
-    """series units from nodes[0] to nodes[-1], entering at the bottom: (bottom, top) a unit"""
-    units = []
-    for i in range(len(nodes) - 1):
-        a, b = nodes[i], nodes[i + 1]
-        units.append((a, b) if i % 2 == 0 else (b, a))
-    return units
-
-
-def resistor_row(lay, x0, y0, width, length, pitch, units):
-    """units side by side; equal neighbouring ends strapped in li; returns the outside pins"""
-    heads = [resistor(lay, x0 + i * pitch, y0, length, width) for i in range(len(units))]
-    y1 = y0 + 2 * R_HEAD + length
-    x1 = x0 + (len(units) - 1) * pitch + width
-    lay.box("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    lay.box("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    lay.box("npc", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    pins = []
-    for end in (0, 1):
-        for i, unit_nets in enumerate(units):
-            net = unit_nets[end]
-            cx, cy = heads[i][end]
-            if i + 1 < len(units) and units[i + 1][end] == net:
-                xb = heads[i + 1][end][0]
-                lay.box("li", cx - 0.175, cy - 0.3, xb + 0.175, cy + 0.3)
-            if net in lay.spine_x:
-                pins.append((end, net, cx, cy))
-    return pins, x1, y1
-
-
-def channel(lay, pins, end, y_track):
-    """one met2 track a net beyond the given ends, met1 stubs from each head's contact"""
-    nets = []
-    for e, net, _, _ in pins:
-        if e == end and net not in nets:
-            nets.append(net)
-    step = -BUS_PITCH if end == 0 else BUS_PITCH
-    ys = {net: y_track + i * step for i, net in enumerate(nets)}
-    for net in nets:
-        xs = [p[2] for p in pins if p[0] == end and p[1] == net]
-        lay.bus(net, ys[net], min(xs) - 0.25, max(xs) + 0.25)
-    for e, net, cx, cy in pins:
-        if e != end:
-            continue
-        y = ys[net]
-        lay.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        if end == 0:
-            lay.box("met1", cx - 0.145, y - 0.225, cx + 0.145, cy + 0.2)
-        else:
-            lay.box("met1", cx - 0.145, cy - 0.2, cx + 0.145, y + 0.225)
-        lay.via1(cx, y)
-    return len(nets)
-
-
-def plate_to_spine(lay, net, x_plate, y):
-    """a mim's bottom plate (met3) down to a met2 track and along it to the net's spine"""
-    lay.bus(net, y, x_plate - 1.0, x_plate + 0.3)
-    lay.via2(x_plate, y)
-
-
-def top_to_spine(lay, net, x_top, y):
-    """a mim's top plate (met4) along a met4 strap to the net's spine, down on via3"""
-    sx = lay.spine_x[net]
-    lay.box("met4", sx - 0.5, y - 0.5, x_top, y + 0.5)
-    lay.box("via3", sx - 0.1, y - 0.1, sx + 0.1, y + 0.1)
-    lay.reach(net, y)
 
 
 def shrivo_ilim():
     lay = Layout("shrivo_ilim")
-    ports = ["vin", "gnd", "bgood", "ib", "ref", "vg", "vout", "vea"]
-    inner = ["nb", "rd", "vc", "s", "a1", "da", "db", "g6", "rb1", "t2", "clamp_tail",
+    ports = ["vin", "gnd", "bgood", "ib", "ref", "vout", "rd", "vea"]
+    inner = ["nb", "vc", "s", "a1", "da", "db", "g6", "rb1", "t2", "clamp_tail",
              "clamp_drain", "filtered", "vt", "vclamp", "cc"]
     # spines at a 0.9 um pitch, not core.py's 1.2: 0.4 um of met3 between them is enough
     for i, net in enumerate(ports + inner):
@@ -95,12 +27,11 @@ def shrivo_ilim():
             (2, 2, ["da", "gnd", "db"], ["da", "db"]),
             (2, 2, ["clamp_drain", "gnd", "g6", "gnd"], ["clamp_drain", "clamp_drain", "db"]),
             (5, 1, ["rd", "s", "rd"], ["vc", "vc"])]
-    # pmos on vin: ib-gated sources, A1's mirror, output mirror, replica
+    # pmos on vin: ib-gated sources, A1's mirror, output mirror
     # MP6 is MP7's end finger, kept off the diffusion's edge by a dummy shorted to g6
     pmos = [(4, 4, ["nb", "vin", "t2", "vin", "clamp_tail", "vin", "ib"], ["ib"] * 6),
             (1.6, 2, ["a1", "vin", "vc"], ["a1", "a1"]),
-            (2, 1, ["g6", "g6", "vin"] + ["vea", "vin"] * 5, ["g6"] * 12),
-            (14, 0.5, ["rd", "vin"], ["vg"])]
+            (2, 1, ["g6", "g6", "vin"] + ["vea", "vin"] * 5, ["g6"] * 12)]
     # A2's pair ABBA on its own well, dummies at the ends
     dummy = (16, 2, ["t2", "t2"], ["t2"])
     pair = [dummy, (16, 2, ["da", "t2", "db", "t2", "da"], ["filtered", "vt", "vt", "filtered"]),

@@ -1,5 +1,6 @@
 shrivo_ilim threshold at VOUT 1.8 V
 .include cells/shrivo_ilim.spice
+.include cells/shrivo_pass.spice
 .param vdd=3.3
 vvin vin 0 dc {vdd}
 vbg bgood 0 dc {vdd}
@@ -9,7 +10,9 @@ vref ref 0 dc 1.2
 vvg vg vin dc -1.0
 vvout vout 0 dc 1.8
 vvea vea 0 dc 1.0
-xilim vin 0 bgood ib ref vg vout vea shrivo_ilim
+* the replica is the pass array's centre finger
+xpass vin vg vout rd shrivo_pass
+xilim vin 0 bgood ib ref vout rd vea shrivo_ilim
 .control
 set num_threads=1
 op
