@@ -354,6 +354,17 @@ bench at one corner.
   30-40 mA points, noise at ff_hot, psr at ff_hot 3.6 V and limitloop at ss_cold 10 Ohm, each
   passing its operating-point check (F24).
 
+### F29. The divider's trim lines crossed the tap buses
+- Figure: benches/core/fb.sp on the extraction of the first drawn shrivo_fb (a local `signoff run`
+  of the drawn-leaf configuration on a commit that was not kept): fb_vin_share_2m 0.0017-0.0020 at
+  tt, ss_cold and ff_hot, against the row's 0.001. The schematic's share is ~1e-5.
+- Cause: the trim buffers' NMOS sat in a row below the divider, so the VIN-level lines (tp, tn and
+  the start-gated tpn, tnn) ran their met3 spines over every tap bus, each crossing a few fF from
+  a 3.3 V line onto a tap of ~100 kOhm.
+- Fix: the buffers' NMOS beside their PMOS at the top of the cell, so that no VIN-level line
+  crosses the taps: 1.1-1.5e-4 at the same corners on that cut. The present layout keeps every
+  VIN-level net out of the divider and tap region from the start.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
