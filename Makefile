@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/shrivo.toml
-CORE := signoff/shrivo_core.toml
+LEAVES := signoff/shrivo_leaves.toml
 BENCHES := trim psr loop step startup iq limit limitloop noise offset release enable model
 SAMPLES ?= 0
 JOBS ?= $(shell nproc)
@@ -22,7 +22,7 @@ layout: deps
 	$(PYTHON) layout/ss.py build/gds
 
 plot: layout
-	$(PYTHON) layout/plot.py build/gds doc/core_layout.png
+	$(PYTHON) layout/plot.py build/gds doc/leaves_layout.png
 
 curves: layout
 	$(PYTHON) scripts/curves.py
@@ -30,15 +30,15 @@ curves: layout
 ripple: layout
 	$(PYTHON) model/ripple.py
 
-# the core's sign-off runs beside the regulator's: it needs few cores for ~2 minutes
+# the leaves' sign-off runs beside the regulator's: it needs few cores for a few minutes
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"; cat signoff/pending
-	@rm -f build/signoff.log build/signoff_core.log; mkdir -p build
-	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	@rm -f build/signoff.log build/signoff_leaves.log; mkdir -p build
+	signoff run $(LEAVES) > build/signoff_leaves.log 2>&1 & leaves=$$!; \
 	  signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	  wait $$core; echo "== $(CORE)"; cat build/signoff_core.log; \
-	  for log in build/signoff_core.log build/signoff.log; do \
+	  wait $$leaves; echo "== $(LEAVES)"; cat build/signoff_leaves.log; \
+	  for log in build/signoff_leaves.log build/signoff.log; do \
 	    last=$$(tail -n 1 $$log); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$log: $$last"; exit 1;; esac; \
 	  done

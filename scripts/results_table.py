@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 from model.measure import MeasureError, worst  # noqa: E402
 
 REGULATOR = ("signoff/shrivo.limits.toml", "signoff/shrivo.toml")
-CORE = ("signoff/shrivo_core.toml",)
+LEAVES = ("signoff/shrivo_leaves.toml",)
 
 
 def rows(paths):
@@ -116,7 +116,7 @@ def characteristics(values, stamp, paths):
     for spec in rows(paths):
         s = summary(spec, values)
         source = kinds.get(spec["figure"].split(".")[0], "transistors")
-        source = "model" if source == "model" and spec["name"].startswith("model") else "extracted core"
+        source = "model" if source == "model" and spec["name"].startswith("model") else "extracted leaf"
         unit = spec.get("unit", "")
         if s is None:
             lines.append(f"| {name_of(spec)} | {limit_text(spec)} | not measured | | | {unit} | {spec.get('about', '')} | {source} |")
@@ -138,12 +138,12 @@ def replace(path, marker, lines):
 def main():
     build = os.path.join(ROOT, "build/signoff")
     regulator, stamp = read_values(os.path.join(build, "shrivo/spec/values.csv"))
-    core, core_stamp = read_values(os.path.join(build, "shrivo_core/spec/values.csv"))
+    leaves, leaves_stamp = read_values(os.path.join(build, "shrivo_leaves/spec/values.csv"))
     readme, datasheet = os.path.join(ROOT, "README.md"), os.path.join(ROOT, "doc/datasheet.md")
     replace(readme, "results", results(regulator, stamp, REGULATOR))
-    replace(readme, "core", results(core, core_stamp, CORE))
+    replace(readme, "leaves", results(leaves, leaves_stamp, LEAVES))
     replace(datasheet, "characteristics", characteristics(regulator, stamp, REGULATOR))
-    replace(datasheet, "core", characteristics(core, core_stamp, CORE))
+    replace(datasheet, "leaves", characteristics(leaves, leaves_stamp, LEAVES))
     return 0
 
 
