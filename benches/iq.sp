@@ -19,7 +19,8 @@ ven   EN  0 dc {vdd}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-optran 1 1 1 100n 300u 0
+* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+optran 0 1 1 100n 300u 0
 save v(VOUT) v(VIN) v(xdut.bgood) vvin#branch
 * no load but the divider; at most 30,000 steps of 10 ns
 tran 10n 300u 0 10n

@@ -60,7 +60,8 @@ def regulator_deck(header, netlist, vdd):
         ".control", "set num_threads=1",
         # a failed operating point falls back on a transient one, by default 10 us long, which
         # ends mid-start: 300 us reaches the state that a start from the rails settles in
-        "optran 1 1 1 100n 300u 0", "op",
+        # skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+        "optran 0 1 1 100n 300u 0", "op",
         "if v(xdut.xss.charged) < v(VIN) - 0.5", "optran 0 0 0 100n 300u 0", "op", "end",
         f"write regulator_op.raw {' '.join(OP_NODES)}",
         AC, "write regulator_esr_low.raw v(VIN) v(VOUT) v(xdut.vea) v(xdut.vg) v(xdut.fb)",

@@ -22,7 +22,8 @@ iload VOUT 0 dc 10m
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-optran 1 1 1 100n 300u 0
+* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+optran 0 1 1 100n 300u 0
 op
 * take the operating point from a 300 us start where .op lands on the latch's metastable balance
 if v(xdut.xss.charged) < v(VIN) - 0.5

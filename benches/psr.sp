@@ -25,7 +25,8 @@ iprb  0 xdut.fb dc 0 ac 0
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-optran 1 1 1 100n 300u 0
+* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+optran 0 1 1 100n 300u 0
 save v(VOUT) v(VIN) v(xdut.vg) v(xdut.fb) v(xdut.bgood) v(xdut.xss.charged) vvin#branch v.xdut.vprb_fb#branch
 * start from EN low first, since .op finds the running state even where no start reaches it
 * at most 9,000 steps of 10 ns

@@ -24,7 +24,8 @@ bshort VOUT 0 i = v(VOUT) * v(gs)
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-optran 1 1 1 100n 300u 0
+* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+optran 0 1 1 100n 300u 0
 save v(VOUT) vvin#branch v(gs)
 * at most 17,000 steps of 10 ns; 100 us after the release reads any settling up to the limit and beyond
 tran 10n 170u 0 10n

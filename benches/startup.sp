@@ -17,7 +17,8 @@ rload VOUT 0 {rload}
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-optran 1 1 1 100n 300u 0
+* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
+optran 0 1 1 100n 300u 0
 save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
 * at most 15,000 steps of 10 ns
 tran 10n 150u 0 10n

@@ -6,7 +6,8 @@ VBG bgood 0 dc {vdd}
 IB ib 0 1u
 VEA vea 0 dc 1.2 ac 1
 XBUF vin 0 bgood ib vea vg shrivo_buf
-XP vin vg vout shrivo_pass
+* the replica's drain on vout, where the limiter holds it
+XP vin vg vout vout shrivo_pass
 VOUT vout 0 1.8
 .control
 set num_threads=1

@@ -9,10 +9,10 @@ Vbg bgood 0 {vdd}
 Iib ib 0 1u
 * limiter supply probe
 Vlq vin vinl 0
-Xlim vinl 0 bgood ib ref vg vout vea_l shrivo_ilim
+Xlim vinl 0 bgood ib ref vout rd vea_l shrivo_ilim
 * limiter output probe
 Vp vea_l vea 0
-Xpass vin vg vout shrivo_pass
+Xpass vin vg vout rd shrivo_pass
 * amplifier stand-in: 0.1 mS, +-20 uA, 30 MOhm and 25 pF to vin; its sink fades below 0.25 V
 Efb fb 0 vout 0 0.6666667
 Bea vin vea I = max(-20u*max(0, min(1, (v(vea)-0.15)/0.1)), min(20u, 1e-4*(v(fb)-1.2)))
@@ -27,7 +27,7 @@ Rload vout 0 {rl}
 .option itl1=500 itl2=200 gmin=1e-12
 .control
 set num_threads=1
-save vout vea vg xlim.rd xlim.s xlim.vc vp#branch vlq#branch
+save vout vea vg rd xlim.s xlim.vc vp#branch vlq#branch
 * operating-point check at 10 mA
 op
 let vnom = v(vout)
@@ -37,7 +37,7 @@ let ilq = vp#branch*1e6
 print vnom
 echo "vout_10ma = $&vnom"
 echo "ilim_ua_10ma = $&ilq"
-let vrd = v(xlim.rd)
+let vrd = v(rd)
 echo "vrd_10ma = $&vrd"
 if abs(vnom - 1.8) > 0.027
   echo "ERROR: vout not within 1.5% of 1.8 V at 10 mA"
@@ -62,7 +62,7 @@ alter Rload resistance = 1
 op
 let ish = v(vout)*1000
 let ilqs = vp#branch*1e6
-let vrds = v(xlim.rd)
+let vrds = v(rd)
 let vcs = v(xlim.vc)
 echo "short_ma = $&ish"
 echo "ilim_ua_short = $&ilqs"

@@ -19,7 +19,7 @@ foreach il 0.1m 1m 10m 20m 30m 32m 40m
   alter iload dc = $il
   op
   let ilim_ua = 1e6*v.xdut.vprb_lim#branch
-  echo "iload $il: vout $&v(VOUT) vea $&v(xdut.vea) vg $&v(xdut.vg) ss $&v(xdut.ss) fb $&v(xdut.fb) s $&v(xdut.xilim.s) vt $&v(xdut.xilim.vt) rd $&v(xdut.xilim.rd) ilim_ua $&ilim_ua"
+  echo "iload $il: vout $&v(VOUT) vea $&v(xdut.vea) vg $&v(xdut.vg) ss $&v(xdut.ss) fb $&v(xdut.fb) s $&v(xdut.xilim.s) vt $&v(xdut.xilim.vt) rd $&v(xdut.rd) ilim_ua $&ilim_ua"
 end
 .endc
 .end

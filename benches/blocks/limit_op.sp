@@ -49,13 +49,13 @@ if (abs(vout - 1.8) > 0.027) | (ilim_na < 50) | (ilim_na > 200)
 end
 let s_mv = 1e3*v(xdut.xilim.s)
 let vt_mv = 1e3*v(xdut.xilim.vt)
-let rd_mv = 1e3*v(xdut.xilim.rd)
+let rd_mv = 1e3*v(xdut.rd)
 echo "s_mv = $&s_mv"
 echo "vt_mv = $&vt_mv"
 echo "rd_mv = $&rd_mv"
 * current, gm/ID and gm of each device in the mismatch table
-let xmr_ua = 1e6*abs(@m.xdut.xilim.xmr.msky130_fd_pr__pfet_g5v0d10v5[id])
-let xmr_gm_us = 1e6*@m.xdut.xilim.xmr.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let xmr_ua = 1e6*abs(@m.xdut.xpass.xmr.msky130_fd_pr__pfet_g5v0d10v5[id])
+let xmr_gm_us = 1e6*@m.xdut.xpass.xmr.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let xmr_gm_id = xmr_gm_us/xmr_ua
 echo "xmr_ua = $&xmr_ua"
 echo "xmr_gm_id = $&xmr_gm_id"
@@ -156,7 +156,7 @@ echo "xmn5_gm_id = $&xmn5_gm_id"
 let xmp_gm_id = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[gm]/abs(@m.xdut.xpass.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])
 echo "xmp_gm_id = $&xmp_gm_id"
 * the replica's d ln I / d Vds, which carries A1's offset
-let xmr_gds_id = @m.xdut.xilim.xmr.msky130_fd_pr__pfet_g5v0d10v5[gds]/abs(@m.xdut.xilim.xmr.msky130_fd_pr__pfet_g5v0d10v5[id])
+let xmr_gds_id = @m.xdut.xpass.xmr.msky130_fd_pr__pfet_g5v0d10v5[gds]/abs(@m.xdut.xpass.xmr.msky130_fd_pr__pfet_g5v0d10v5[id])
 echo "xmr_gds_id = $&xmr_gds_id"
 .endc
 .end

@@ -10,7 +10,8 @@ IBEA ibea 0 1u
 XBUF vin 0 vin ibbuf vea vg shrivo_buf
 IBBUF ibbuf 0 1u
 XTR vin vg vea vin shrivo_track
-XP vin vg vout shrivo_pass
+* the replica's drain on vout, where the limiter holds it
+XP vin vg vout vout shrivo_pass
 * ideal divider, C_ff estimate
 RTOP vout fbd 120k
 RBOT fbd 0 240k

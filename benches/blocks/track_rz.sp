@@ -3,7 +3,8 @@ shrivo_track R_z and C_z against the pass current
 .include cells/shrivo_pass.spice
 VIN vin 0 dc {vdd}
 VG vg 0 dc 2.2
-XP vin vg vout shrivo_pass
+* the replica's drain on vout, where the limiter holds it
+XP vin vg vout vout shrivo_pass
 VOUT vout 0 1.8
 XTR vin vg vea vin shrivo_track
 VEA vea 0 dc 1.2 ac 1

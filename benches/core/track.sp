@@ -4,7 +4,8 @@ shrivo_track R_z and C_z at 32 mA
 .param vdd=3.3
 vvin vin 0 dc {vdd}
 vg vg 0 dc 2.2
-xp vin vg vout shrivo_pass
+* the replica's drain on vout, where the limiter holds it
+xp vin vg vout vout shrivo_pass
 vout vout 0 1.8
 xtr vin vg vea vin shrivo_track
 vea vea 0 dc 1.2 ac 1

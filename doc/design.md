@@ -86,13 +86,15 @@ pole, (gm_F + gm_sen) / 14 pF, sits near 10 MHz, at least 3x the loop's crossing
 | vin | supply | source and n-well |
 | vg | input | gate, from the buffer |
 | vout | output | drain, VOUT |
+| rd | output | the replica's drain, to the limiter |
 
 The width comes from the 3.0 V dropout case (pfet_L0.5_ss at |Vds| = 1.2 V): 40 mA at ss, -40 C,
 needs at most 2.9 uA/um for a Vsg of 1.30 V (R1), hence 14 mm. At tt and 32 mA gm/ID is 9.2 and
 gm 0.29 S, the gm of the rejection budget (doc/loop.md). The device is 1000 equal fingers of
 W=14 L=0.5, so one more finger is an exact 1:1000 copy: the limiter's replica, the buffer's load
 sense and the soft-start's pre-charge replica are each such a finger, drawn as their own
-instances for their own mismatch draws.
+instances for their own mismatch draws. The replica is drawn inside this cell, at the array's
+centre, and its drain rd is a port of its own; the limiter holds rd at VOUT.
 
 ## shrivo_track
 
