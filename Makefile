@@ -23,17 +23,12 @@ layout: deps
 	$(PYTHON) layout/fb.py build/gds
 	$(PYTHON) layout/pass.py build/gds
 
-# the pass array's 1000 fingers as one device (m and mult), for the regulator's benches
-# the sed puts the ports in the schematic's order and drops the dummies, whose pins are all on one
-# net: Magic gives one of them the whole vin diffusion's area, which its merged m would multiply
+LEAVES_CELLS := shrivo_ea shrivo_buf shrivo_track shrivo_bias shrivo_ilim shrivo_ss shrivo_fb shrivo_pass
+
+# the project's own extraction of every leaf, parallel fingers merged into one device (m and mult):
+# the regulator's benches run several times faster on it than on one device a finger
 merged: layout
-	mkdir -p build/extracted_merged
-	cd build/extracted_merged && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc ../../layout/extract_pass.tcl > magic.log
-	sed -e 's/^\.subckt shrivo_pass .*/.subckt shrivo_pass vin vg vout rd/' \
-	  -e 's/ M=\([0-9]*\)$$/ m=\1 mult=\1/' -e 's/ VSUBS / 0 /' \
-	  -e '/^X[0-9]* \([^ ]*\) \1 \1 \1 /d' \
-	  build/extracted_merged/shrivo_pass.magic.spice > build/extracted_merged/shrivo_pass.spice
+	$(PYTHON) layout/merged.py build/gds build/extracted_merged $(LEAVES_CELLS)
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds doc/leaves_layout.png

@@ -14,11 +14,12 @@ vvin  VIN 0 dc {vdd}
 * EN: on at 200 us, off 400-405 us
 ven   EN  0 pwl(0 0 200u 0 200.1u {vdd} 400u {vdd} 400.1u 0 405u 0 405.1u {vdd})
 rload VOUT 0 18k
+* a 1 TOhm shunt on every node (3.3 pA at most): gmin stepping then converges on the extracted leaves
+.option rshunt=1e12
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
-optran 0 1 1 100n 300u 0
+optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch
 * at most 10,000 steps of 50 ns
 tran 50n 500u 0 50n

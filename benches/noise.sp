@@ -19,11 +19,12 @@ iload VOUT 0 dc 32m
 .nodeset v(xdut.xss.charged)={vdd} v(xdut.xss.chargedb)=0
 * and with start held low by its keeper, the state of regulation
 .nodeset v(xdut.start)=0 v(xdut.xss.keep)={vdd}
+* a 1 TOhm shunt on every node (3.3 pA at most): gmin stepping then converges on the extracted leaves
+.option rshunt=1e12
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
-optran 0 1 1 100n 300u 0
+optran 1 1 1 100n 300u 0
 op
 * take the operating point from a 300 us start where .op lands on the latch's metastable balance
 if v(xdut.xss.charged) < v(VIN) - 0.5

@@ -14,11 +14,12 @@ vvin  VIN 0 dc {vdd}
 ven   EN  0 pwl(0 0 5u 0 5.1u {vdd})
 * make the load a resistor (0.1 mA at 18k), so that it draws nothing from a discharged output
 rload VOUT 0 {rload}
+* a 1 TOhm shunt on every node (3.3 pA at most): gmin stepping then converges on the extracted leaves
+.option rshunt=1e12
 .control
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
-* skip the plain iteration: on the extracted leaves a failed one leaves gmin stepping stuck
-optran 0 1 1 100n 300u 0
+optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
 * at most 15,000 steps of 10 ns
 tran 10n 150u 0 10n

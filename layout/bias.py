@@ -57,7 +57,7 @@ def shrivo_bias():
                 (0.42, 0.5, ["pg", "vin"], ["en"]),
                 (1, 0.5, ["bgood", "vin"], ["s"])]
     stacked(lay, x, y + 3.0, [(mirror, "p", "vin"), (switches, "p", "vin")])
-    lay.finish(ports)
+    lay.finish(ports, names=["pg", "ng", "s"])
     return lay.cell
 
 

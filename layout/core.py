@@ -81,7 +81,7 @@ class Layout:
             self.reach(net, y)
         self.box("met2", x0, y - BUS / 2, x1, y + BUS / 2)
 
-    def finish(self, ports, hvi_margin=1.5):
+    def finish(self, ports, names=(), hvi_margin=1.5):
         for net, x in self.spine_x.items():
             if net not in self.spine_y:
                 continue
@@ -89,6 +89,10 @@ class Layout:
             self.box("met3", x - SPINE / 2, lo - 0.4, x + SPINE / 2, hi + 0.4)
             if net in ports:
                 self.label("met3", net, x - SPINE / 2, lo - 0.4, x + SPINE / 2, hi + 0.4)
+            elif net in names:
+                # a name without a pin: the project's own extraction keeps it for the benches' probes
+                self.cell.add(gdstk.Label(net, (snap(x), snap((lo + hi) / 2)),
+                                          layer=LAYER["met3"][0], texttype=TEXT))
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         self.box("hvi", x0 - hvi_margin, y0 - hvi_margin, x1 + hvi_margin, y1 + hvi_margin)
 

@@ -92,7 +92,7 @@ def shrivo_ilim():
     plate_to_spine(lay, "cc", cx - 0.5, cy + 4.0)
     top_to_spine(lay, "vc", cx + 2.0, cy + 15.0)
 
-    lay.finish(ports)
+    lay.finish(ports, names=["vt"])
     return lay.cell
 
 

@@ -196,7 +196,7 @@ def shrivo_ss():
         lay.box("met4", sx - 0.5, yv - 0.5, xa + 1.0, yv + 0.5)
         lay.box("via3", sx - 0.1, yv - 0.1, sx + 0.1, yv + 0.1)
         lay.reach(net, yv)
-    lay.finish(ports)
+    lay.finish(ports, names=["charged", "chargedb", "keep"])
     return lay.cell
 
 

@@ -96,6 +96,22 @@ sense and the soft-start's pre-charge replica are each such a finger, drawn as t
 instances for their own mismatch draws. The replica is drawn inside this cell, at the array's
 centre, and its drain rd is a port of its own; the limiter holds rd at VOUT.
 
+Layout (layout/pass.py, 159 x 132 um): seven rows of shared diffusion, six of 144 fingers and the
+centre one of two 68-finger halves around the replica's island, each diffusion ended by a dummy
+with its gate and both sides on vin. The replica is one finger at the array's exact centre with
+1 um breaks either side; the dummy beside its drain has gate, source and drain on rd, so that it
+is off and LVS drops it. Every strip has met1; each row has six met2 lanes, vin and vout in turn,
+under 36 met3 columns that rise to a vin bar above the array and drop to a vout bar below. Each
+row's gate heads are joined by a met1 ladder to met3 vg spines at both sides; the replica's drain
+and gate leave on their own met2 tracks. On Magic's extraction (`signoff extract`) the wiring adds
+~1.5 pF to vg (0.86 pF to vin, 0.64 pF to vout) beside the gate's own capacitance.
+
+The regulator's benches simulate the array from the project's own extraction (`make merged`:
+layout/extract_pass.tcl, Magic's ext2spice merging parallel devices): the 1000 fingers are one
+device with m=1000 mult=1000, so its mismatch spread is the drawn array's, and the dummies, whose
+pins are all on vin, are dropped. Magic's flat extraction, one device a finger, made the regulator
+benches several times slower (shared/tool-notes.md).
+
 ## shrivo_track
 
 The pole-zero tracking branch.
@@ -169,6 +185,17 @@ divider through ~0.47 pF: fb carried 0.145 of it at 2 MHz, twelve times the 2/3 
 35.9 dB (doc/failures.md F26). From vout the open gates carry only
 VOUT's ripple and still sit above their taps (2/3 of VOUT) in a start. Below ~1 V of VOUT the vout
 inverters do not switch; the PMOS switches are then off anyway, their taps below |Vth|.
+
+Layout (layout/fb.py, 245 x 157 um): the 155 units (93 unit-equivalents and a shorted dummy at
+each end) in one row on the substrate, from the left 29 units from vout, the 15 quads, the bottom
+quad and 60 units to gnd; the taps leave the row left to right in code order, each on its own met3
+column into the tree. The first level of selectors sits over the quads, the other three in one
+band above a met2 channel; each selector PMOS in its own well tied to its source. C_ff lies beside
+the last selector, so fb's whole wire is that selector's output and a short met4 strap to the top
+plate (99 fF on extraction, 81 fF of it to vout). The trim buffers are at the top, their NMOS rows
+among their PMOS rows: no VIN-level line (vin, start, the pins, tp, tn, tpn, tnn) reaches below the
+buffer band, since a VIN line across the taps puts VIN's ripple on fb (doc/failures.md F29). On
+its extraction fb carries 4e-6 of VIN at 2 MHz (fb_vin_share_2m).
 
 ## shrivo_bias
 
@@ -384,8 +411,8 @@ current (F5); every array of kit devices carries mult equal to its m, so its mis
 its fingers.
 
 Layout (layout/ilim.py, 96 x 233 um): an NMOS row and a PMOS row; MP7 as ten W=2 L=1 fingers
-with MP6 as its end finger and a dummy on g6 beyond it; XMR one finger at W=14 L=0.5; XMNC two W=5
-fingers. The resistors in two rows, one a width, with dummies at both ends on gnd: the w=0.69
+with MP6 as its end finger and a dummy on g6 beyond it; XMNC two W=5 fingers. The replica that
+the drain hold serves is drawn in the pass array (shrivo_pass). The resistors in two rows, one a width, with dummies at both ends on gnd: the w=0.69
 row holds the Miller units, the seven sense units in parallel and the twelve lag units; the
 w=0.35 row holds the threshold string. C_f's two MIM units have their gnd bottom plate over the
 threshold string, which it shields; C_c lies over the sense and lag units (~10 fF into the lag

@@ -365,6 +365,42 @@ bench at one corner.
   crosses the taps: 1.1-1.5e-4 at the same corners on that cut. The present layout keeps every
   VIN-level net out of the divider and tap region from the start.
 
+### F30. On the extracted leaves .op fell back on an unsettled transient
+- Figure: `signoff sim signoff/shrivo.toml psr loop --corner tt` on the cells of df3cc2a before its
+  bench change, every leaf extracted: loop_operating_point 0 at 0.3 mA, 5 mOhm (VOUT 1.80001 V,
+  regulator current 15.5 uA against ~72 uA); .op fell back on the transient at 4 of 21 points,
+  against none with only the amplifier, buffer and tracking branch extracted.
+- Cause: `optran 1 1 1` first runs the plain Newton iteration from the nodesets; where it fails,
+  gmin stepping starts from where it stopped and failed too, then source stepping, and the 300 us
+  transient ended with the soft-start's pre-charge nodes still moving and 0.6 uA through fb. A
+  1 ms transient still read 18.7 uA. Swapping any one extracted leaf for its schematic moved the
+  outcome either way, so no single cell caused it.
+- Fix: the decks skip the plain iteration (`optran 0 1 1`): gmin stepping from the nodesets
+  converged at that point in 3 s. Of psr, loop and noise (`signoff sim` at tt and ff_hot), only
+  the loop bench's two 40 mA points at tt still fall back, each passing its check; at ff_hot,
+  where F24 saw the fallbacks, none does.
+
+### F31. The sign-off took 40 minutes on the extracted leaves
+- Figure: `signoff run signoff/shrivo.toml` on df3cc2a, every leaf on signoff's own extraction
+  (one device a finger) but the pass array: the regulator's rows took 2282 s against 947 s in
+  run 11, the release bench 65 runs of up to 117 s, and `signoff sim ... release --corner ff_hot`
+  23 s on the schematics against 80-119 s on the extractions.
+- Cause: Magic's extraction keeps each finger a device: the divider's 392 devices against its
+  schematic's ~280, the soft-start's 173, the amplifier's 72 against 20 once merged.
+- Fix: every leaf is simulated from the project's own extraction (`make merged`, layout/merged.py),
+  Magic's ext2spice merging parallel devices into one with m and mult, all of Magic's
+  capacitance kept; the probed inner nets (the bias's pg, ng and s, the soft-start's charged,
+  chargedb and keep, the limiter's vt) carry labels so that they keep their names.
+
+### F32. The planted schematic faults no longer reached the simulated netlist
+- Figure: the same run: dead_startup, drain_hold_fixed and trim_quad_single caught nothing, and
+  trim_quad_single_model could not run, its row failing without the fault.
+- Cause: the three patches changed cells/ only, and the benches now simulate the drawn leaves; the
+  layout still matched the unpatched schematic.
+- Fix: each patch plants its bug in the schematic and in the layout script alike, and the fault
+  is built with `make merged`, so that the simulated extraction carries it; each patched leaf
+  passes LVS against its patched schematic.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
