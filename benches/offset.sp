@@ -31,6 +31,23 @@ if v(xdut.xss.charged) < v(VIN) - 0.5
   optran 0 0 0 100n 300u 0
   op
 end
+* where the fallback transient ended before the regulator settled (VOUT or its current off
+* regulation), solve again by gmin stepping without the plain iteration, then by a transient
+* integrated by gear, which reaches in 300 us the state of a 2 ms trapezoidal one (F30)
+let ibias = -vvin#branch - 10m
+let settled = (ibias gt 20u) and (ibias lt 2m) and (abs(v(VOUT) - 1.8) le 0.027)
+if settled < 0.5
+  optran 0 1 1 100n 300u 0
+  op
+end
+let ibias = -vvin#branch - 10m
+let settled = (ibias gt 20u) and (ibias lt 2m) and (abs(v(VOUT) - 1.8) le 0.027)
+if settled < 0.5
+  option method=gear
+  optran 0 0 0 100n 300u 0
+  op
+  option method=trap
+end
 * print op_ok rather than quit, so that a dead regulator fails its row (R9, R12)
 let vo = v(VOUT)
 let ibias = -vvin#branch - 10m

@@ -17,6 +17,8 @@ class Blocks:
     amplifier_output: np.ndarray      # out of vea per volt at vea: 1 / R_o and the output capacitance
     track: np.ndarray                 # out of vea per volt at vea, VIN held: C_z with M_z || R_p, C_vea
     track_supply: np.ndarray          # into vea per volt at VIN, vea held
+    soft_start: np.ndarray            # out of vea into the soft-start per volt at vea, VIN held
+    soft_start_supply: np.ndarray     # into vea per volt at VIN, vea held: the soft-start's wiring
     follower_input: np.ndarray        # out of vea into the follower's gate per volt at vea
     follower: np.ndarray              # vg / vea, VIN held, the pass gate as load
     follower_supply: np.ndarray       # vg / VIN, vea held: the follower's own share of the ripple
@@ -32,7 +34,7 @@ class Blocks:
 
 
 def vea_impedance(b):
-    return 1 / (b.amplifier_output + b.track + b.follower_input)
+    return 1 / (b.amplifier_output + b.track + b.soft_start + b.follower_input)
 
 
 def input_loading(b):
@@ -52,7 +54,8 @@ def feedback_supply(b):
 
 def ripple_share(b):
     """k: the share of the VIN ripple that vg carries with the loop open (VOUT still)."""
-    into_vea = b.amplifier_supply + b.track_supply + b.amplifier_gm * feedback_supply(b)
+    into_vea = (b.amplifier_supply + b.track_supply + b.soft_start_supply
+                + b.amplifier_gm * feedback_supply(b))
     vea_share = into_vea * vea_impedance(b)
     return b.follower_supply + b.follower * vea_share
 

@@ -17,6 +17,8 @@ def blocks(**change):
         amplifier_output=2.4e-8 + s * 0.3e-12,
         track=1 / (6e4 + 1 / (s * 25e-12)) + s * 0.3e-12,
         track_supply=1 / (6e4 + 1 / (s * 25e-12)) + s * 0.3e-12,
+        soft_start=s * 30e-15,
+        soft_start_supply=s * 1e-15,
         follower_input=s * 2e-15,
         follower=0.69 / (1 + s / (2 * np.pi * 10e6)),
         follower_supply=0.30 + 0 * s,
@@ -48,8 +50,9 @@ def nodal(b, capacitance, esr):
         a[1] = [0, 1, -b.follower[i], 0]
         rhs[1] = b.follower_supply[i]
         # vea: currents in = currents out
-        a[2] = [0, 0, b.amplifier_output[i] + b.track[i] + b.follower_input[i], -b.amplifier_gm[i]]
-        rhs[2] = b.amplifier_supply[i] + b.track_supply[i]
+        a[2] = [0, 0, b.amplifier_output[i] + b.track[i] + b.soft_start[i] + b.follower_input[i],
+                -b.amplifier_gm[i]]
+        rhs[2] = b.amplifier_supply[i] + b.track_supply[i] + b.soft_start_supply[i]
         # fb: the divider's open-circuit voltage through its output impedance, into the amplifier
         z = b.divider_output[i]
         a[3] = [-b.divider[i], 0, 0, 1 + z * b.amplifier_input[i]]

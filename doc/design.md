@@ -106,11 +106,11 @@ row's gate heads are joined by a met1 ladder to met3 vg spines at both sides; th
 and gate leave on their own met2 tracks. On Magic's extraction (`signoff extract`) the wiring adds
 ~1.5 pF to vg (0.86 pF to vin, 0.64 pF to vout) beside the gate's own capacitance.
 
-The regulator's benches simulate the array from the project's own extraction (`make merged`:
-layout/extract_pass.tcl, Magic's ext2spice merging parallel devices): the 1000 fingers are one
-device with m=1000 mult=1000, so its mismatch spread is the drawn array's, and the dummies, whose
-pins are all on vin, are dropped. Magic's flat extraction, one device a finger, made the regulator
-benches several times slower (shared/tool-notes.md).
+The regulator's benches simulate every leaf from the project's own extraction (`make merged`:
+layout/merged.py runs Magic's ext2spice with parallel devices merged): the pass array's 1000
+fingers are one device with m=1000 mult=1000, so its mismatch spread is the drawn array's, and
+the dummies, whose pins are all on vin, are dropped. Magic's extraction one device a finger made
+the regulator's benches several times slower (shared/tool-notes.md; doc/failures.md F31).
 
 ## shrivo_track
 

@@ -366,19 +366,23 @@ bench at one corner.
   VIN-level net out of the divider and tap region from the start.
 
 ### F30. On the extracted leaves .op fell back on an unsettled transient
-- Figure: `signoff sim signoff/shrivo.toml psr loop --corner tt` on the cells of df3cc2a before its
-  bench change, every leaf extracted: loop_operating_point 0 at 0.3 mA, 5 mOhm (VOUT 1.80001 V,
-  regulator current 15.5 uA against ~72 uA); .op fell back on the transient at 4 of 21 points,
-  against none with only the amplifier, buffer and tracking branch extracted.
-- Cause: `optran 1 1 1` first runs the plain Newton iteration from the nodesets; where it fails,
-  gmin stepping starts from where it stopped and failed too, then source stepping, and the 300 us
-  transient ended with the soft-start's pre-charge nodes still moving and 0.6 uA through fb. A
-  1 ms transient still read 18.7 uA. Swapping any one extracted leaf for its schematic moved the
-  outcome either way, so no single cell caused it.
-- Fix: the decks skip the plain iteration (`optran 0 1 1`): gmin stepping from the nodesets
-  converged at that point in 3 s. Of psr, loop and noise (`signoff sim` at tt and ff_hot), only
-  the loop bench's two 40 mA points at tt still fall back, each passing its check; at ff_hot,
-  where F24 saw the fallbacks, none does.
+- Figure: `signoff sim signoff/shrivo.toml psr loop --corner tt` on the cells of df3cc2a, every
+  leaf extracted: loop_operating_point 0 at 0.3 mA, 5 mOhm (VOUT 1.80001 V, regulator current
+  15.5 uA against ~72 uA); .op fell back on the transient at 4 of 21 points, against none with
+  only the amplifier, buffer and tracking branch extracted. The whole run on f6fde19 still missed
+  psr_operating_point at ss_cold 3.6 V, loop_operating_point at tt 1 mA and
+  offset_operating_point in two samples.
+- Cause: gmin and source stepping fail at points that move with any small change of the netlist
+  (swapping one extracted leaf for its schematic, or adding a 0 V probe, moved the outcome either
+  way), and the 300 us trapezoidal transient then ends before the regulator settles: at ss_cold
+  3.6 V a 2 ms trapezoidal transient and a 300 us one integrated by gear both read 114.7 uA where
+  the 300 us trapezoidal one read 11.6 uA.
+- Fix: the regulator's decks add a 1 TOhm shunt on every node (`.option rshunt=1e12`, at most
+  3.3 pA into a node), with which gmin stepping converged at the first point in 2 s; where VOUT or
+  the regulator current is still off regulation, the deck solves again by gmin stepping without
+  the plain iteration, then by a 300 us transient integrated by gear. psr at ss_cold, loop at tt
+  and offset at tt over 30 samples then meet their operating-point rows (`signoff sim`, one bench
+  at one corner each).
 
 ### F31. The sign-off took 40 minutes on the extracted leaves
 - Figure: `signoff run signoff/shrivo.toml` on df3cc2a, every leaf on signoff's own extraction
@@ -400,6 +404,27 @@ bench at one corner.
 - Fix: each patch plants its bug in the schematic and in the layout script alike, and the fault
   is built with `make merged`, so that the simulated extraction carries it; each patched leaf
   passes LVS against its patched schematic.
+
+### F33. A mismatch sample that does not start into 60 Ohm
+- Figure: the whole run on f6fde19: limit_onset_mismatch and current_limit_mismatch have no value
+  at ss_cold sample 6. The limit bench's deck of that sample, run for 600 us from power-up into
+  its 60 Ohm, ends with VOUT at 0.10 V, start high, ss at 0.067 V (fb's level) and vea at 0.78 V;
+  .op finds the same state by source stepping.
+- Cause: not found. The soft-start's clamp holds ss within 38 mV above fb; a clamp offset beyond
+  that headroom would hold ss at fb and the loop at VOUT ~0, which matches the state, but the
+  sample's offsets were not read. The draws differ from run 11's, since the merged extraction
+  draws one mismatch value for each merged device.
+- Left: both rows stay in signoff/pending; the start bench is not run over mismatch.
+
+### F34. The model missed the soft-start's wiring on vea
+- Figure: the whole run on f6fde19: model_psr_2m 1.066 dB at ff_cold against 1 dB (0.515 dB in run
+  11). With the soft-start from its schematic the error is 0.04 dB (`signoff sim ... model
+  --corner ff_cold` with that one leaf's layout key removed).
+- Cause: the drawn soft-start adds ~50 fF of wiring to vea, 11 fF of it to ss, which the model's
+  blocks did not hold: vea's capacitance sets the lag of k at 2 MHz (doc/loop.md).
+- Fix: a soft-start block in the model bench, vea and VIN driven with ss and the flags free in
+  their regulating state, adds the cell's admittance at vea and its current into vea per volt of
+  VIN: 0.12 dB at ff_cold.
 
 ## Attempts at missed limits
 
@@ -475,3 +500,17 @@ placed (e.g. its own compensation at db with the knee kept narrow by the dead zo
    also raised startup_inrush to 115.9 mA at ff_hot and 108.0 mA at ff_cold: the old limiter had
    trimmed the 0.2 us turn-on kick, which is too short for the lag and too low for the clamp; the
    pre-charge (A1 step 9) removed the kick.
+
+### A3. limit_main_gain_margin (limit 3 dB) on the extracted leaves: open
+Figures from `signoff sim signoff/shrivo.toml limitloop --corner ss_hot --at rload=10` on the
+cells of f6fde19 unless named.
+1. Analysis: 2.02 dB with every leaf extracted; with one leaf from its schematic instead, 3.06 dB
+   (soft-start), 2.90 dB (limiter), 1.45 dB (divider), 2.00 dB (bias), 2.05 dB (pass array). With
+   the soft-start's wiring capacitance removed from its extraction (ngspice on the run's deck) it
+   reads 3.04 dB; removing only the capacitance on ss, fb, vea or ref moves it by under 0.1 dB,
+   removing that between its inner nodes and vin or gnd gives 2.58 dB. The loss is spread over
+   the soft-start's inner nodes, most likely its clamp amplifier's, which is in the main loop while
+   limiting.
+2. Tried: the vea replica of the pre-charge moved from the top band to just above the pull-downs,
+   so that vea's wire stays in the bottom two bands: vea's wiring capacitance 50 to 32 fF, the cell
+   25,336 to 32,570 um2, the figure 2.08 dB. Not kept.
