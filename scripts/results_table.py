@@ -116,7 +116,7 @@ def characteristics(values, stamp, paths):
     for spec in rows(paths):
         s = summary(spec, values)
         source = kinds.get(spec["figure"].split(".")[0], "transistors")
-        source = "model" if source == "model" and spec["name"].startswith("model") else "extracted leaf"
+        source = "model" if source == "model" and spec["name"].startswith("model") else "extracted leaves"
         unit = spec.get("unit", "")
         if s is None:
             lines.append(f"| {name_of(spec)} | {limit_text(spec)} | not measured | | | {unit} | {spec.get('about', '')} | {source} |")
