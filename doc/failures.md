@@ -410,10 +410,14 @@ bench at one corner.
   at ss_cold sample 6. The limit bench's deck of that sample, run for 600 us from power-up into
   its 60 Ohm, ends with VOUT at 0.10 V, start high, ss at 0.067 V (fb's level) and vea at 0.78 V;
   .op finds the same state by source stepping.
-- Cause: not found. The soft-start's clamp holds ss within 38 mV above fb; a clamp offset beyond
-  that headroom would hold ss at fb and the loop at VOUT ~0, which matches the state, but the
-  sample's offsets were not read. The draws differ from run 11's, since the merged extraction
-  draws one mismatch value for each merged device.
+- Reading at 600 us (ngspice on that deck): vg 1.925 V, so the pass device is barely on; ss 67.4
+  mV against fb 66.4 mV, so the amplifier regulates fb at ss, VOUT at 1.5 ss; release and bgood
+  high, the latch set. The ramp current is sunk with ss 1 mV above fb, where the clamp is sized
+  to act only 38 mV above it, so ss never rises and the start stands still.
+- Cause: not found. A W=8 L=2 pair's offset is a few mV by estimate (not simulated), short of 37 mV, so the
+  clamp's threshold in this sample, or another path that sinks ss, is still to be read. The
+  draws differ from run 11's, since the merged extraction draws one mismatch value for each
+  merged device.
 - Left: both rows stay in signoff/pending; the start bench is not run over mismatch.
 
 ### F34. The model missed the soft-start's wiring on vea
