@@ -414,10 +414,11 @@ bench at one corner.
   mV against fb 66.4 mV, so the amplifier regulates fb at ss, VOUT at 1.5 ss; release and bgood
   high, the latch set. The ramp current is sunk with ss 1 mV above fb, where the clamp is sized
   to act only 38 mV above it, so ss never rises and the start stands still.
-- Cause: not found. A W=8 L=2 pair's offset is a few mV by estimate (not simulated), short of 37 mV, so the
-  clamp's threshold in this sample, or another path that sinks ss, is still to be read. The
-  draws differ from run 11's, since the merged extraction draws one mismatch value for each
-  merged device.
+- Cause: not found. A W=8 L=2 pair's offset is a few mV by estimate (not simulated), short of
+  37 mV, so the clamp's threshold in this sample, or another path that sinks ss, is still to be
+  read; the merged extraction names only the soft-start's labelled nets, so its inner nodes
+  cannot be probed by name. The draws differ from run 11's, since the merged extraction draws
+  one mismatch value for each merged device.
 - Left: both rows stay in signoff/pending; the start bench is not run over mismatch.
 
 ### F34. The model missed the soft-start's wiring on vea
