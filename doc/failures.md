@@ -414,11 +414,16 @@ bench at one corner.
   mV against fb 66.4 mV, so the amplifier regulates fb at ss, VOUT at 1.5 ss; release and bgood
   high, the latch set. The ramp current is sunk with ss 1 mV above fb, where the clamp is sized
   to act only 38 mV above it, so ss never rises and the start stands still.
-- Cause: not found. A W=8 L=2 pair's offset is a few mV by estimate (not simulated), short of
-  37 mV, so the clamp's threshold in this sample, or another path that sinks ss, is still to be
-  read; the merged extraction names only the soft-start's labelled nets, so its inner nodes
-  cannot be probed by name. The draws differ from run 11's, since the merged extraction draws
-  one mismatch value for each merged device.
+- Cause, as read on that sample with every soft-start net labelled (the same devices and draws):
+  the clamp's diode node d sits at 0.84 V, so the fb finger of the clamp's pair carries its tail
+  and the 20 copies of d sink the whole ramp current from ss, with ss only 0.95 mV above fb. The
+  amplifier, regulating fb at ss, holds fb those 0.95 mV below: its offset (offset_sigma 2.75 mV in
+  run 12) is as large as the clamp's margin at the bottom of the ramp, so ss cannot rise. The
+  38 mV of the clamp's design is not there at ss ~0; not yet confirmed by a sweep of the offset.
+  The draws differ from run 11's, since the merged extraction draws one mismatch value for each
+  merged device.
+- Next: a designed offset in the clamp at the bottom of the ramp, larger than the amplifier's
+  offset at 4 sigma, and the start bench over mismatch at the corner where it binds.
 - Left: both rows stay in signoff/pending; the start bench is not run over mismatch.
 
 ### F34. The model missed the soft-start's wiring on vea
