@@ -518,9 +518,18 @@ cells of f6fde19 unless named.
    (soft-start), 2.90 dB (limiter), 1.45 dB (divider), 2.00 dB (bias), 2.05 dB (pass array). With
    the soft-start's wiring capacitance removed from its extraction (ngspice on the run's deck) it
    reads 3.04 dB; removing only the capacitance on ss, fb, vea or ref moves it by under 0.1 dB,
-   removing that between its inner nodes and vin or gnd gives 2.58 dB. The loss is spread over
-   the soft-start's inner nodes, most likely its clamp amplifier's, which is in the main loop while
-   limiting.
+   removing that between its inner nodes and vin or gnd gives 2.58 dB. Step 3 places the
+   soft-start's share at one node.
 2. Tried: the vea replica of the pre-charge moved from the top band to just above the pull-downs,
    so that vea's wire stays in the bottom two bands: vea's wiring capacitance 50 to 32 fF, the cell
    25,336 to 32,570 um2, the figure 2.08 dB. Not kept.
+3. Analysis, on the same deck with every soft-start net labelled (the same devices): removing
+   only the wiring capacitance on the clamp's mirror node d (98.6 fF, 51.5 fF of it to gnd) gives
+   3.07 dB; removing that on any of ct, og, oa, ot, r, rd, vbn, ib, fs, fa, ft or fo moves the
+   figure by under 0.13 dB. d is the gate line of the clamp's diode and its 20 copies, in the
+   main loop while the clamp holds ss to fb in a limit.
+4. Tried: the clamp's pair moved from the top band to just above its mirror: d's wiring 98.6 to
+   83.9 fF (most of it the gate line over the 21 fingers), the cell 25,336 to 27,213 um2, DRC and
+   LVS clean, the figure 2.17 dB. Not kept, since the row stays missed. Next: a faster pole at d
+   (more current in the clamp's diode, or fewer and wider mirror fingers), with the start and
+   release rows rerun.
