@@ -59,7 +59,7 @@ XMPO ss rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58
 * at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt, so the ramp is
 * 48 us at ss_hot (settling ~53 us against 60) and 27 us at ff_cold (67 mA against 100)
 XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9 mult=9
-* clamp: ss <= fb + ~38 mV
+* clamp: ss <= fb + ~45 mV
 * tail: one unit, 1 uA
 XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ss and fb devices: equal, W=8 L=2 (0.06 uA/um at 0.5 uA); ss drains to ground, fb into d
@@ -69,9 +69,11 @@ XMCB d fb ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMCC gnd ref ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dead zone: 0.6 uA sink on d (0.6 of the NMOS diode's W=4): the fb side's first 0.6 uA goes here
 XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* the excess into the diode MND, mirrored 1:20 into ss by MNS (twenty fingers of MND's size); the
-* high ratio makes the clamp sharp: 0.025 uA over the dead zone already sinks the whole ramp
-XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the excess into the diode MND, mirrored 1:10 into ss by MNS (twenty fingers, MND two of the
+* same); 0.05 uA over the dead zone sinks the whole ramp. Two diode fingers, not one, double d's
+* pole (its 22 gates and ~0.1 pF of wire): at 1:20 it lagged the main loop while the clamp holds ss
+* in a limit (doc/failures.md A3); at 1:5 the softer clamp let a released short draw 96 mA
+XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset while bgood is low (R3) and until the pre-charge is done
 * bgood inverter, minimum devices (static level, no speed need)

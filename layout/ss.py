@@ -75,8 +75,9 @@ def shrivo_ss():
     ]
     analog_n = [
         (4, 2, ["vbn", "gnd"], ["vbn"]),
-        # clamp diode and its 20 copies, then the ota tail
-        (2, 2, ["d"] + ["gnd", "ss"] * 10 + ["gnd", "ot"], ["d"] * 21 + ["vbn"]),
+        # clamp diode (two fingers) and its 20 copies, then the ota tail
+        (2, 2, ["d", "gnd", "d"], ["d"] * 2),
+        (2, 2, ["gnd", "ss"] * 10 + ["gnd", "ot"], ["d"] * 20 + ["vbn"]),
         (2.4, 2, ["d", "gnd"], ["vbn"]),
         # ota pair ABBA, W=8 a side in two fingers
         (4, 2, ["oa", "ot", "og", "ot", "oa"], ["ref", "r", "r", "ref"]),

@@ -16,7 +16,7 @@ extracted leaves; the top cell's wiring is not drawn yet.
  VIN ──┬──────────┬─────────────┬──────────────┬──────────────┬────────────┐
   EN ─►│ bias +   ├► soft-start ├► error amp ──vea─► buffer ──vg─► pass PMOS ├──► VOUT ── 1 uF + ESR
        │ start-up │ VREF/R ramp,│ (+ref,+ss,-fb)│  (follower)  │  14 mm     │
-       └──┬───────┘ ss<=fb+38mV,└──▲──────▲─────┘   ▲          └─────┬──────┘
+       └──┬───────┘ ss<=fb+45mV,└──▲──────▲─────┘   ▲          └─────┬──────┘
           │         vea pre-charge   │      │ fb      │ tracking: VIN-(Mz||Rp)-Cz-vea
   VREF ───┴──────────────────────────┘      │         └ limiter (1:1000 replica, foldback,
  TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp) lifts vea

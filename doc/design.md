@@ -250,11 +250,13 @@ units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and wid
 follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
 Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
 
-Clamp (R2): ss is held to at most fb + ~38 mV. A PMOS pair compares fb (MPCB) with the lower of
+Clamp (R2): ss is held to at most fb + ~45 mV. A PMOS pair compares fb (MPCB) with the lower of
 ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
-zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:20 (MND:MNS) into ss.
+zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into ss.
 benches/blocks/ss_clamp.sp at tt puts the sink's onset at ss - fb = 29 mV and its balance with
-the ramp current at 38 mV: ss waits for fb. In regulation fb = ref against the wider MPCC: the
+the ramp current at 45 mV: ss waits for fb. The diode is two fingers so that d's pole, set by its
+22 gates and ~0.1 pF of wire, is twice that of a single finger: at 1:20 it lagged the main loop
+while the clamp holds ss in a limit (doc/failures.md A3). In regulation fb = ref against the wider MPCC: the
 fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
 current limit); ss then falls to the clamp's level above fb and VOUT comes back on a ramp.
 ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it

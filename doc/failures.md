@@ -422,9 +422,11 @@ bench at one corner.
   38 mV of the clamp's design is not there at ss ~0; not yet confirmed by a sweep of the offset.
   The draws differ from run 11's, since the merged extraction draws one mismatch value for each
   merged device.
-- Next: a designed offset in the clamp at the bottom of the ramp, larger than the amplifier's
-  offset at 4 sigma, and the start bench over mismatch at the corner where it binds.
-- Left: both rows stay in signoff/pending; the start bench is not run over mismatch.
+- Fix: the clamp's diode as two fingers (A3 step 5) makes the clamp sink the ramp only 0.05 uA
+  over its dead zone instead of 0.025 uA, and sample 6 then starts: limit_onset_mismatch and
+  current_limit_mismatch are met over 8 samples at ss_cold (`signoff sim ... limit --corner
+  ss_cold --samples 8`). The start bench is still not run over mismatch, and the cause read above
+  is not confirmed by a sweep.
 
 ### F34. The model missed the soft-start's wiring on vea
 - Figure: the whole run on f6fde19: model_psr_2m 1.066 dB at ff_cold against 1 dB (0.515 dB in run
@@ -511,7 +513,7 @@ placed (e.g. its own compensation at db with the knee kept narrow by the dead zo
    trimmed the 0.2 us turn-on kick, which is too short for the lag and too low for the clamp; the
    pre-charge (A1 step 9) removed the kick.
 
-### A3. limit_main_gain_margin (limit 3 dB) on the extracted leaves: open
+### A3. limit_main_gain_margin (limit 3 dB) on the extracted leaves: closed (step 5)
 Figures from `signoff sim signoff/shrivo.toml limitloop --corner ss_hot --at rload=10` on the
 cells of f6fde19 unless named.
 1. Analysis: 2.02 dB with every leaf extracted; with one leaf from its schematic instead, 3.06 dB
@@ -533,3 +535,10 @@ cells of f6fde19 unless named.
    LVS clean, the figure 2.17 dB. Not kept, since the row stays missed. Next: a faster pole at d
    (more current in the clamp's diode, or fewer and wider mirror fingers), with the start and
    release rows rerun.
+5. The clamp's diode MND as two fingers instead of one (mirror 1:10 instead of 1:20), so that d's
+   pole doubles: limit_main_gain_margin 5.48 dB at ss_hot, 5.08-10.1 dB at the other corners, and
+   limiter_stability 45.2-74.6 deg (`signoff sim ... startup release limitloop enable` at each
+   corner on the cells of this step; start, release and enable rows met). Four fingers (1:5) gave
+   8.14 dB at ss_hot, but a softer clamp: release_inrush_mismatch 96.0 mA at ff_cold over 8
+   samples, against 84.7 mA with two. Kept; the clamp's balance is now ss - fb = 45 mV
+   (benches/blocks/ss_clamp.sp at tt), was 38 mV.
