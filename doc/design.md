@@ -383,6 +383,73 @@ estimate a sigma to about +-13 % (one standard error, 1 / sqrt(2 x 29)), 1.47-2.
 1.84 mA, so the run agrees with the table, and limit_onset's 44 mA lies 8.7 of the table's sigmas
 below the nominal onset.
 
+Limit loop over mismatch (R19): in a limit the soft-start clamp holds ss above fb, the amplifier's
+fb side takes most of its tail, and the amplifier's net sink at vea is the current of the output
+mirror MP6:MP7. The table gives each group's sensitivities per mV of a DC source in series with
+one device's gate (positive raising the gate; a group's devices in order, separated by
+semicolons), from runs at +1 and -1 sigma of that device on the nominal die's extracted deck at
+ff_hot into 1 Ohm; a group's share is the root sum of its devices' one-sigma changes. The sigma of
+Vgs is the kit's term for the merged device, as above.
+
+| group | devices | W x L x mult (um) | sigma of Vgs (mV) | ss - fb (mV per mV) | DC gain (dB per mV) | phase margin (deg per mV) | share: ss - fb (mV), DC gain (dB), phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| clamp pair | XMCB; XMCA | 8 x 2 x 1 each | 3.00 each | 0.96; -0.95 | 0.22; -0.22 | 0.07; -0.07 | 4.0, 0.93, 0.29 |
+| clamp dead zone against its diode | XMNZ; XMNB in shrivo_ss | 2.4 x 2 x 1; 4 x 2 x 1 | 3.74; 2.90 | 2.01; -1.99 | 0.43; -0.43 | 0.10; -0.10 | 9.5, 2.04, 0.49 |
+| clamp tail against the diode's copy | XMCT; XMB1; XMB | 4 x 2 x 1 each | 4.24 each | 1.59; -1.54; -0.05 | 0.31; -0.33; 0.02 | 0.04; -0.08; 0.04 | 9.4, 1.92, 0.42 |
+| clamp mirror | XMND; XMNS | 2 x 2 x 2; 2 x 2 x 20 | 2.90; 0.92 | 0.19; -0.22 | -0.04; 0.03 | 0.00; 0.00 | 0.6, 0.11, 0.00 |
+| ramp mirror | XMPR; XMPO | 6 x 4 x 2; 6 x 4 x 1 | 1.73; 2.45 | 0.17; -0.17 | -0.03; 0.03 | 0.08; -0.08 | 0.5, 0.10, 0.24 |
+| amplifier pair | XMF1-4; XMS1-4 | 20 x 1 x 4 each | 1.34 each | 0.01; -0.01 | -0.03; 0.02 | -0.06; 0.06 | 0.0, 0.05, 0.12 |
+| folding sinks | XMN1a-c; XMN2a-c; XMNB in shrivo_ea | 10 x 2 x 6 each; 5 x 2 x 1 | 0.75; 0.75; 2.59 | 0.01; -0.01; 0.00 | -0.02; -0.01; 0.03 | -0.07; 0.23; -0.17 | 0.0, 0.08, 0.47 |
+| top mirror | XMP1; XMP2 | 11 x 2 x 2 each | 1.81 each | 0.00; 0.00 | -0.03; 0.03 | 0.04; -0.04 | 0.0, 0.08, 0.12 |
+| amplifier tail against its diode | XMT; XMB0 | 4 x 2 x 16; 4 x 2 x 1 | 1.06; 4.24 | 0.00; 0.00 | 0.02; -0.04 | -0.06; 0.20 | 0.0, 0.19, 0.83 |
+| A2's pair | XMPA; XMPV | 16 x 2 x 2 each | 1.50 each | 0.00; 0.00 | -0.03; 0.03 | -0.08; 0.08 | 0.0, 0.06, 0.18 |
+| A2's dead zone against its diode | XMNZ; XMNB in shrivo_ilim | 2 x 4 x 1; 2 x 4 x 2 | 2.90; 2.05 | 0.00; 0.00 | 0.02; -0.02 | 0.02; -0.02 | 0.0, 0.06, 0.07 |
+| A2's tail against its source | XMPT2; XMPB2; XMPB | 4 x 4 x 2; 4 x 4 x 1; 4 x 4 x 1 | 2.12; 3.00; 3.00 | 0.00 each | -0.02; -0.01; 0.03 | 0.48; -0.02; -0.46 | 0.0, 0.11, 1.71 |
+| output mirrors | XMN4; XMN5; XMP6; XMP7 | 2 x 2 x 1; 2 x 2 x 1; 2 x 1 x 1; 2 x 1 x 10 | 4.10; 4.10; 8.49; 2.68 | 0.00 each | -0.04; 0.04; 0.05; -0.05 | 0.74; -0.75; -0.87; 0.88 | 0.0, 0.50, 8.89 |
+| replica against the pass array | XMR; XMP | 14 x 0.5 x 1; 14 x 0.5 x 1000 | 4.54; 0.14 | -0.01; 0.01 | 0.03; -0.03 | 0.43; -0.06 | 0.0, 0.15, 1.96 |
+| root sum of squares | | | | | | | 14.0, 3.0, 9.3 |
+
+The same runs give each sample's operating point and loop (ff_hot, 1 Ohm):
+
+| sample | phase margin (deg) | DC gain (dB) | crossing (kHz) | ss - fb (mV) | limiter into vea (uA) | amplifier fb / ss side (uA) | fb-side sink (uA) | fb-side fold (uA) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 45.2 | 41.6 | 866 | 49.7 | 7.60 | 16.8 / 8.7 | 18.8 | 1.98 |
+| 1 | 31.1 | 42.9 | 1005 | 55.0 | 8.79 | 16.9 / 8.0 | 18.0 | 1.12 |
+| 2 | 47.5 | 39.9 | 821 | 43.0 | 6.58 | 15.7 / 9.1 | 17.9 | 2.24 |
+| 3 | 38.2 | 35.8 | 879 | 25.4 | 4.54 | 15.7 / 11.0 | 20.5 | 4.81 |
+| 4 | 66.2 | 41.5 | 654 | 51.2 | 8.12 | 16.8 / 8.5 | 18.9 | 2.15 |
+| 5 | 39.3 | 51.9 | 868 | 66.4 | 9.89 | 19.5 / 8.6 | 19.5 | 0.01 |
+| 6 | 51.7 | 39.8 | 826 | 40.2 | 6.76 | 17.8 / 10.3 | 20.4 | 2.68 |
+| 7 | 46.6 | 43.9 | 836 | 61.2 | 9.03 | 17.3 / 7.7 | 17.6 | 0.34 |
+| 8 | 61.7 | 40.7 | 729 | 52.6 | 8.66 | 18.5 / 9.2 | 21.3 | 2.77 |
+
+The clamp's dead zone and tail carry 91 % of the variance of ss - fb and 86 % of that of the DC
+gain, but the phase margin's spread is the output mirrors' (90 % of its variance): the amplifier's
+sink fixes MP7's current, so the mirrors' ratio sets the currents, and with them the poles, at g6
+and db, and MP6 is a single W=2 L=1 finger. A sample draws the same values at every corner, so
+sample 1 is low everywhere by its output mirrors: MP7 and MP6 drew +6.3 and -9.8 mV of threshold,
+and with the four mirror devices' draws cancelled by gate sources on its deck it reads 50.6 deg,
+while cancelling any other group moves it by at most 3.7 deg. Sample 5 has no such group: its
+clamp's draws cut off the amplifier's fb-side folding branch, yet with every soft-start draw
+cancelled (ss - fb 49.8 mV, the branch at 0.82 uA) it reads 38.6 deg, any one group or leaf
+cancelled leaves 36.1-42.1 deg, and only with every transistor's draw cancelled in all leaves (the
+divider's switch subcircuits aside) does it read 45.1 deg. The rows agree with the table
+otherwise: the sample sigma of ss - fb is 13.0 mV, and each sample's draws times the
+sensitivities give its ss - fb within 1.5 mV, its phase margin within 7.3 deg and its DC gain within
+1.2 dB, except sample 5's margin and gain (48.4 deg and 45.7 dB predicted). At ff_cold into 1 Ohm
+the same samples read 58.2 deg nominal and 36.2-77.8 deg, the lowest 5, 1 and 7, whose fb-side
+folding branches are cut off (DC gain 56.7-66.0 dB against 44.8); the sensitivities were not run
+there.
+
+Runs, on the cells of ceaa801 with the script of the commit that adds this table, after
+`make merged`: `signoff sim signoff/shrivo.toml limitloop --corner ff_hot --at rload=1 --samples 8 -j 2 --out build/mismatch_limitloop_ff_hot`
+and the same at ff_cold; then ngspice on those runs' decks in the sign-off's compatibility mode,
+through `python3 benches/blocks/limitloop_offsets.py MODE RUNS` with RUNS
+`build/mismatch_limitloop_ff_hot/spec/limitloop/ff_hot_rload_1.0*` and MODE `offsets` (the table),
+`samples` (the rows, also on the ff_cold runs) and `undo` (one group's draws cancelled), and with
+MODE `cells` on the nominal run and samples 5 and 1 (one leaf's draws cancelled). The script reads a
+device's draw as its delvto less the nominal run's; its sample runs give the sign-off's margins.
+
 Knee: the onset is where A2's vt side carries its dead zone (a quarter of the tail) plus 10 nA,
 ~60-80 mV below vt; the 2 %-low point is where the limiter's output matches the amplifier's sink
 at 24 mV of input error, ~3 uA. The pair's swing between them is a fixed few nUT, so a larger

@@ -420,14 +420,27 @@ bench at one corner.
   and the 20 copies of d sink the whole ramp current from ss, with ss only 0.95 mV above fb. The
   amplifier, regulating fb at ss, holds fb those 0.95 mV below: its offset (offset_sigma 2.75 mV in
   run 12) is as large as the clamp's margin at the bottom of the ramp, so ss cannot rise. The
-  38 mV of the clamp's design is not there at ss ~0; not yet confirmed by a sweep of the offset.
+  38 mV of the clamp's design is not there at ss ~0 (refuted for the nominal die by the sweep below).
   The draws differ from run 11's, since the merged extraction draws one mismatch value for each
   merged device.
 - Fix: the clamp's diode as two fingers (A3 step 5) makes the clamp sink the ramp only 0.05 uA
   over its dead zone instead of 0.025 uA, and sample 6 then starts: limit_onset_mismatch and
   current_limit_mismatch are met over 8 samples at ss_cold (`signoff sim ... limit --corner
-  ss_cold --samples 8`). The start bench is still not run over mismatch, and the cause read above
-  is not confirmed by a sweep.
+  ss_cold --samples 8`). The start bench is still not run over mismatch.
+- Sweep, on ceaa801's schematic at ss_cold, nominal die, 60 Ohm: a source in series with the
+  amplifier's fb input (positive holding fb below ss), each value a start from EN for 300 us
+  (`signoff sim signoff/shrivo.toml limit --corner ss_cold --schematic --samples 0 --out
+  build/f33_limit_schematic`, then `python3 benches/blocks/start_offset.py [--diode-fingers 1]
+  build/f33_limit_schematic/spec/limit/ss_cold` with -6 to +6 mV in 1 mV steps, 10 to 50 mV in 5 mV
+  steps, and 1 mV steps near the stall). With the diode as one finger, F33's design, every start up
+  to +32 mV completes (from -6 to +6 mV in 50.7-51.5 us to 1.764 V); from +33 mV it stalls with start
+  high, VOUT below 0.09 V and the clamp sinking the whole ramp (0.48 uA) at ss - fb = 33.3 mV. With
+  two fingers it stalls from +42 mV. The mechanism is confirmed in form: a start stalls once the
+  amplifier holds fb below ss by the clamp's balance. The reading that this balance is missing at the
+  bottom of the ramp is refuted: on the nominal die it is 33 mV there, so 0.95 mV of amplifier offset
+  alone could not stall F33's design. Sample 6's balance of 0.95 mV must come from its own clamp's
+  draws (the clamp's dead zone and tail set most of the spread of ss - fb, doc/design.md); that
+  sample was not rerun.
 
 ### F34. The model missed the soft-start's wiring on vea
 - Figure: the whole run on f6fde19: model_psr_2m 1.066 dB at ff_cold against 1 dB (0.515 dB in run
