@@ -20,9 +20,11 @@ rload VOUT 0 18k
 set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
+* gear damps the trapezoidal rule's ringing from step to step, which moved the toggle's pulse by a third at tt
+option method=gear
 save v(VOUT) vvin#branch
-* at most 10,000 steps of 50 ns
-tran 50n 500u 0 50n
+* at most 25,000 steps of 20 ns, some 17 across the toggle's pulse at ff_cold
+tran 10n 500u 0 20n
 meas tran vout_off max v(VOUT) from=0 to=200u
 let vout_off_v = vout_off
 meas tran v_on find v(VOUT) at=399u
@@ -30,9 +32,6 @@ if abs(v_on - 1.8) > 0.027
   echo "ERROR: VOUT did not regulate after the first enable; the toggle case cannot be judged"
   quit 3
 end
-let iin = -vvin#branch
-meas tran toggle_inrush_a max iin from=400u to=500u
-let toggle_inrush_ma = 1000*toggle_inrush_a
 let late = time gt 400u
 let bad = late*(abs(v(VOUT) - 1.8) gt 0.027)
 let toggle_settle_us = 1e6*(vecmax(time*bad) - 405u)
@@ -40,7 +39,16 @@ if vecmax(bad) < 1
   let toggle_settle_us = 0
 end
 echo "vout_off_v = $&vout_off_v"
-echo "toggle_inrush_ma = $&toggle_inrush_ma"
 echo "toggle_settle_us = $&toggle_settle_us"
+* toggle inrush, the peak 200 ns mean
+* take the mean from the charge: a peak read at single time points moved 0.4% between two builds of one extraction
+let charge = integ(-vvin#branch)
+* linearize resamples at the 10 ns print step and makes its plot current, so this comes last
+linearize charge
+let samples = length(charge)
+let window = 20
+let after = time[window,samples-1] ge 400.2u
+let toggle_inrush_ma = 1000*vecmax(after*(charge[window,samples-1] - charge[0,samples-1-window]))/200n
+echo "toggle_inrush_ma = $&toggle_inrush_ma"
 .endc
 .end
