@@ -57,6 +57,10 @@ startup_settle).
 **Enable.** EN low turns every bias current off and pulls vg to VIN, holding VOUT off with VIN
 present (enable_off). A short EN toggle with VOUT charged restarts through the same sequence
 (enable_toggle_inrush, enable_toggle_settle).
+The toggle's inrush is the peak of the input current's mean over 200 ns; halving the bench's
+maximum time step from 20 to 10 ns moves it 0.06% at ff_cold and 5% at tt (`signoff sim
+signoff/shrivo.toml enable --corner ff_cold,tt -j 2` at commit 8bcb547, and the two decks of that
+run rerun by ngspice with `tran 10n 500u 0 10n`).
 
 **Regulation.** In regulation ss has charged past VREF and VREF alone sets the output. The
 trim tree's NMOS halves are off, so the divider path carries only PMOS switches.

@@ -439,6 +439,24 @@ bench at one corner.
   their regulating state, adds the cell's admittance at vea and its current into vea per volt of
   VIN: 0.12 dB at ff_cold.
 
+### F35. The enable toggle's inrush moved between builds of the extraction
+- Figure: enable_toggle_inrush at ff_cold read 8.497 mA in run 13 and 8.562 mA on a fresh clone
+  on another machine of the same kind (1.126 and 1.121 mA at tt). `signoff sim signoff/shrivo.toml
+  enable --corner ff_cold` on ceaa801 read 8.515 and 8.545 mA here on two builds of `make merged`;
+  that deck at a maximum step of 20 ns instead of 50 ns read 8.490 mA, and 1.045 against 1.121 mA
+  at tt.
+- Cause: the figure was the largest single time point of the pulse with which the regulator lifts
+  VOUT back to 1.8 V some 67 us after EN returns, 0.35 us wide at half height at ff_cold and
+  sampled every 50 ns, so it moved with wherever the steps fell. The steps move with rounding:
+  Magic writes the coupling capacitors in another order on every build (the same elements,
+  renumbered), and layout/merged.py keeps that order. At tt the trapezoidal rule rang from step to
+  step in the input current, and the pulse's charge itself moved with the step: its 200 ns mean
+  read 0.86 to 1.18 mA over maximum steps from 5 to 50 ns, against 1.06 to 1.11 mA under gear.
+- Fix: the bench reports the peak of the input current's mean over 200 ns, taken from its charge,
+  and integrates by gear at a 20 ns maximum step (44 s a corner against 19 s). On 8bcb547 a 10 ns
+  step moves the figure 0.06% at ff_cold and 5% at tt, and four builds of the extraction read
+  within 0.07% at ff_cold and 1% at tt. The merged extraction's element order is not sorted yet.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
