@@ -1,4 +1,4 @@
-Shrivo limit bench: the load at which the limiter starts (onset_ma), the load at which VOUT has fallen 2% (limit_ma), and the current into 1 Ohm (short_ma), {vdd}
+Shrivo limit bench: the load at which the limiter starts to act (onset_ma), the load at which VOUT has fallen 2% (limit_ma), and the current into 1 Ohm (short_ma), {vdd}
 .include cells/shrivo_bias.spice
 .include cells/shrivo_ss.spice
 .include cells/shrivo_ea.spice
@@ -63,15 +63,16 @@ let op_ok = (abs(vo - 1.8) lt 0.027) and (bg gt -0.3) and (ibias gt 20u) and (ib
 echo "op_ok = $&op_ok"
 * load ramp, current from vil
 * at most 4,000 steps of 1 us
-save v(VOUT) vil#branch v.xdut.vprb_lim#branch
+save v(VOUT) v(VIN) v(xdut.ramp) vil#branch v.xdut.vprb_lim#branch
 tran 1u 4m 0 1u
 let iout = vil#branch
 let iout_ma = 1000*iout
 meas tran limit_a find iout when v(VOUT)=1.764 fall=1
 let limit_ma = 1000*limit_a
-* onset at 0.1 uA into vea
-let ilim = v.xdut.vprb_lim#branch
-meas tran onset_a find iout when ilim=0.1u rise=1
+* onset where the ramp node first falls 0.5 V below VIN: the limiter's sink has outgrown the ramp's 0.5 uA,
+* which holds the node at VIN until then, so below it the regulator does not see the limiter
+let ramp_drop = v(VIN) - v(xdut.ramp)
+meas tran onset_a find iout when ramp_drop=0.5 rise=1
 let onset_ma = 1000*onset_a
 meas tran short_a find iout at=3.99m
 let short_ma = 1000*short_a

@@ -113,7 +113,7 @@ def blocks_deck(header, netlist, vdd, op):
         "* soft-start: vea and VIN driven, fb held, ss and the flags free in their regulating state",
         f"vs_vin s_vin 0 dc {vdd} ac 0",
         "xs_bias s_vin 0 s_vin s_bgood s_vin s_vin s_vin s_ib shrivo_bias",
-        "xs_ss s_vin 0 s_bgood s_ib s_ref s_fb s_vea s_ss s_release s_start shrivo_ss",
+        "xs_ss s_vin 0 s_bgood s_ib s_ref s_fb s_vea s_ss s_release s_start s_rampgate s_ramp shrivo_ss",
         "vs_ref s_ref 0 dc 1.2", f"vs_fb s_fb 0 dc {v['fb']:.6f}",
         f"vs_vea s_vea 0 dc {v['vea']:.6f} ac 0",
         f".nodeset v(xs_ss.charged)={vdd} v(xs_ss.chargedb)=0 v(xs_ss.keep)={vdd} v(s_start)=0",

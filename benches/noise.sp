@@ -58,9 +58,10 @@ echo "op_ok = $&op_ok"
 * keep the default sparse solver, since KLU breaks .noise
 alter @vref[acmag]=1
 noise v(VOUT) vref dec 20 10 100k
-wrdata noise_spectrum.txt noise1.onoise_spectrum
-setplot noise2
+* read the plots by order, not by name: ngspice numbers them by what ran before
 let noise_uvrms = 1e6*onoise_total
 echo "noise_uvrms = $&noise_uvrms"
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

@@ -36,10 +36,10 @@ let inrush_ma = 1000*inrush_a
 let bad = abs(v(VOUT) - 1.8) gt 0.027
 let settle_us = 1e6*(vecmax(time*bad) - 5u)
 meas tran v_end find v(VOUT) at=149u
-* limiter current into vea
+* the limiter's sink on ss
 let ilim = abs(v.xdut.vprb_lim#branch)
 meas tran ilim_peak max ilim from=5u to=150u
-let limiter_engaged = ilim_peak gt 1u
+let limiter_engaged = ilim_peak gt 0.1u
 let limiter_peak_ua = 1e6*ilim_peak
 echo "settle_us = $&settle_us"
 echo "inrush_ma = $&inrush_ma"

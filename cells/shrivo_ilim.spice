@@ -1,4 +1,4 @@
-.subckt shrivo_ilim vin gnd bgood ib ref vout rd vea
+.subckt shrivo_ilim vin gnd bgood ib ref vout rd vea ramp start rampgate
 
 * bias
 * ib diode, the limiter's pmos unit: 1 uA in W=4 L=4 (gm/ID ~12, pfet_L4), 16 um2 for its copies' match
@@ -85,38 +85,50 @@ XRB20 rb19 rb20 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB21 rb20 rb21 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB22 rb21 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
 
-* limit loop lag
-* R_f: 12 units (47.6 kOhm each, tt) = 571 kOhm; no DC current (A2's gate)
-XRF1 s f1 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF2 f1 f2 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF3 f2 f3 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF4 f3 f4 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF5 f4 f5 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF6 f5 f6 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF7 f6 f7 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF8 f7 f8 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF9 f8 f9 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF10 f9 f10 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF11 f10 f11 gnd sky130_fd_pr__res_high_po w=0.69 l=100
-XRF12 f11 filtered gnd sky130_fd_pr__res_high_po w=0.69 l=100
-* C_f: 2 MIM 30 x 30 um (1.82 pF each, tt) = 3.64 pF, bottom plate on gnd: p_f 77 kHz
-XCF filtered gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+* A2, sense against the threshold, a sink on the ramp node
+* tail: six of the soft-start ramp's units, 3.0 uA; with the dead zone's one unit and the sink's
+* 2:1 mirror, the pair is balanced (1.5 uA a side) exactly where the sink equals the ramp's 0.5 uA,
+* at every corner, since every one of these currents is a ramp unit
+XMPT2 t2 rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pair: 0.75 uA a finger in W=4 L=8, gm/ID ~7 (0.37 uA/um as pfet_L4): the sink's gain at the limit
+* is ~2.5 uS, so the limit loop's gain above the output pole (the capacitor's current in the
+* sense) stays near 0 dB and it crosses below the main loop; 64 um2 a side, ~1.5 mV of Vgs sigma
+* each; n-well on t2
+XMPA da s t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPV db vta t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sense-side diode, three fingers at the vt side's density, for equal Vsd across the pair
+XMN4D da da gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dead zone: one ramp unit (0.5 uA) through an nmos mirror; the vt side's first 0.5 uA goes here,
+* so the sink is off below the limit and slows no start
+XMZP nz rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMZD nz nz gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNZ db nz gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink mirror 2:1, 0.5 uA a finger at gm/ID ~9 (nfet_L4 at 0.25 uA/um), 32 um2 a finger for a
+* ratio within ~2 %; the ramp node sits >= ~0.8 V, so the sink stays saturated
+XMN4 db db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN5 ramp db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* A2, filtered sense against vt
-* tail: 2 uA, two units; 15 uA full scale through the 1:10 output, above the amplifier's 12 uA sink
-XMPT2 t2 ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair: 1 uA a side at gm/ID ~25 (0.03 uA/um, pfet_L2); 64 um2 a side, ~1.4 mV of Vgs sigma each,
-* since its offset moves the limit as a share of vt; n-well on t2
-XMPA da filtered t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPV db vt t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* sense-side diode, for equal Vsd across the pair
-XMN4D da da gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vt-side mirror 1:1, up to 2 uA at gm/ID 10 (0.8 uA/um, nfet_L2)
-XMN4 db db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dead zone: 0.5 uA, one nmos unit, takes the vt side's first quarter of the tail, so the
-* weak-inversion leakage at 125 C does not reach vea
-XMNZ db nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN5 g6 db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first start: threshold three ref units higher
+* from bgood's rise until start first falls, A2 reads ra5 instead of vt: 1.44 vt at VOUT 1.8 V and
+* 1.36 vt(1.8 V) at VOUT 1.2 V. The sink's knee is ~0.2 V of A2's input wide (its gain is held down
+* for the limit loop's margin), and with two units the sink already took ~0.1 uA of the ramp's 0.5
+* in a start into 45 Ohm at ss_hot; a short in regulation and its release keep vt
+XMSV vta firstb vt gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR vta first ra5 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first latch: set while bgood is low, cleared once start is low
+XFBP bgoodb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFBN bgoodb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFSP startb start vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFSN startb start gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first = NOR(startb, firstb), firstb = NOR(bgoodb, first)
+XL1P1 l1 startb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1P2 first firstb l1 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1N1 first startb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1N2 first firstb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2P1 l2 bgoodb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2P2 firstb first l2 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2N1 firstb bgoodb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2N2 firstb first gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast clamp
 * tail: 2 uA, two units; 17.5 uA over the dead zone against the amplifier's 12 uA
@@ -126,7 +138,7 @@ XMQS gnd s clamp_tail clamp_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as
 XMQT clamp_drain vclamp clamp_tail clamp_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dead zone: 0.25 uA (the nmos unit at twice its length) takes the vclamp side's leakage at 125 C
 XMNZC clamp_drain nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror 1:1 into g6, up to 1.75 uA
+* mirror 1:1 into g6, up to 1.75 uA; the fast clamp alone drives the output mirror
 XMNCD clamp_drain clamp_drain gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNCO g6 clamp_drain gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -135,6 +147,6 @@ XMNCO g6 clamp_drain gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.5
 * read 60 mV more Vth and gave 7.7x. MP7 stays saturated for vea up to vin - 0.3 V
 XMP6 g6 g6 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP7 vea g6 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* safe state: g6 to vin, MP7 off; sinks MN5's and MNCO's <= 4 uA
+* safe state: g6 to vin, MP7 off; sinks MNCO's <= 1.75 uA
 XMPSW g6 bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends shrivo_ilim

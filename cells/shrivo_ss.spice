@@ -1,4 +1,4 @@
-.subckt shrivo_ss vin gnd bgood ib ref fb vea ss release start
+.subckt shrivo_ss vin gnd bgood ib ref fb vea ss release start rampgate ramp
 * bias: the 1 uA sink from shrivo_bias held by the shared PMOS unit (W=4 L=2, gm/ID 10.8)
 XMB ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA copy of the unit into the NMOS bias diode
@@ -21,7 +21,7 @@ XMOP2 og oa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XCO og gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * follower: 1 uA at gm/ID ~15 (nfet_L1, W=4 L=1); og = 1.2 V + Vgs(with body) ~2.4 V at ss_cold,
 * below vin - 0.2 V at 3.0 V in
-XMX rd og r gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX rampgate og r gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * R_ss: 25 x res_high_po w=0.69 l=100 (47.6 kOhm each at tt) = 1.19 MOhm: 1.0 uA at 1.2 V
 XR1 r r1 gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XR2 r1 r2 gnd sky130_fd_pr__res_high_po w=0.69 l=100
@@ -48,17 +48,17 @@ XR22 r21 r22 gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XR23 r22 r23 gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XR24 r23 r24 gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XR25 r24 gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
-* ramp mirror: MPR two units (1 uA, the diode), MPO one unit (0.5 uA into ss), W=6 L=4 each
-* (0.08 uA/um, gm/ID ~13, pfet_L4_tt). L=4, not 2: MPO sits at Vsd ~2.5 V during the ramp against
-* the diode's ~1.2 V, and gds/ID of L=2 (0.06-0.09 /V) made the ramp 12 % fast at tt and 37 % at
-* ff_cold; L=4 (0.024-0.045 /V) brings that to ~5-10 %
-XMPR rd rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPO ss rd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ramp capacitor: 9 MIM units of 30 x 28 um, 15.3 pF: T = 2 R_ss C_ss = 36 us at tt, an inrush of
-* 1 uF x 1.8 V / 36 us = 50 mA. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read
-* at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt, so the ramp is
-* 48 us at ss_hot (settling ~53 us against 60) and 27 us at ff_cold (67 mA against 100)
-XC ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=9 mult=9
+* ramp mirror: MPR two units (1 uA, the diode), MPO one unit (0.5 uA into the ramp node), W=6 L=16
+* each (0.33 uA/um as pfet_L4, gm/ID ~7): 96 um2 a unit, ~1.2 mV of Vth sigma, so the ramp's
+* current is within ~1 % of its drawn ratio (L=4 read ~3 %, the largest share of the start's spread
+* at ss_hot); the limiter's tail and dead zone are copies of this unit
+XMPR rampgate rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPO ramp rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ramp capacitor: 7 MIM units of 30 x 26 um, 11.0 pF. ss follows the ramp node through the
+* follower's body effect at ~0.77 of its slope, so T = 2 R_ss C_ss / 0.77 = 34 us at tt for ss to
+* reach ref. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read at each corner):
+* ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt
+XC ramp gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=26 m=7 mult=7
 * clamp: ss <= fb + ~45 mV
 * tail: one unit, 1 uA
 XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,13 +74,25 @@ XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5
 * pole (its 22 gates and ~0.1 pF of wire): at 1:20 it lagged the main loop while the clamp holds ss
 * in a limit (doc/failures.md A3); at 1:5 the softer clamp let a released short draw 96 mA
 XMND d d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNS ss d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS ramp d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset while bgood is low (R3) and until the pre-charge is done
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset: discharges 14.4 pF from 3.6 V within the 5 us EN toggle (~1 mA when on)
-XMR ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR ramp hold z gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ss follows the ramp node a Vgs lower
+* follower: the ramp capacitor then sits >= ~0.9 V, where the clamp's and the limiter's sinks stay
+* saturated even with VOUT shorted; 0.5 uA in W=4 L=1 (gm/ID ~18, nfet_L1)
+XMFL vin ramp ss gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB ss vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one ramp mim unit on ss: the follower's ~70 kOhm alone let the start's kicks move the input
+XCS ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+* reset level of the ramp node: the ramp's 0.5 uA in four follower widths with the source at gnd,
+* the follower's Vgs at 0.125 uA; its bias sink gives that much at ss ~0.3 UT, so ss starts at
+* ~8 mV instead of the ~45 mV that a one-width copy left, a step that kicked VOUT at release
+XMZD z z gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pre-charge (R10): replica stack
 * one pass finger (W=14 L=0.5, source and well at vin) as a diode: 0.5 uA is the pass device at 0.5 mA
 XMRP n1 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
