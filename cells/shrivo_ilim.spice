@@ -98,8 +98,7 @@ XMPA da s t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 
 XMPV db vta t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sense-side diode, three fingers at the vt side's density, for equal Vsd across the pair
 XMN4D da da gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dead zone: one ramp unit (0.5 uA) through an nmos mirror; the vt side's first 0.5 uA goes here,
-* so the sink is off below the limit and slows no start
+* dead zone: one ramp unit (0.5 uA) through an nmos mirror; the vt side's first 0.5 uA goes here
 XMZP nz rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMZD nz nz gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNZ db nz gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -110,9 +109,9 @@ XMN5 ramp db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 
 * first start: threshold three ref units higher
 * from bgood's rise until start first falls, A2 reads ra5 instead of vt: 1.44 vt at VOUT 1.8 V and
-* 1.36 vt(1.8 V) at VOUT 1.2 V. The sink's knee is ~0.2 V of A2's input wide (its gain is held down
-* for the limit loop's margin), and with two units the sink already took ~0.1 uA of the ramp's 0.5
-* in a start into 45 Ohm at ss_hot; a short in regulation and its release keep vt
+* 1.36 vt(1.8 V) at VOUT 1.2 V. The sink's knee is ~0.2 V of A2's input wide, since its gain is held
+* down for the limit loop's margin: with two units it took ~0.1 uA of the ramp's 0.5 in a start
+* into 45 Ohm at ss_hot. A short in regulation and its release keep vt
 XMSV vta firstb vt gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSR vta first ra5 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * first latch: set while bgood is low, cleared once start is low

@@ -79,7 +79,7 @@ XMNS ramp d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reset: discharges 14.4 pF from 3.6 V within the 5 us EN toggle (~1 mA when on)
+* reset: brings the ramp node's 11 pF from 3.6 V to z within the 5 us EN toggle (~1 mA when on)
 XMR ramp hold z gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ss follows the ramp node a Vgs lower
@@ -87,8 +87,6 @@ XMR2 ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 * saturated even with VOUT shorted; 0.5 uA in W=4 L=1 (gm/ID ~18, nfet_L1)
 XMFL vin ramp ss gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLB ss vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one ramp mim unit on ss: the follower's ~70 kOhm alone let the start's kicks move the input
-XCS ss gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 * reset level of the ramp node: the ramp's 0.5 uA in four follower widths with the source at gnd,
 * the follower's Vgs at 0.125 uA; its bias sink gives that much at ss ~0.3 UT, so ss starts at
 * ~8 mV instead of the ~45 mV that a one-width copy left, a step that kicked VOUT at release
