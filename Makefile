@@ -5,7 +5,7 @@ BENCHES := trim psr loop step startup iq limit limitloop noise offset release en
 SAMPLES ?= 0
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test deps tables datasheet layout merged plot curves ripple
+.PHONY: sim test deps tables datasheet layout merged plot curves ripple times
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, gdstk" 2>/dev/null || \
@@ -51,6 +51,12 @@ test: deps merged
 	    last=$$(tail -n 1 $$log); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make test: $$log: $$last"; exit 1;; esac; \
 	  done
+	$(MAKE) --no-print-directory times
+
+# the last sign-off runs' time by check, bench and sample set (scripts/ci_time.py)
+times:
+	$(PYTHON) scripts/ci_time.py shrivo_leaves
+	$(PYTHON) scripts/ci_time.py shrivo
 
 tables: deps
 	$(PYTHON) sizing/gmid.py

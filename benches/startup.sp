@@ -21,8 +21,8 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
-* at most 15,000 steps of 10 ns
-tran 10n 150u 0 10n
+* at most 9,000 steps of 10 ns: 85 us from EN reads a settling up to the limit and beyond (R23)
+tran 10n 90u 0 10n
 meas tran v_pre find v(VOUT) at=4.9u
 if v_pre > 0.1
   echo "ERROR: VOUT was not off before EN rose; the start-up case cannot be judged"
@@ -30,15 +30,15 @@ if v_pre > 0.1
 end
 let iin = -vvin#branch
 wrdata startup_tran.txt v(VOUT) iin
-meas tran inrush_a max iin from=5u to=150u
+meas tran inrush_a max iin from=5u to=90u
 let inrush_ma = 1000*inrush_a
 * settling from EN's rise at 5 us
 let bad = abs(v(VOUT) - 1.8) gt 0.027
 let settle_us = 1e6*(vecmax(time*bad) - 5u)
-meas tran v_end find v(VOUT) at=149u
+meas tran v_end find v(VOUT) at=89u
 * the limiter's sink on ss
 let ilim = abs(v.xdut.vprb_lim#branch)
-meas tran ilim_peak max ilim from=5u to=150u
+meas tran ilim_peak max ilim from=5u to=90u
 let limiter_engaged = ilim_peak gt 0.1u
 let limiter_peak_ua = 1e6*ilim_peak
 echo "settle_us = $&settle_us"

@@ -42,9 +42,10 @@ XRZ1 cc rz1 gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XRZ2 rz1 rd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 
 * threshold with foldback
-* units of w=0.35 l=150 (150 kOhm, tt): 8 from ref, 4 to gnd, 22 from vout, so
-* vt = (ref / 8 + vout / 22) / (1/8 + 1/4 + 1/22): 0.551 V at vout 1.8 V, 0.357 V at vout 0;
-* 0.54 uA from ref, 0.38 uA from vout
+* units of w=0.35 l=150 (150 kOhm, tt): 10 from ref, 6 to gnd, 45 from vout, so
+* vt = (ref / 10 + vout / 45) / (1/10 + 1/6 + 1/45): 0.554 V at vout 1.8 V, 0.415 V at vout 0, a
+* foldback to 0.75. 0.65 of 8, 4 and 22 units left a released short at ss_hot on the foldback line,
+* where the sink's knee slowed its ramp past 60 us; 0.43 uA from ref, 0.18 uA from vout
 * clamp: a follower from vin, one nmos unit, holds rb1 above ~0 V, so vt stays at its short-circuit
 * value. Without it an ideal current load that pulls vout below ground folds vt to 0 and the
 * regulator held off is a dc solution (VOUT -10.8 V from .op at tt with 1 mA); a diode to ground
@@ -52,16 +53,20 @@ XRZ2 rz1 rd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 XMCL vin nb rb1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRA1 ref ra1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRA2 ra1 ra2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRA3 ra2 vclamp gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRA4 vclamp ra4 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRA5 ra4 ra5 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA3 ra2 ra3 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA4 ra3 vclamp gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA5 vclamp ra5 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRA6 ra5 ra6 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRA7 ra6 ra7 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRA8 ra7 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA8 ra7 ra8 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA9 ra8 ra9 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRA10 ra9 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRC1 vt rc1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRC2 rc1 rc2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRC3 rc2 rc3 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRC4 rc3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRC4 rc3 rc4 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRC5 rc4 rc5 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRC6 rc5 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB1 vout rb1 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB2 rb1 rb2 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB3 rb2 rb3 gnd sky130_fd_pr__res_high_po w=0.35 l=150
@@ -83,7 +88,30 @@ XRB18 rb17 rb18 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB19 rb18 rb19 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB20 rb19 rb20 gnd sky130_fd_pr__res_high_po w=0.35 l=150
 XRB21 rb20 rb21 gnd sky130_fd_pr__res_high_po w=0.35 l=150
-XRB22 rb21 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB22 rb21 rb22 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB23 rb22 rb23 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB24 rb23 rb24 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB25 rb24 rb25 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB26 rb25 rb26 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB27 rb26 rb27 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB28 rb27 rb28 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB29 rb28 rb29 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB30 rb29 rb30 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB31 rb30 rb31 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB32 rb31 rb32 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB33 rb32 rb33 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB34 rb33 rb34 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB35 rb34 rb35 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB36 rb35 rb36 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB37 rb36 rb37 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB38 rb37 rb38 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB39 rb38 rb39 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB40 rb39 rb40 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB41 rb40 rb41 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB42 rb41 rb42 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB43 rb42 rb43 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB44 rb43 rb44 gnd sky130_fd_pr__res_high_po w=0.35 l=150
+XRB45 rb44 vt gnd sky130_fd_pr__res_high_po w=0.35 l=150
 
 * A2, sense against the threshold, a sink on the ramp node
 * tail: six of the soft-start ramp's units, 3.0 uA; with the dead zone's one unit and the sink's
@@ -107,13 +135,13 @@ XMNZ db nz gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 XMN4 db db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 ramp db gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* first start: threshold three ref units higher
-* from bgood's rise until start first falls, A2 reads ra5 instead of vt: 1.44 vt at VOUT 1.8 V and
-* 1.36 vt(1.8 V) at VOUT 1.2 V. The sink's knee is ~0.2 V of A2's input wide, since its gain is held
+* first start: threshold four ref units higher
+* from bgood's rise until start first falls, A2 reads ra6 instead of vt: 1.47 vt at VOUT 1.8 V and
+* 1.42 vt(1.8 V) at VOUT 1.2 V. The sink's knee is ~0.2 V of A2's input wide, since its gain is held
 * down for the limit loop's margin: with two units it took ~0.1 uA of the ramp's 0.5 in a start
 * into 45 Ohm at ss_hot. A short in regulation and its release keep vt
 XMSV vta firstb vt gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSR vta first ra5 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR vta first ra6 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * first latch: set while bgood is low, cleared once start is low
 XFBP bgoodb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFBN bgoodb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -132,7 +160,7 @@ XL2N2 firstb first gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 a
 * fast clamp
 * tail: 2 uA, two units; 17.5 uA over the dead zone against the amplifier's 12 uA
 XMPTC clamp_tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pair, s against vclamp (1.74 vt at vout 1.8 V, 2.5 vt in a short): 1 uA a side at balance
+* pair, s against vclamp (1.70 vt at vout 1.8 V, 2.1 vt in a short): 1 uA a side at balance
 XMQS gnd s clamp_tail clamp_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQT clamp_drain vclamp clamp_tail clamp_tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dead zone: 0.25 uA (the nmos unit at twice its length) takes the vclamp side's leakage at 125 C
