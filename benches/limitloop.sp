@@ -42,6 +42,9 @@ let ssv = v(xdut.ss)
 echo "op check: vout $&vo V, limiter's sink on ss $&ilim A, ss $&ssv V, bgood - vin $&bg V"
 let op_ok = (vo lt 1.764) and (ilim gt 0.1u) and (bg gt -0.3)
 echo "op_ok = $&op_ok"
+* the limiter's state: A2's input error, zero by design where its sink equals the ramp's current
+let sense_error_mv = 1000*(v(xdut.xilim.s) - v(xdut.xilim.vta))
+echo "sense_error_mv = $&sense_error_mv"
 * limit loop: voltage, then current injection at vprb_lim
 * swept only 100 Hz-20 MHz, around where the limit loop crosses (R23)
 alter @v.xdut.vprb_lim[acmag]=1

@@ -293,18 +293,22 @@ L=0.5. R_ss is 25 units in one row with a shorted dummy at each end; the nine ra
 ## shrivo_ilim
 
 The current limiter: a 1:1000 replica of the pass device whose current, over a threshold that
-folds back with VOUT, lifts vea (R4, R15).
+folds back with VOUT, pulls the soft-start's ramp node down, so that the amplifier regulates fb at
+ss, below ref, with its own gain (R4, R15, R19); a fast clamp lifts vea in a hard short.
 
 | port | direction | carries |
 |---|---|---|
 | vin | supply | VIN |
 | gnd | supply | ground |
-| bgood | input | low pulls g6 to vin, the output off |
+| bgood | input | low pulls g6 to vin, the output off, and sets the first-start latch |
 | ib | input | 1 uA sink from shrivo_bias (ib_lim), held by the diode XMPB, the limiter's PMOS unit |
-| ref | input | VREF, for the threshold (0.54 uA) |
-| vg | input | the pass device's gate, the replica's gate |
-| vout | input | VOUT, the level the replica's drain is held to, and the foldback (0.38 uA) |
-| vea | output | current into the amplifier's output node, through vprb_lim |
+| ref | input | VREF, for the threshold (0.43 uA) |
+| vout | input | VOUT, the level the replica's drain is held to, and the foldback (0.18 uA) |
+| rd | input | the replica's drain, from shrivo_pass |
+| vea | output | the fast clamp's current into the amplifier's output node |
+| ramp | output | A2's sink on the soft-start's ramp node, through vprb_lim |
+| start | input | from shrivo_ss; its first fall after bgood clears the first-start latch |
+| rampgate | input | the soft-start's ramp mirror gate, for A2's tail and dead zone |
 
 Sense: the replica MR carries I_load / 1000 into the sense resistor RS (seven w=0.69 l=100
 units in parallel, the soft-start ramp resistor's unit, so the limit and the ramp scale alike
@@ -321,23 +325,26 @@ a solution at tt and 40 mA (F20). A Miller capacitor from vc to rd, 1 pF in seri
 (95 kOhm), makes vc the dominant pole of the hold loop, gm/C ~1.3 MHz; rd's pole, gm(XMNC) over
 ~0.1 pF, sits above 20 MHz from 1 uA up.
 
-Threshold: vt is a node of three strings of w=0.35 l=150 units, 8 from ref, 4 to ground and 22
-from vout, so vt = 0.551 V at VOUT 1.8 V and 0.357 V at VOUT 0: a continuous foldback, linear
+Threshold: vt is a node of three strings of w=0.35 l=150 units, 10 from ref, 6 to ground and 45
+from vout, so vt = 0.554 V at VOUT 1.8 V and 0.415 V at VOUT 0: a continuous foldback to 0.75, linear
 in VOUT, with no comparator and so no second operating point (F10's first foldback had one).
 The limit at VOUT V is I(V) = I(1.8 V) x vt(V) / vt(1.8 V) less the knee's offset, so a resistive
 load R meets it once only and a start into R stalls only if V/R exceeds I(V) somewhere, which
 for R >= 45 Ohm would need the limit at 1.8 V below 40 mA (current_limit). XMCL, a follower from vin, holds the vout
 string's first node above ~0 V, so an ideal current load that pulls VOUT below ground cannot
-fold vt below its short-circuit value (F22). The fast clamp's threshold vclamp is a tap five units above vt, 1.74 vt at
-VOUT 1.8 V.
+fold vt below its short-circuit value (F22). The fast clamp's threshold vclamp is a tap six units above vt, 1.70 vt at
+VOUT 1.8 V, and the first start's threshold ra6 a tap four units above it. The foldback was 0.65 (8, 4
+and 22 units) until the limiter acted on the ramp node: a released short at ss_hot then restarted on
+the foldback line, where the sink's knee slowed its ramp past 60 us (doc/failures.md A4).
 
 Window (R15): the two ends of the old window were one threshold read at two corners. Now the onset
 at the slow corners is set by vt(1.8 V) / RS, while the current after a released short is set by
-the soft-start: the foldback puts 0.70-0.73 of the limit into 1 Ohm (limit_foldback), below the
+the soft-start: the foldback puts ~0.75 of the limit into 1 Ohm (limit_foldback), below the
 ramp's own demand at the fast corners (C_out x 1.8 V / T_ramp, ~67 mA at ff_cold, plus the 10 mA
 load), so on release the limiter lets go early and VOUT restarts on the ramp. A foldback of 0.81
 left the release at the short's own current (88 mA at ff_cold), F21. The onset is then free to
-sit high: 58.0 mA at ss_hot against 44 (limit_onset), 3.2 % sigma over mismatch (below).
+sit high; the table below gives its spread on the cells of ceaa801, before A2 acted on the ramp
+node, whose pair, dead zone and tail it names (3.2 % sigma at ss_hot).
 
 Mismatch (R15): the onset's sigma at ss_hot is the root sum of the device groups' shares below. The
 sign-off's models (libs.tech/combined/continuous) give a MOSFET one mismatch term, a threshold shift
@@ -383,7 +390,8 @@ estimate a sigma to about +-13 % (one standard error, 1 / sqrt(2 x 29)), 1.47-2.
 1.84 mA, so the run agrees with the table, and limit_onset's 44 mA lies 8.7 of the table's sigmas
 below the nominal onset.
 
-Limit loop over mismatch (R19): in a limit the soft-start clamp holds ss above fb, the amplifier's
+Limit loop over mismatch (R19), on the cells of ceaa801, where A2 still lifted vea through
+MP6:MP7: in a limit the soft-start clamp holds ss above fb, the amplifier's
 fb side takes most of its tail, and the amplifier's net sink at vea is the current of the output
 mirror MP6:MP7. The table gives each group's sensitivities per mV of a DC source in series with
 one device's gate (positive raising the gate; a group's devices in order, separated by
@@ -450,30 +458,44 @@ through `python3 benches/blocks/limitloop_offsets.py MODE RUNS` with RUNS
 MODE `cells` on the nominal run and samples 5 and 1 (one leaf's draws cancelled). The script reads a
 device's draw as its delvto less the nominal run's; its sample runs give the sign-off's margins.
 
-Knee: the onset is where A2's vt side carries its dead zone (a quarter of the tail) plus 10 nA,
-~60-80 mV below vt; the 2 %-low point is where the limiter's output matches the amplifier's sink
-at 24 mV of input error, ~3 uA. The pair's swing between them is a fixed few nUT, so a larger
-vt narrows the knee: at 0.551 V it is 6.7-7.1 % of the onset (onset to limit_ma), against 16 % at
-the first cut's 0.375 V.
+A2 and its sink (R19): the table above found the limit loop's gain set by where the clamp and
+the output mirrors left the amplifier and A2 on each die. Now A2 compares s with vta (vt, or ra6
+during the first start) and acts on the soft-start's ramp node, as the outer integrator that R14
+allowed. Its tail is six units of the soft-start's ramp mirror (W=6 L=16, gate rampgate), its dead
+zone one more unit through an NMOS mirror, and the vt side's current over the dead zone is halved
+by a 2:1 NMOS mirror into the ramp node. At the limit the sink must equal the ramp's 0.5 uA, which
+by these unit counts is where the pair is balanced, s = vt, at every corner (F36). Below that the
+ramp's current holds the node at VIN and the limiter does nothing: onset_ma is the load at which the
+node first falls 0.5 V below VIN. Above it the node falls, ss follows a follower's Vgs lower
+(shrivo_ss), and the amplifier regulates fb at ss with its designed gain; a released short restarts
+from ss near fb on the ramp. The node stays above ~0.6 V even with VOUT shorted, so the sink stays
+saturated (F37).
 
-Lag (R14): R_f C_f (571 kOhm into 3.64 pF) puts a pole p_f at 77 kHz below the tracking zero, so
-the limit loop's gain falls at -20 dB/decade to a crossing at 0.30-0.80 MHz. The sense gain is
-30 % above the first cut's (RS 6.8 against 5.2 kOhm), and with the first cut's 92 kHz lag the
-crossing reached 1 MHz at ff_hot, 55 deg; a 61 kHz lag gave 67 deg there but left the main loop
-only 3.6 dB below 0 dB while limiting at ss_hot (F23). The lag delays the answer to a step by
-~0.3 R_f C_f (0.6 us); the fast clamp covers shorts.
+Limit loop: the ramp node's 11 pF integrates the sink, so the loop's gain falls at -20 dB/decade
+from DC. Above the output pole (16 kHz at 10 Ohm, 159 kHz at 1 Ohm) the sense also carries C_out's
+current and the gain flattens at F = g x 0.77 x 1.5 x (RS / 1000) x C_out / C_ramp, where g, ~2.5 uS,
+is the sink's transconductance at the balance and 0.77 the follower's slope; at F ~+3 dB the loop
+crosses where the main loop's closed response rolls off with 70 deg or more, and the pair is W=4
+L=8 at gm/ID ~7 for that g. The price is the knee: the sink goes from nothing to the ramp's current
+over 0.5 uA / g, ~0.2 V of A2's input, a third of vt, and knee x F is fixed by the ramp's rate
+(doc/failures.md A4). Below the limit the knee only slows a ramp that runs near the threshold,
+which the foldback to 0.75 and the first start's higher threshold keep away. The main loop while
+limiting is the ordinary loop at 1-10 Ohm, judged by its phase and gain margins
+(limit_main_phase_margin, limit_main_gain_margin). There is no lag network: the ramp node is the
+loop's dominant pole.
 
-A2 compares the filtered sense with vt. Its pair is 2 x W=16 L=2 a side, 64 um2, since its offset
-moves the limit as a share of vt; its tail and dead zone are whole units of the limiter's PMOS
-and NMOS units, so their ratio is drawn, not read near a full scale. A dead zone of 0.5 uA takes
-the vt side's first quarter of the tail, so the weak-inversion tail's leakage at 125 C does not
-reach the output (F1). Over the dead zone the vt side's current is mirrored 1:10 into vea by
-MP6:MP7, a full scale of 15 uA, above the amplifier's 12 uA sink; limiting takes 4-9 uA of it.
+First start (R20): a latch set while bgood is low and cleared when start first falls switches A2's
+threshold from vt to ra6 (1.47 vt at VOUT 1.8 V, 1.42 vt(1.8 V) at 1.2 V), so a start into 45 Ohm
+at ss_hot runs on the ramp, not on the limit and its spread. A short in regulation, its release
+and a start with no load keep vt's values; at ff_cold the no-load start's input current is no longer
+clipped by the limit where the divider's trim inverters switch (VOUT ~0.9 V), which the limit did
+before, and reads ~96 mA (startup_inrush).
 
-Fast clamp: unfiltered s against vclamp. While the limit acts s sits near vt, and the clamp's own
-0.25 uA dead zone takes its leakage (F9), so it adds no unfiltered path to the loop. In a hard
-short s runs far past the lagging node and the clamp pulls g6 at once, so the peak lasts ~1 us
-(F8).
+Fast clamp: s against vclamp. While the limit acts s sits near vt, and the clamp's own 0.25 uA dead
+zone takes its leakage (F9), so it adds no fast path to the loop. In a hard short s runs far past
+vt before the ramp node can move, and the clamp pulls g6 at once: MP6:MP7 lift vea by up to
+17.5 uA, and the clamp holds the current near vclamp / RS for the ~10 us that the soft-start's
+clamp and A2's sink take to bring the ramp node down from VIN.
 
 Every mirror is drawn of equal fingers, or as the unit's width at twice its length for half the
 current (F5); every array of kit devices carries mult equal to its m, so its mismatch is that of

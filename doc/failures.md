@@ -470,6 +470,48 @@ bench at one corner.
   step moves the figure 0.06% at ff_cold and 5% at tt, and four builds of the extraction read
   within 0.07% at ff_cold and 1% at tt. The merged extraction's element order is not sorted yet.
 
+### F36. A limiter sink with a linear pair moved the limit with the bias
+- Figure: the first cut of the limiter acting on ss (A2: 3 uA tail of bias units, pair W=4 L=10 at
+  gm/ID ~6, 0.5 uA dead zone, sink 2:1 on ss), `signoff sim` with shrivo_ilim from its schematic on
+  uncommitted cells between ceaa801 and d9850fb: limit_ma 99.1 mA at tt (76.2 in run 13), and into
+  10 Ohm at ff_cold 129 mA with the sense node 145 mV above vt.
+- Cause: at the limit the sink must equal the ramp's current (VREF / 2 R_ss), while the pair's tail
+  and dead zone came from the beta multiplier; their ratio moves over the corners, and a pair with a
+  ~0.5 V linear range turns each per cent of it into ~1.5 % of the limit.
+- Fix: the tail (six units) and the dead zone (one unit) are copies of the ramp mirror's unit, gated
+  by a new port rampgate, so the pair is balanced where the sink equals the ramp's current at every
+  corner by unit counts. Into 10 Ohm the limit then read 50-74 mA at the five corners.
+
+### F37. The limiter's sink ran in triode with VOUT shorted
+- Figure: the same cut with the ramp-unit tail (d9850fb's A2 on ss): into 1 Ohm 102-126 mA at
+  tt, ss_hot, ff_cold and ff_hot, against 45-63 mA before, and the limit loop's gain under 0 dB at
+  every frequency (limitloop found no crossing).
+- Cause: into 1 Ohm ss sits at fb, 30-80 mV, where the sink's drain is within a few UT of its
+  source; its current falls to 0.57-0.86 of its saturated value, so the pair steers far past its
+  balance and the loop's gain at DC is the triode sink's gm over its gds.
+- Fix: the capacitor and the sinks move to a new node, ramp, and ss follows it through an NMOS
+  follower (XMFL, 0.5 uA), so the node the sinks pull stays above ~0.6 V. Into 1 Ohm the short
+  read 47-68 mA and the limit loop's margin 82-150 deg at the five corners.
+
+### F38. The follower's reset level stepped ss at the start
+- Figure: the start with the follower (d9850fb's cells, ss's schematic): inrush 116.9 mA at tt,
+  136.6 mA at ff_cold; ss stood at 46 mV when the pre-charge released it.
+- Cause: the ramp node was reset to a one-width copy of the follower carrying the ramp's 0.5 uA plus
+  its own 0.5 uA, while at ss ~0 the follower's bias sink carries far less: ss settled a follower's
+  Vgs difference, ~45 mV, above ground, and VOUT jumped 70 mV in 1 us.
+- Fix: the reset level is a diode of four follower widths fed by the ramp's current alone (XMZD),
+  the follower's Vgs at 0.125 uA: ss starts at ~8 mV; inrush 55.1 mA at tt, 78.3 mA at ff_cold.
+
+### F39. The follower's body effect slowed the ramp that the amplifier sees
+- Figure: ss's slope 0.76-0.78 of the ramp node's at tt, ss_hot and ff_cold (the start bench's
+  waveforms); with C_ss unchanged the start at ss_hot would take ~65 us.
+- Cause: the follower's source rises with ss on the substrate, so its threshold rises by the body
+  factor (~0.3) with every volt.
+- Fix: C on the ramp node is 7 units of 30 x 26 um (11.0 pF, was 9 of 30 x 28, 15.3 pF), sized so
+  that ss reaches ref as before, with the ramp mirror at W=6 L=16 for its match (R20): startup_settle
+  53.4 us at ss_hot and startup_inrush 95.9 mA at ff_cold, with the schematics of shrivo_ss and
+  shrivo_ilim of 9b839d8.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
@@ -574,3 +616,26 @@ cells of f6fde19 unless named.
    8.14 dB at ss_hot, but a softer clamp: release_inrush_mismatch 96.0 mA at ff_cold over 8
    samples, against 84.7 mA with two. Kept; the clamp's balance is now ss - fb = 45 mV
    (benches/blocks/ss_clamp.sp at tt), was 38 mV.
+
+### A4. release_settle at ss_hot (limit 60 us) with the limiter on the ramp node: closed (step 5)
+Figures from `signoff sim` with shrivo_ss and shrivo_ilim from their schematics (the other leaves
+extracted), release at ss_hot and limitloop at the five corners, 1 and 10 Ohm, on the cells of
+9b839d8 with the pair changed as named.
+1. Analysis: above the output pole (1/(2 pi R C_out), 16 kHz at 10 Ohm, 159 kHz at 1 Ohm) the sense
+   carries C_out's current, so the limit loop's gain is flat at F = g x 0.77 x 1.5 x (RS / 1000) x
+   C_out / C_ramp, and it crosses where the main loop's closed response rolls off; its margin holds
+   only for F up to ~+3 dB. The sink's knee, from no sink to the ramp's 0.5 uA, is 0.5 uA / g of
+   A2's input, so knee x F is fixed by the ramp's rate: ~0.34 V. With F at ~+3 dB the knee is ~0.2 V,
+   a third of vt, and on a released short at ss_hot the ramp's demand (10 mA + 34 mA) sat on the
+   folded threshold (0.65 vt), where the sink took ~0.13 uA of the ramp's 0.5.
+2. Pair W=4 L=8 (gm/ID ~7): limiter_stability 70-101 deg; release_settle 64.0 us. Kept as the pair.
+3. Pair W=16 L=2 (gm/ID ~16): 52.3 us; limiter_stability 17.0 deg at ff_cold, 10 Ohm. Dropped.
+   Pair W=8 L=4 (gm/ID ~12): 54.6 us; 30.6 deg there. Pair W=6 L=6: 57.6 us; 43.0 deg. Dropped.
+4. A lag-lead in the sense (nine units to A2's gate, three and the two C_f units to gnd, pole 77 kHz,
+   zero 306 kHz) with the W=6 L=6 pair: 57.4 us; limiter_stability 38.5-56.4 deg into 1 Ohm and the
+   main loop's gain peaking 17-27 dB while limiting. Dropped.
+5. The threshold strings 10, 6 and 45 units (vt 0.554 V at 1.8 V, foldback to 0.75, was 0.65), with
+   the W=4 L=8 pair: a released short's ramp at ss_hot is off the foldback line; release_settle
+   59.3 us at ss_hot, limit_foldback 0.74-0.78, limiter_stability 72-95 deg at the five corners.
+   Kept.
+
