@@ -239,7 +239,9 @@ the pull-up chain folded over two rows.
 | vea | inout | the amplifier's output, pulled down by the pre-charge |
 | ss | output | the ramp, the amplifier's second reference input |
 | release | output | VIN-domain, to shrivo_track's hold switch; high once the pre-charge is done |
-| start | output | VIN-domain, to shrivo_fb; high while ss < ref + ~0.1 V |
+| start | output | VIN-domain, to shrivo_fb and shrivo_ilim; high while ss < ref + ~0.1 V |
+| rampgate | output | the ramp mirror's gate, for the limiter's tail and dead zone (R19) |
+| ramp | inout | the ramp capacitor's node, which the limiter's sink pulls down (R19) |
 
 The architecture lists no ib on this cell but gives shrivo_bias an ib_ss output, which is taken
 here. ss feeds the error amplifier's second reference input (the lower of ref and ss sets the
@@ -247,20 +249,32 @@ output), so VOUT follows the ramp up to 1.8 V.
 
 Ramp current from VREF / R (R2): an NMOS-input OTA forces r = ref across R_ss (25 res_high_po
 units w=0.69 l=100, 1.19 MOhm at tt: the limiter's sense resistor's type and width), so the
-follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1) gives 0.5 uA into C_ss = 15.3 pF.
-Ramp time 0 -> 1.2 V: T = 2 R_ss C_ss = 36 us at tt; it scales as R (like 1/limit) and as C.
+follower MX carries 1.0 uA; the PMOS mirror MPR:MPO (2:1, units W=6 L=16) gives 0.5 uA into the
+ramp node, on C_ss = 11.0 pF. ss is the ramp node less the Vgs of an NMOS follower (XMFL, 0.5 uA):
+the node then stays above ~0.6 V even with VOUT shorted, where the limiter's and the clamp's sinks
+stay saturated (F37). The follower's source rides on the substrate, so ss moves at ~0.77 of the
+node's slope (F39), and C_ss is sized for that: ss reaches ref in T = 2 R_ss C_ss / 0.77 = 34 us at
+tt; it scales as R (like 1/limit) and as C. The reset holds the node at a diode of four follower
+widths fed by the ramp's current, the follower's Vgs at a quarter of its bias, so ss starts at ~8
+mV (F38).
+
+Matching (R20): the start at ss_hot is the ramp's time, and its spread is the ramp mirror's
+ratio. Units of W=6 L=16 (96 um2, ~1.2 mV of threshold sigma, gm/ID ~7) hold the mirror within
+~1 %, against ~3 % for the W=6 L=4 units before; the limiter's tail and dead zone are copies of the
+same unit, so the limit loop's balance follows the ramp's current over the corners.
 
 Clamp (R2): ss is held to at most fb + ~45 mV. A PMOS pair compares fb (MPCB) with the lower of
 ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
-zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into ss.
+zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into the ramp node.
 benches/blocks/ss_clamp.sp at tt puts the sink's onset at ss - fb = 29 mV and its balance with
 the ramp current at 45 mV: ss waits for fb. The diode is two fingers so that d's pole, set by its
 22 gates and ~0.1 pF of wire, is twice that of a single finger: at 1:20 it lagged the main loop
 while the clamp holds ss in a limit (doc/failures.md A3). In regulation fb = ref against the wider MPCC: the
 fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
-current limit); ss then falls to the clamp's level above fb and VOUT comes back on a ramp.
-ss is held at 0 while bgood is low (R3) and until the pre-charge is done; after start-up it
-charges on to vin, far above ref.
+current limit); ss then falls to the clamp's level above fb and VOUT comes back on a ramp; in a
+limit the limiter's sink then takes ss down to fb. ss is held at 0 while bgood is low (R3) and
+until the pre-charge is done; after start-up the ramp node charges on to vin and ss to a
+follower's Vgs below it, far above ref.
 
 Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
 as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
@@ -272,7 +286,7 @@ against the amplifier's 12 uA) is past the trip. The stack stays closed while st
 
 Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
 ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
-limit and its recovery, and not in regulation (ss at vin). It rises at once and falls in ~12 us
+limit and its recovery, and not in regulation (ss a follower's Vgs below vin). It rises at once and falls in ~12 us
 through a 50 nA sink. Below ~1.5 V, where the NMOS halves are already off, an inverter on start
 turns on a keeper (W=0.42 L=2, ~20 kOhm) that holds it at ground: on the sink alone start rested
 at ~0.7 MOhm, carried 0.14 of VIN's 2 MHz ripple (0.004 with the keeper, benches/blocks/psr_nodes.sp
@@ -280,7 +294,7 @@ at tt), and passed it to the NMOS gate lines and the
 taps. The keeper is weak against the start's pull-up (W=2 L=0.5), so a new start still rises.
 
 Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
-vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
+vin, and the follower's 0.5 uA from the ramp node once it has charged; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
 stack tens of uA while start is high.
 
 Layout (layout/ss.py, 144 x 176 um): transistors in rows on their own wells (the clamp's, the
