@@ -294,7 +294,7 @@ at tt), and passed it to the NMOS gate lines and the
 taps. The keeper is weak against the start's pull-up (W=2 L=0.5), so a new start still rises.
 
 Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
-vin, and the follower's 0.5 uA from the ramp node once it has charged; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
+vin, and 0.5 uA in the follower XMFL; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
 stack tens of uA while start is high.
 
 Layout (layout/ss.py, 144 x 176 um): transistors in rows on their own wells (the clamp's, the
