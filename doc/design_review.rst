@@ -3,7 +3,7 @@ Design review table
 
 The table lists each finding of the plan's design review ("Shrivo design review of the plan":
 R1-R9 on the plan, R10-R14 on closing the corners and drawing the core, R15-R18 on the work after
-the specification stood) and its second-review case, with the failing case, its severity, what
+the specification stood, R19-R23 on every row on every die and the macro) and its second-review case, with the failing case, its severity, what
 the design does and the run that covers it. "Run 13" is the whole sign-off of both configurations
 on the commit that the README's tables name, every leaf extracted; its figures are in those tables. A finding of high severity loses a locked row at some corner,
 one of medium severity a project row or a measurement, and one of low severity a margin.
@@ -141,6 +141,42 @@ one of medium severity a project row or a measurement, and one of low severity a
        C_ff; the model holds the soft-start's load on vea (F34); the monitor is not built yet
      - fb_vin_share_2m on the divider's extraction, psr_2m_margin, psr_2m_margin_stretch,
        phase_margin and model_psr_2m on the extracted leaves at every corner, run 13
+   * - R19 limit-mode gains on the clamp's offset
+     - limiter_stability and the main loop's margin while limiting over samples
+     - high
+     - the limiter acts on the soft-start's ramp node: A2's excess over a ramp-unit dead zone,
+       halved, sinks the ramp capacitor, its tail six ramp units, so the pair is balanced at the
+       limit by unit counts; ss follows the node through an NMOS follower, so the sink stays
+       saturated into 1 Ohm; the amplifier regulates fb at ss; the fast clamp stays on vea; the
+       mismatch table of the former limit loop and the 8-sample reading in doc/design.md
+     - limit_balance (fault sink_mirror_one_to_one fails it), limiter_stability,
+       limit_main_phase_margin and limit_main_gain_margin at every corner, 1 and 10 Ohm, and
+       limiter_stability_mismatch and limit_main_phase_margin_mismatch over 30 samples at ff_cold,
+       run 14
+   * - R20 a start into full load on the current limit
+     - startup at ss_hot, no load and 45 Ohm, over samples
+     - high
+     - a latch from bgood until start first falls switches the threshold to ra6 (1.47 vt); the ramp
+       mirror of W=6 L=16 units
+     - startup_settle_mismatch and startup_resistive_settle_mismatch over 30 samples at ss_hot,
+       startup_inrush_mismatch and release_inrush_mismatch over 30 samples at ff_cold, run 14
+   * - R21 noise cures against the margins and Iq
+     - the noise work after R19
+     - medium
+     - not built here: the noise work is its own later step (architecture.md, order of work 4)
+     - none yet; noise at every corner, run 14, is the starting figure
+   * - R22 the power path for the held limit
+     - 125 C, a load between 40 mA and the onset, or a held short
+     - high
+     - not built here: the top cell's power path is drawn with the macro (order of work 3)
+     - none yet
+   * - R23 sample sets inside CI's time
+     - `bash .ci/run` with the new sample sets
+     - medium
+     - the start bench cut to 85 us after EN; the limit loop swept 100 Hz-20 MHz; 30 samples only at
+       each row's binding corner of the 8-sample reading; a budget for each set in doc/design.md;
+       scripts/ci_time.py prints the time by set
+     - run 14's time, set by set, in README.md
    * - second review, case 1: C_z's plate and the vea pole
      - every load once drawn
      - high (held for the plan)
