@@ -52,18 +52,9 @@ def side_by_side(lay, x, y, band):
 
 def shrivo_ss():
     lay = Layout("shrivo_ss")
-    ports = ["vin", "gnd", "bgood", "ib", "ref", "fb", "vea", "ss", "release", "start"]
+    ports = ["vin", "gnd", "bgood", "ib", "ref", "fb", "vea", "ss", "release", "start", "rampgate",
+             "ramp"]
     # units: (w, l, source/drain nets, gate nets)
-    logic_n = [
-        # bgood inverter, latch, enable and trip pull-downs on one diffusion
-        (0.42, 0.5, ["bgb", "gnd", "charged", "gnd", "chargedb", "gnd", "enable", "gnd", "trip"],
-         ["bgood", "bgb", "chargedb", "trip", "charged", "bgb", "charged", "det"]),
-        (0.42, 0.5, ["release", "gnd", "hold"], ["hold", "charged"]),
-        (0.42, 0.5, ["startb", "gnd", "keep"], ["fs", "start"]),
-        (1, 0.5, ["start", "sf"], ["startb"]),
-        (1, 20, ["sf", "gnd"], ["vbn"]),
-        (0.42, 2, ["start", "gnd"], ["keep"]),
-    ]
     precharge_n = [
         # replica diode, the 40 pull-down fingers, k diode and the two copies on one diffusion
         (1, 1, ["rq", "gnd"] + ["pd", "gnd"] * 20 + ["k", "gnd", "det"],
@@ -75,26 +66,39 @@ def shrivo_ss():
     ]
     analog_n = [
         (4, 2, ["vbn", "gnd"], ["vbn"]),
-        # clamp diode (two fingers) and its 20 copies, then the ota tail
+        # clamp diode (two fingers) and its 20 copies between the follower's sink and the ota tail
         (2, 2, ["d", "gnd", "d"], ["d"] * 2),
-        (2, 2, ["gnd", "ss"] * 10 + ["gnd", "ot"], ["d"] * 20 + ["vbn"]),
+        (2, 2, ["ss"] + ["gnd", "ramp"] * 10 + ["gnd", "ot"], ["vbn"] + ["d"] * 20 + ["vbn"]),
         (2.4, 2, ["d", "gnd"], ["vbn"]),
         # ota pair ABBA, W=8 a side in two fingers
         (4, 2, ["oa", "ot", "og", "ot", "oa"], ["ref", "r", "r", "ref"]),
-        (4, 1, ["rd", "r"], ["og"]),
-        (2, 0.5, ["ss", "gnd"], ["hold"]),
+        (4, 1, ["rampgate", "r"], ["og"]),
+        (4, 1, ["vin", "ss"], ["ramp"]),
+    ]
+    logic_n = [
+        # bgood inverter, latch, enable and trip pull-downs on one diffusion
+        (0.42, 0.5, ["bgb", "gnd", "charged", "gnd", "chargedb", "gnd", "enable", "gnd", "trip"],
+         ["bgood", "bgb", "chargedb", "trip", "charged", "bgb", "charged", "det"]),
+        (0.42, 0.5, ["release", "gnd", "hold"], ["hold", "charged"]),
+        (0.42, 0.5, ["startb", "gnd", "keep"], ["fs", "start"]),
+        (1, 0.5, ["start", "sf"], ["startb"]),
+        (1, 20, ["sf", "gnd"], ["vbn"]),
+        (0.42, 2, ["start", "gnd"], ["keep"]),
+        # ramp and ss resets
+        (2, 0.5, ["ramp", "z"], ["hold"]),
+        (0.42, 0.5, ["ss", "gnd"], ["hold"]),
     ]
     analog_p = [
         (4, 2, ["ib", "vin", "vbn"], ["ib", "ib"]),
         (4, 2, ["ct", "vin", "ft"], ["ib", "ib"]),
         (4, 4, ["det", "vin", "fs"], ["ib", "ib"]),
         (1, 2, ["oa", "vin", "og"], ["oa", "oa"]),
-        # ramp mirror: diode, output, diode
-        (6, 4, ["vin", "rd"], ["rd"]),
-        (6, 4, ["vin", "ss"], ["rd"]),
-        (6, 4, ["vin", "rd"], ["rd"]),
-        (14, 0.5, ["n1", "vin"], ["n1"]),
     ]
+    # ramp mirror: diode, output, diode, each on its own diffusion; one diffusion would put a
+    # fourth device beside the output's drain
+    mirror_p = [(6, 16, ["vin", "rampgate"], ["rampgate"]),
+                (6, 16, ["vin", "ramp"], ["rampgate"]),
+                (6, 16, ["vin", "rampgate"], ["rampgate"])]
     logic_p = [
         (4, 2, ["k", "ia"], ["ib"]),
         (1, 0.5, ["ia", "vin", "bgb"], ["charged", "bgood"]),
@@ -115,11 +119,16 @@ def shrivo_ss():
                (4, 1, ["ft", "fo"], ["ref"]),
                (4, 1, ["fa", "ft", "fa"], ["ss", "ss"])]
     replica_p = [(2, 0.5, ["rs", "n1"], ["vea"])]
+    # the two wide single fingers, each on the left of a band of small devices
+    pass_p = [(14, 0.5, ["n1", "vin"], ["n1"])]
+    reset_n = [(16, 1, ["z", "gnd"], ["z"])]
     # bands bottom to top, each one or more rows side by side; R_ss stands beside the bands
-    # above the two widest
-    bands = [[(precharge_n, "n", "gnd")], [(analog_n, "n", "gnd")], [(logic_n, "n", "gnd")],
-             [(analog_p, "p", "vin")], [(logic_p, "p", "vin")],
-             [(clamp_p, "p", "ct"), (start_p, "p", "ft"), (replica_p, "p", "n1")]]
+    # above the three widest. The clamp's band sits low, which keeps d and vea short
+    bands = [[(precharge_n, "n", "gnd")], [(analog_n, "n", "gnd")],
+             [(mirror_p, "p", "vin"), (analog_p, "p", "vin")],
+             [(clamp_p, "p", "ct"), (start_p, "p", "ft"), (replica_p, "p", "n1")],
+             [(pass_p, "p", "vin"), (logic_n, "n", "gnd")],
+             [(reset_n, "n", "gnd"), (logic_p, "p", "vin")]]
 
     # a spine for every port and every net that leaves its row or meets both of its buses;
     # gnd last, beside the mim plate
@@ -132,7 +141,7 @@ def shrivo_ss():
                 where.setdefault(net, set()).add((k, "g"))
     nets = [n for n in ports if n != "gnd"]
     nets += sorted(n for n, ks in where.items() if len(ks) > 1 and n not in ports)
-    nets += [n for n in ("r", "og") if n not in nets]
+    nets += [n for n in ("r", "og", "z") if n not in nets]
     x = spines(lay, nets + ["gnd"], 1.0) + 2.0
     x_gnd = lay.spine_x["gnd"]
 
@@ -141,9 +150,9 @@ def shrivo_ss():
     x_narrow = x
     for k, band in enumerate(bands):
         x_end, y_top = side_by_side(lay, x, y, band)
-        if k == 1:
+        if k == 2:
             y_wide = y_top
-        elif k > 1:
+        elif k > 2:
             x_narrow = max(x_narrow, x_end)
         y = y_top + 3.0
     y_rows = y - 3.0
@@ -179,25 +188,28 @@ def shrivo_ss():
     lay.box("li", tx0 + 0.04, ry0 + 0.1, tx0 + 0.46, ry1 - 0.1)
     head_to_bus(lay, "gnd", (tx0 + 0.25, ry1 - 0.3), y_top_bus, x)
 
-    # mim: C_ss as 9 units of 30 x 28 (top plates ss) and the compensation cap of 22 x 22 (og)
-    # over the rows; the bottom plates are one met3 sheet joined to the gnd spine
-    width, height, gap = 30.0, 28.0, 2.0
+    # mim: C_ss as 7 units of 30 x 26 (top plates ramp) and the compensation cap of 22 x 22 (og)
+    # in a 3 x 3 grid over the rows, og in the top left slot; the bottom plates are one met3 sheet
+    # joined to the gnd spine
+    width, height, gap = 30.0, 26.0, 2.0
     mx0 = x_gnd + 2.0
     my0 = 0.0
-    for i in range(3):
-        for j in range(3):
-            mim(lay, mx0 + i * (width + gap), my0 + j * (height + gap), width, height)
-    lay.box("met4", mx0, my0, mx0 + 3 * width + 2 * gap, my0 + 3 * height + 2 * gap)
-    ox, oy = mx0, my0 + 3 * (height + gap)
+    slots = [(i, j) for j in range(2) for i in range(3)] + [(1, 2)]
+    for i, j in slots:
+        mim(lay, mx0 + i * (width + gap), my0 + j * (height + gap), width, height)
+    lay.box("met4", mx0, my0, mx0 + 3 * width + 2 * gap, my0 + 2 * height + gap)
+    lay.box("met4", mx0 + width + gap, my0, mx0 + 2 * width + gap, my0 + 3 * height + 2 * gap)
+    ox, oy = mx0, my0 + 2 * (height + gap)
     mim(lay, ox, oy, 22.0, 22.0)
-    lay.box("met3", x_gnd - 0.25, my0 - 1.0, mx0 + 3 * width + 2 * gap + 1.0, oy + 23.0)
+    lay.box("met3", x_gnd - 0.25, my0 - 1.0, mx0 + 3 * width + 2 * gap + 1.0,
+            my0 + 3 * height + 2 * gap + 1.0)
     # top plates to their spines on met4
-    for net, yv, xa in (("ss", my0 + 10.0, mx0), ("og", oy + 11.0, ox)):
+    for net, yv, xa in (("ramp", my0 + 10.0, mx0), ("og", oy + 11.0, ox)):
         sx = lay.spine_x[net]
         lay.box("met4", sx - 0.5, yv - 0.5, xa + 1.0, yv + 0.5)
         lay.box("via3", sx - 0.1, yv - 0.1, sx + 0.1, yv + 0.1)
         lay.reach(net, yv)
-    lay.finish(ports, names=["charged", "chargedb", "keep"])
+    lay.finish(ports, names=["charged", "chargedb", "keep", "z", "d"])
     return lay.cell
 
 
