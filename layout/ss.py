@@ -119,7 +119,7 @@ def shrivo_ss():
                (4, 1, ["ft", "fo"], ["ref"]),
                (4, 1, ["fa", "ft", "fa"], ["ss", "ss"])]
     replica_p = [(2, 0.5, ["rs", "n1"], ["vea"])]
-    # the two wide single fingers, each on the left of a band of small devices
+    # the two wide single fingers on the left of the top band's small devices
     pass_p = [(14, 0.5, ["n1", "vin"], ["n1"])]
     reset_n = [(16, 1, ["z", "gnd"], ["z"])]
     # bands bottom to top, each one or more rows side by side; R_ss stands beside the bands
@@ -127,8 +127,8 @@ def shrivo_ss():
     bands = [[(precharge_n, "n", "gnd")], [(analog_n, "n", "gnd")],
              [(mirror_p, "p", "vin"), (analog_p, "p", "vin")],
              [(clamp_p, "p", "ct"), (start_p, "p", "ft"), (replica_p, "p", "n1")],
-             [(pass_p, "p", "vin"), (logic_n, "n", "gnd")],
-             [(reset_n, "n", "gnd"), (logic_p, "p", "vin")]]
+             [(logic_n, "n", "gnd")],
+             [(reset_n, "n", "gnd"), (pass_p, "p", "vin"), (logic_p, "p", "vin")]]
 
     # a spine for every port and every net that leaves its row or meets both of its buses;
     # gnd last, beside the mim plate
