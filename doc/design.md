@@ -283,12 +283,16 @@ Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.
 vin; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
 stack tens of uA while start is high.
 
-Layout (layout/ss.py, 144 x 176 um): transistors in rows on their own wells (the clamp's, the
-start flag's and the replica's PMOS at ct, ft and n1); the OTA pair A B B A, the clamp ref-ref |
-ss fb | ref-ref, the start pair ss | ref | ss, the ramp mirror diode | output | diode; the 40
-pull-down fingers, the k diode and the replica devices on one diffusion; XMRP one finger at W=14
-L=0.5. R_ss is 25 units in one row with a shorted dummy at each end; the nine ramp MIM units
-(30 x 28 um) and XCO lie over the transistor rows, their bottom plates one met3 sheet on gnd.
+Layout (layout/ss.py, 146 x 185 um): transistors in rows on their own wells (the clamp's, the
+start flag's and the replica's PMOS at ct, ft and n1), in six bands; the pre-charge pull-downs,
+the NMOS analog row and the ramp mirror's row are the widest, and R_ss (25 units in one row, a
+shorted dummy at each end) stands beside the three bands above them. The OTA pair is A B B A, the
+clamp ref-ref | ss fb | ref-ref and the start pair ss | ref | ss; the ramp mirror is diode |
+output | diode at W=6 L=16 in one row, each finger on its own diffusion, since a shared one would
+put a fourth device beside the output's drain. The clamp's band sits just above the NMOS row that
+holds its diode and the twenty sink fingers, which keeps d at ~95 fF and vea at ~48 fF of wiring;
+XMZD (W=16) and XMRP (W=14) stand at the left of the top band. The seven ramp MIM units (30 x 26
+um) and XCO lie in a 3 x 3 grid over the wide rows, their bottom plates one met3 sheet on gnd.
 
 ## shrivo_ilim
 

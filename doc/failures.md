@@ -470,6 +470,16 @@ bench at one corner.
   step moves the figure 0.06% at ff_cold and 5% at tt, and four builds of the extraction read
   within 0.07% at ff_cold and 1% at tt. The merged extraction's element order is not sorted yet.
 
+### F36. The redrawn soft-start shorted hold to release
+- Figure: `signoff run signoff/shrivo_leaves.toml --only drc,lvs,pex` on the first redraw of
+  layout/ss.py for the ramp node (not kept): LVS of shrivo_ss failed with XHN's drain on release
+  and hold one source/drain short of the schematic's; DRC was clean.
+- Cause: the reset's XMR2 was added to the release and hold pull-downs' diffusion as a fifth
+  source/drain strip with only three gates; core.unit sizes the diffusion by its gates, so XHN's
+  gate (charged) fell between release and gnd and the hold strip lay beyond the diffusion.
+- Fix: XMR2 on a diffusion of its own beside XMR, the release and hold pull-downs as before. Each
+  unit of a row lists one more source/drain net than gates.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
