@@ -2,98 +2,130 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from core import (BUS_PITCH, TRACK, Layout, chain, channel, mim, plate_to_spine,  # noqa: E402
-                  resistor_row, row, top_to_spine, write)
+from core import (BUS, BUS_PITCH, TRACK, Layout, chain, channel, mim, resistor_row,  # noqa: E402
+                  row, top_to_spine, write)
 
 R_PITCH_WIDE = 1.5
 R_PITCH_NARROW = 0.8
 
 
+def sd_levels(units, bulk):
+    return len({n for u in units for n in u[2]} | {bulk}) + 1
+
+
 def shrivo_ilim():
     lay = Layout("shrivo_ilim")
-    ports = ["vin", "gnd", "bgood", "ib", "ref", "vout", "rd", "vea"]
-    inner = ["nb", "vc", "s", "a1", "da", "db", "g6", "rb1", "t2", "clamp_tail",
-             "clamp_drain", "filtered", "vt", "vclamp", "cc"]
-    # spines at a 0.9 um pitch, not core.py's 1.2: 0.4 um of met3 between them is enough
-    for i, net in enumerate(ports + inner):
-        lay.spine(net, 1.0 + i * 0.9)
-    x = 1.0 + len(ports + inner) * 0.9 + 3.0
+    ports = ["vin", "gnd", "bgood", "ib", "ref", "vout", "rd", "vea", "ramp", "start", "rampgate"]
 
-    # nmos: mirror and tail, clamp follower, dead zones, A1's pair, A2's and the clamp's mirrors
-    nmos = [(2, 4, ["db", "gnd", "t1", "gnd", "nb", "gnd"], ["nb"] * 5),
+    # sink side of A2: the mirror, its dead zone and the sense diode, all W=4 L=8
+    # XMN5 sits between the two XMN4 fingers across a diffusion break: da and db both carry an
+    # odd count of fingers, and so do ramp and nz, which no one diffusion with shared gnd strips allows
+    sink = [(4, 8, ["nz", "gnd", "db", "gnd", "ramp"], ["nz", "nz", "db", "db"]),
+            (4, 8, ["db", "gnd", "da", "gnd", "da"], ["db", "da", "da", "da"])]
+    # nmos: bias and A1's tail, clamp follower, clamp dead zone, A1's pair, clamp mirror, drain hold,
+    # threshold mux, first latch
+    nmos = [(2, 4, ["gnd", "t1", "gnd", "nb", "gnd"], ["nb"] * 4),
             (2, 4, ["rb1", "vin"], ["nb"]),
             (2, 8, ["clamp_drain", "gnd"], ["nb"]),
             (2, 2, ["a1", "t1", "vc"], ["rd", "vout"]),
-            (2, 2, ["da", "gnd", "db"], ["da", "db"]),
-            (2, 2, ["clamp_drain", "gnd", "g6", "gnd"], ["clamp_drain", "clamp_drain", "db"]),
-            (5, 1, ["rd", "s", "rd"], ["vc", "vc"])]
+            (2, 2, ["clamp_drain", "gnd", "g6"], ["clamp_drain", "clamp_drain"]),
+            (5, 1, ["rd", "s", "rd"], ["vc", "vc"]),
+            (1, 0.5, ["vt", "vta", "ra5"], ["firstb", "first"]),
+            (0.42, 0.5, ["bgoodb", "gnd", "first", "gnd", "firstb", "gnd", "startb"],
+             ["bgood", "startb", "firstb", "bgoodb", "first", "start"])]
+    clamp = [(4, 1, ["gnd", "clamp_tail", "clamp_drain"], ["s", "vclamp"])]
+    # A2's pair ABBA on its own well, dummies at the ends
+    dummy = (4, 8, ["t2", "t2"], ["t2"])
+    pair = [dummy, (4, 8, ["da", "t2", "db", "t2", "da"], ["s", "vta", "vta", "s"]), dummy]
     # pmos on vin: ib-gated sources, A1's mirror, output mirror
     # MP6 is MP7's end finger, kept off the diffusion's edge by a dummy shorted to g6
-    pmos = [(4, 4, ["nb", "vin", "t2", "vin", "clamp_tail", "vin", "ib"], ["ib"] * 6),
+    pmos = [(4, 4, ["nb", "vin", "clamp_tail", "vin", "ib"], ["ib"] * 4),
             (1.6, 2, ["a1", "vin", "vc"], ["a1", "a1"]),
             (2, 1, ["g6", "g6", "vin"] + ["vea", "vin"] * 5, ["g6"] * 12)]
-    # A2's pair ABBA on its own well, dummies at the ends
-    dummy = (16, 2, ["t2", "t2"], ["t2"])
-    pair = [dummy, (16, 2, ["da", "t2", "db", "t2", "da"], ["filtered", "vt", "vt", "filtered"]),
-            dummy]
-    clamp = [(4, 1, ["gnd", "clamp_tail", "clamp_drain"], ["s", "vclamp"])]
-    # the long pmos on vin (bleed, pull-up) and the safe-state switch, above the pairs
+    # bleed, pull-up, safe-state switch, first latch
     long_pmos = [(4, 8, ["rd", "vin"], ["ib"]),
-            (1, 10, ["vc", "vin"], ["ib"]),
-            (1, 0.5, ["g6", "vin"], ["bgood"])]
+                 (1, 10, ["vc", "vin"], ["ib"]),
+                 (1, 0.5, ["g6", "vin", "bgoodb"], ["bgood", "bgood"]),
+                 (1, 0.5, ["startb", "vin"], ["start"]),
+                 (2, 0.5, ["first", "l1", "vin", "l2", "firstb"],
+                  ["firstb", "startb", "bgoodb", "first"])]
+    # ramp units: XMPT2's six fingers and XMZP, which takes an end since it is one finger; nz on the
+    # right, since a bus runs from its spine to the right only
+    ramp_units = [(6, 16, ["vin", "t2", "vin", "t2", "vin", "t2", "vin", "nz"], ["rampgate"] * 7)]
+    column = [(sink, "n", "gnd"), (nmos, "n", "gnd"), (clamp, "p", "clamp_tail"),
+              (pair, "p", "t2"), (pmos, "p", "vin"), (long_pmos, "p", "vin")]
 
-    y = 0.0
-    for units, kind, bulk in ((nmos, "n", "gnd"), (pmos, "p", "vin")):
-        nsd = len({n for u in units for n in u[2]}) + 1
-        yd = y + 2.3 + nsd * BUS_PITCH
-        _, y_top, _ = row(lay, x, yd, units, kind, bulk)
-        y = y_top + 3.0
-
-    # resistors: 0.69 um units (A1's zero, sense, lag) and 0.35 um units (threshold string)
-    wide = ([("gnd", "gnd")] + chain(["cc", "rz1", "rd"]) + [("s", "gnd")] * 7
-            + chain(["s"] + ["f%d" % i for i in range(1, 12)] + ["filtered"]) + [("gnd", "gnd")])
-    narrow = ([("gnd", "gnd")] + chain(["ref"] + ["ra%d" % i for i in range(1, 3)] + ["vclamp"]
-                                       + ["ra%d" % i for i in range(4, 8)] + ["vt"])
+    # resistors: 0.69 um units (A1's zero, sense) and 0.35 um units (threshold string)
+    wide = ([("gnd", "gnd")] + chain(["cc", "rz1", "rd"]) + [("s", "gnd")] * 7 + [("gnd", "gnd")])
+    # the vout end first, under C_c's edge
+    narrow = ([("gnd", "gnd")] + chain(["vout"] + ["rb%d" % i for i in range(1, 22)] + ["vt"])
               + chain(["vt", "rc1", "rc2", "rc3", "gnd"])
-              + chain(["vt"] + ["rb%d" % i for i in range(21, 0, -1)] + ["vout"]) + [("gnd", "gnd")])
-    ry0 = y + TRACK + 8 * BUS_PITCH
-    x_wide = x
-    pins_wide, x1_wide, y1_wide = resistor_row(lay, x_wide, ry0, 0.69, 100.0, R_PITCH_WIDE, wide)
-    x_narrow = x1_wide + 4.0
-    pins_narrow, x1_narrow, y1_narrow = resistor_row(lay, x_narrow, ry0, 0.35, 150.0,
-                                                     R_PITCH_NARROW, narrow)
-    channel(lay, pins_wide + pins_narrow, 0, ry0 - TRACK)
-    channel(lay, pins_wide, 1, y1_wide + TRACK)
-    channel(lay, pins_narrow, 1, y1_narrow + TRACK)
+              + chain(["vt"] + ["ra%d" % i for i in range(7, 3, -1)] + ["vclamp", "ra2", "ra1", "ref"])
+              + [("gnd", "gnd")])
 
-    # A2's pair and the clamp's pair over the sense units' top channel, beside the threshold string
-    yd = y1_wide + TRACK + 3.0 + 4 * BUS_PITCH
-    x_pair, y_top, _ = row(lay, x, yd, pair, "p", "t2")
-    # the clamp's well beside the pair's: its buses run inside the pair's diffusion height
-    row(lay, x_pair + 9.5, yd + 3.0, clamp, "p", "clamp_tail")
-    y = y_top + 3.0
-    nsd = len({n for u in long_pmos for n in u[2]}) + 1
-    row(lay, x, y + 2.3 + nsd * BUS_PITCH, long_pmos, "p", "vin")
+    # a spine for every port and every net that leaves its row or meets both of its buses;
+    # cc last, so that C_c's plate reaches it on met3
+    where = {}
+    for k, (units, _, bulk) in enumerate(column + [(ramp_units, "p", "vin")]):
+        for _, _, sd, gates in units:
+            for net in sd + [bulk]:
+                where.setdefault(net, set()).add((k, "sd"))
+            for net in gates:
+                where.setdefault(net, set()).add((k, "g"))
+    for net in {n for u in wide + narrow for n in u}:
+        where.setdefault(net, set()).add(("r", net))
+    nets = ports + sorted(n for n, ks in where.items()
+                          if len(ks) > 1 and n not in ports and n != "cc") + ["cc"]
+    # spines at a 0.9 um pitch, not core.py's 1.2: 0.4 um of met3 between them is enough
+    for i, net in enumerate(nets):
+        lay.spine(net, 1.0 + i * 0.9)
+    x = 1.0 + len(nets) * 0.9 + 0.5
 
-    # C_f over the threshold string: two units, bottom plates on gnd
-    fx = x_narrow + (x1_narrow - x_narrow - 30.0) / 2
-    fy = ry0 + 6.0
-    lay.box("met3", fx - 1.0, fy - 1.0, fx + 31.0, fy + 63.0)
-    mim(lay, fx, fy, 30.0)
-    mim(lay, fx, fy + 32.0, 30.0)
-    lay.box("met4", fx, fy, fx + 30.0, fy + 62.0)
-    plate_to_spine(lay, "gnd", fx - 0.5, fy + 47.0)
-    top_to_spine(lay, "filtered", fx + 2.0, fy + 15.0)
-    # C_c over the sense units, above C_f's straps
-    cx = x_wide + (x1_wide - x_wide - 22.0) / 2
-    cy = fy + 70.0
-    lay.box("met3", cx - 1.0, cy - 1.0, cx + 23.0, cy + 23.0)
-    mim(lay, cx, cy, 22.0)
-    plate_to_spine(lay, "cc", cx - 0.5, cy + 4.0)
+    # resistor rows on one top edge; the wide row's bottom pins drop to the shared bottom channel
+    # past C_c, which sits below the wide row
+    ry0 = 0.0
+    length_narrow, length_wide = 150.0, 100.0
+    ry0_wide = ry0 + length_narrow - length_wide
+    cap_side = 22.0
+    x_wide = x + 1.0
+    pins_wide, x1_wide, ry1 = resistor_row(lay, x_wide, ry0_wide, 0.69, length_wide, R_PITCH_WIDE,
+                                           wide)
+    x_narrow = x1_wide + 3.0
+    pins_narrow, x1_narrow, ry1_narrow = resistor_row(lay, x_narrow, ry0, 0.35, length_narrow,
+                                                      R_PITCH_NARROW, narrow)
+    assert abs(ry1 - ry1_narrow) < 1e-6
+    pins = pins_wide + pins_narrow
+    n_top = channel(lay, pins, 1, ry1 + TRACK)
+    channel(lay, pins, 0, ry0 - TRACK)
+    y_top_channel = ry1 + TRACK + (n_top - 1) * BUS_PITCH
+
+    # C_c below the wide row
+    cx = x + 1.0
+    cy = ry0 + (ry0_wide - cap_side) / 2
+    lay.box("met3", cx - 1.0, cy - 1.0, cx + cap_side + 1.0, cy + cap_side + 1.0)
+    mim(lay, cx, cy, cap_side)
+    sx = lay.spine_x["cc"]
+    lay.box("met3", sx - 0.25, cy + 4.0 - 0.5, cx, cy + 4.0 + 0.5)
+    lay.reach("cc", cy + 4.0)
     top_to_spine(lay, "vc", cx + 2.0, cy + 15.0)
 
-    lay.finish(ports, names=["vt"])
+    # transistor rows beside the resistors, between the two channels: their buses cross the
+    # resistor rows on met2, clear of the channel tracks
+    x_rows = x1_narrow + 6.0
+    y = ry0 - TRACK - 0.3
+    for units, kind, bulk in column:
+        yd = y + 2.3 + sd_levels(units, bulk) * BUS_PITCH
+        _, y_top, _ = row(lay, x_rows, yd, units, kind, bulk)
+        y = y_top + 3.0
+    assert y - 3.0 - BUS / 2 < ry1 + TRACK - BUS_PITCH, y
+
+    # the ramp units across the top, above the rows and the top channel, the spines passing under
+    y = max(y, y_top_channel + 3.0)
+    row(lay, 4.0, y + 2.3 + sd_levels(ramp_units, "vin") * BUS_PITCH, ramp_units, "p", "vin")
+
+    lay.finish(ports, names=["vt", "s", "vta", "first", "firstb"])
     return lay.cell
+
 
 
 def main(out):
