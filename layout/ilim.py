@@ -3,27 +3,22 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 from core import (BUS, BUS_PITCH, TRACK, Layout, chain, channel, mim, resistor_row,  # noqa: E402
-                  row, top_to_spine, write)
+                  stacked, top_to_spine, write)
 
 R_PITCH_WIDE = 1.5
 R_PITCH_NARROW = 0.8
-
-
-def sd_levels(units, bulk):
-    return len({n for u in units for n in u[2]} | {bulk}) + 1
 
 
 def shrivo_ilim():
     lay = Layout("shrivo_ilim")
     ports = ["vin", "gnd", "bgood", "ib", "ref", "vout", "rd", "vea", "ramp", "start", "rampgate"]
 
-    # sink side of A2: the mirror, its dead zone and the sense diode, all W=4 L=8
-    # XMN5 sits between the two XMN4 fingers across a diffusion break: da and db both carry an
-    # odd count of fingers, and so do ramp and nz, which no one diffusion with shared gnd strips allows
+    # A2's sink side, all W=4 L=8: dead zone, sink mirror, sense diode
+    # two diffusions, XMN5 between the XMN4 fingers across the break: da, db, nz and ramp each have
+    # an odd count of fingers, and each odd count needs a diffusion end
     sink = [(4, 8, ["nz", "gnd", "db", "gnd", "ramp"], ["nz", "nz", "db", "db"]),
             (4, 8, ["db", "gnd", "da", "gnd", "da"], ["db", "da", "da", "da"])]
-    # nmos: bias and A1's tail, clamp follower, clamp dead zone, A1's pair, clamp mirror, drain hold,
-    # threshold mux, first latch
+    # nmos: bias, A1, clamp mirror, drain hold, threshold mux, first latch
     nmos = [(2, 4, ["gnd", "t1", "gnd", "nb", "gnd"], ["nb"] * 4),
             (2, 4, ["rb1", "vin"], ["nb"]),
             (2, 8, ["clamp_drain", "gnd"], ["nb"]),
@@ -49,8 +44,8 @@ def shrivo_ilim():
                  (1, 0.5, ["startb", "vin"], ["start"]),
                  (2, 0.5, ["first", "l1", "vin", "l2", "firstb"],
                   ["firstb", "startb", "bgoodb", "first"])]
-    # ramp units: XMPT2's six fingers and XMZP, which takes an end since it is one finger; nz on the
-    # right, since a bus runs from its spine to the right only
+    # ramp units: XMPT2's six fingers, XMZP at the end
+    # keep nz at the right end: the row lies over the spines, and a bus runs right from its spine
     ramp_units = [(6, 16, ["vin", "t2", "vin", "t2", "vin", "t2", "vin", "nz"], ["rampgate"] * 7)]
     column = [(sink, "n", "gnd"), (nmos, "n", "gnd"), (clamp, "p", "clamp_tail"),
               (pair, "p", "t2"), (pmos, "p", "vin"), (long_pmos, "p", "vin")]
@@ -60,7 +55,7 @@ def shrivo_ilim():
     # the vout end first, under C_c's edge
     narrow = ([("gnd", "gnd")] + chain(["vout"] + ["rb%d" % i for i in range(1, 22)] + ["vt"])
               + chain(["vt", "rc1", "rc2", "rc3", "gnd"])
-              + chain(["vt"] + ["ra%d" % i for i in range(7, 3, -1)] + ["vclamp", "ra2", "ra1", "ref"])
+              + chain(["vt", "ra7", "ra6", "ra5", "ra4", "vclamp", "ra2", "ra1", "ref"])
               + [("gnd", "gnd")])
 
     # a spine for every port and every net that leaves its row or meets both of its buses;
@@ -81,8 +76,7 @@ def shrivo_ilim():
         lay.spine(net, 1.0 + i * 0.9)
     x = 1.0 + len(nets) * 0.9 + 0.5
 
-    # resistor rows on one top edge; the wide row's bottom pins drop to the shared bottom channel
-    # past C_c, which sits below the wide row
+    # resistor rows, tops aligned; the wide row's bottom pins drop past C_c to the shared channel
     ry0 = 0.0
     length_narrow, length_wide = 150.0, 100.0
     ry0_wide = ry0 + length_narrow - length_wide
@@ -109,23 +103,16 @@ def shrivo_ilim():
     lay.reach("cc", cy + 4.0)
     top_to_spine(lay, "vc", cx + 2.0, cy + 15.0)
 
-    # transistor rows beside the resistors, between the two channels: their buses cross the
-    # resistor rows on met2, clear of the channel tracks
-    x_rows = x1_narrow + 6.0
-    y = ry0 - TRACK - 0.3
-    for units, kind, bulk in column:
-        yd = y + 2.3 + sd_levels(units, bulk) * BUS_PITCH
-        _, y_top, _ = row(lay, x_rows, yd, units, kind, bulk)
-        y = y_top + 3.0
-    assert y - 3.0 - BUS / 2 < ry1 + TRACK - BUS_PITCH, y
+    # rows beside the resistors
+    # keep every row between the two channels: the rows' buses cross the resistors on met2
+    y = stacked(lay, x1_narrow + 6.0, ry0 - TRACK - 0.3, column)
+    assert y - 3.0 < ry1 + TRACK - BUS
 
-    # the ramp units across the top, above the rows and the top channel, the spines passing under
-    y = max(y, y_top_channel + 3.0)
-    row(lay, 4.0, y + 2.3 + sd_levels(ramp_units, "vin") * BUS_PITCH, ramp_units, "p", "vin")
+    # ramp units across the top, over the spines
+    stacked(lay, 4.0, max(y, y_top_channel + 3.0), [(ramp_units, "p", "vin")])
 
     lay.finish(ports, names=["vt", "s", "vta", "first", "firstb"])
     return lay.cell
-
 
 
 def main(out):
