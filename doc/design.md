@@ -479,10 +479,15 @@ Every mirror is drawn of equal fingers, or as the unit's width at twice its leng
 current (F5); every array of kit devices carries mult equal to its m, so its mismatch is that of
 its fingers.
 
-Layout (layout/ilim.py, 96 x 233 um): an NMOS row and a PMOS row; MP7 as ten W=2 L=1 fingers
-with MP6 as its end finger and a dummy on g6 beyond it; XMNC two W=5 fingers. The replica that
-the drain hold serves is drawn in the pass array (shrivo_pass). The resistors in two rows, one a width, with dummies at both ends on gnd: the w=0.69
-row holds the Miller units, the seven sense units in parallel and the twelve lag units; the
-w=0.35 row holds the threshold string. C_f's two MIM units have their gnd bottom plate over the
-threshold string, which it shields; C_c lies over the sense and lag units (~10 fF into the lag
-chain by estimate, against C_f's 3.64 pF). The A2 pair A B B A with dummies on its own well.
+Layout (layout/ilim.py, 158 x 186 um): the resistors stand between the spines and the
+transistor rows, the w=0.69 row (the Miller units and the seven sense units in parallel) and the
+w=0.35 threshold string with their tops aligned and dummies at both ends on gnd; C_c lies below
+the w=0.69 row, its edge over the string's vout end. Six rows stand beside them, between the
+resistors' two channels, since their buses cross the resistors on met2: A2's W=4 L=8 NMOS, the
+other NMOS with the threshold mux and the first latch, the fast clamp's pair and A2's pair
+A B B A with dummies (each on its own well), and two PMOS rows on vin, where MP7 is ten W=2 L=1
+fingers with MP6 as its end finger and a dummy on g6 beyond it. A2's W=4 L=8 NMOS take two
+diffusions, with XMN5 between the XMN4 fingers across the break, since da, db, nz and ramp each
+have an odd count of fingers and each odd count needs a diffusion end. XMPT2's six fingers and
+XMZP share one W=6 L=16 diffusion across the top, over the spines, XMZP at its end since it is one
+finger. The replica that the drain hold serves is drawn in the pass array (shrivo_pass).

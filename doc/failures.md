@@ -470,6 +470,21 @@ bench at one corner.
   step moves the figure 0.06% at ff_cold and 5% at tt, and four builds of the extraction read
   within 0.07% at ff_cold and 1% at tt. The merged extraction's element order is not sorted yet.
 
+### F36. The limiter's silent bench sinks the ramp at ff_hot
+- Figure: ilim_op in the drawn-leaf sign-off on 1d6663d's extraction: the ramp node gives
+  0.165 uA at ff_hot against 0.1 uA (under 0.001 uA at the other corners, vea 0.0006 uA). The
+  schematic in the same deck reads the same 0.165 uA, so the layout is not the cause.
+- Cause: the bench holds the pass gate 1.0 V below VIN, which at ff_hot draws 61 mA, not a few mA:
+  s sits at 0.386 V against vt's 0.551 V, inside the sink's knee (~0.2 V of A2's input wide).
+- Fix: not made. With the gate 0.9 V below VIN the same deck reads 0.00004 uA at ff_hot; the
+  bench's gate drive, or a load current set for each corner, is the designer's choice.
+
+### F37. The ramp row's nz bus stopped short of its spine
+- Figure: DRC on the first drawing of the new limiter: via2 not enclosed by met2 on nz's spine.
+- Cause: the ramp row lies over the spines, and core.row's buses run from a spine to the right
+  only; XMZP at the row's left end put nz's only contact left of its spine.
+- Fix: XMZP at the row's right end.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
