@@ -6,9 +6,10 @@ vvin vin 0 dc {vdd}
 vbg bgood 0 dc {vdd}
 ib ib 0 1u
 vref ref 0 dc 1.2
-* the pass device's gate at a few mA, the limiter silent
-vvg vg vin dc -1.0
+* the pass array at 10 mA at every corner, the limiter silent: a fixed gate drive drew 8 mA at tt
+* and 61 mA at ff_hot, past the load range and into the sink's knee
 vvout vout 0 dc 1.8
+bvg vg 0 v = v(vin) - 0.9 - 500*(10m - i(vvout))
 vvea vea 0 dc 1.0
 * the soft-start's ramp mirror, for the limiter's tail and dead zone; the ramp node at VIN and start
 * low, as in regulation
@@ -23,6 +24,8 @@ xilim vin 0 bgood ib ref vout rd vea ramp start rampgate shrivo_ilim
 set num_threads=1
 op
 let vt = v(xilim.vt)
+let iload_ma = 1000*i(vvout)
+echo "ilim_load_ma = $&iload_ma"
 * silent: no more than 0.1 uA into vea, nor out of the ramp node
 let into_vea = i(vvea)
 let from_ramp = -i(vramp)

@@ -528,8 +528,10 @@ bench at one corner.
   schematic in the same deck reads the same 0.165 uA, so the layout is not the cause.
 - Cause: the bench holds the pass gate 1.0 V below VIN, which at ff_hot draws 61 mA, not a few mA:
   s sits at 0.386 V against vt's 0.551 V, inside the sink's knee (~0.2 V of A2's input wide).
-- Fix: not made. With the gate 0.9 V below VIN the same deck reads 0.00004 uA at ff_hot; the
-  bench's gate drive, or a load current set for each corner, is the designer's choice.
+- Fix: the bench sets the pass array's current to ~10 mA at every corner by a behavioural gate
+  drive (9.4-10.2 mA read), which is what its comment meant by a few mA; the limit row of the
+  regulator judges the load range. ilim_op is met at the five corners on the extraction
+  (`signoff sim signoff/shrivo_leaves.toml ilim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`).
 
 ### F42. The ramp row's nz bus stopped short of its spine
 - Figure: DRC on the first drawing of the new limiter: via2 not enclosed by met2 on nz's spine.
