@@ -19,7 +19,8 @@ extracted leaves; the top cell's wiring is not drawn yet.
        └──┬───────┘ ss<=fb+45mV,└──▲──────▲─────┘   ▲          └─────┬──────┘
           │         vea pre-charge   │      │ fb      │ tracking: VIN-(Mz||Rp)-Cz-vea
   VREF ───┴──────────────────────────┘      │         └ limiter (1:1000 replica, foldback,
- TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp) lifts vea
+ TRIM[3:0] ─► divider, 16 taps, Cff ────────┘             clamp): sinks the ramp node, the
+                                                           fast clamp lifts vea
 ```
 
 ## Layout

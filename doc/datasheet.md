@@ -23,12 +23,12 @@ reasoning of each block, with its ports, is in doc/design.md.
 | block | cell | function |
 |---|---|---|
 | bias | shrivo_bias | beta-multiplier currents, DC start-up, bgood |
-| soft-start | shrivo_ss | VREF / R ramp into C_ss, clamp to fb, vea pre-charge, start flag |
+| soft-start | shrivo_ss | VREF / R ramp into C_ss, ss a follower below it, clamp to fb, vea pre-charge, start flag |
 | error amplifier | shrivo_ea | folded cascode, inputs ref and ss (the lower wins) against fb |
 | buffer | shrivo_buf | PMOS follower with load-proportional bias |
 | pass device | shrivo_pass | 1000 fingers of W=14 L=0.5 |
 | tracking branch | shrivo_track | M_z, R_p, C_z and C_vea between VIN and vea |
-| current limiter | shrivo_ilim | 1:1000 replica, threshold folded back with VOUT, lag filter, fast clamp, lifts vea |
+| current limiter | shrivo_ilim | 1:1000 replica, threshold folded back with VOUT, sink on the ramp node, first-start threshold, fast clamp on vea |
 | divider and trim | shrivo_fb | 93-unit divider, 16 taps, transmission-gate tree, C_ff |
 
 ## Pins
@@ -49,10 +49,13 @@ EN and the trim pins are static CMOS levels of the VIN domain; no second supply 
 **Start-up.** When EN rises with VIN present, the bias starts and raises bgood. The soft-start
 then pulls vea down to a replica of the pass and follower thresholds while the tracking node
 is held at VIN, so C_z starts at its working voltage and the pass device turns on without a
-kick. A latch then releases the ramp: ss rises from VREF / R into C_ss and the amplifier follows
-the lower of ss and VREF, so VOUT ramps to 1.8 V. The ramp current and the limit scale with the
-same resistor, so the inrush stays below the limit at every corner (startup_inrush,
-startup_settle).
+kick. A latch then releases the ramp: the ramp node charges from VREF / R into C_ss, ss follows
+it a follower's Vgs lower, and the amplifier follows the lower of ss and VREF, so VOUT ramps to
+1.8 V. The ramp current and the limit scale with the same resistor, so the inrush stays below the
+limit at every corner (startup_inrush, startup_settle). Until the start flag first falls after EN,
+the limit is raised to ~1.45 times its value, so that a start into a full resistive load runs on
+the ramp and not on the limit (startup_resistive_settle); a later short and its release see the
+ordinary limit.
 
 **Enable.** EN low turns every bias current off and pulls vg to VIN, holding VOUT off with VIN
 present (enable_off). A short EN toggle with VOUT charged restarts through the same sequence
@@ -74,18 +77,23 @@ steps are read over all 16 codes at each corner's temperature and input.
 
 **Current limit.** A 1:1000 replica of the pass device senses the load; its drain is held at the
 pass device's drain voltage down to VOUT ~1.1 V and at the sense node below that. Past a threshold
-that falls linearly with VOUT, to 0.65 of its full value at VOUT 0, its current lifts vea through
-a lag filter, and a fast clamp acts on hard shorts. The limiter is silent up to limit_onset and
+that falls linearly with VOUT, to 0.75 of its full value at VOUT 0, its current, mirrored in units
+of the ramp current, pulls the soft-start's ramp node down, so the error amplifier regulates the
+output at a lower ss with its own gain; a fast clamp lifts vea on hard shorts for the ~10 us that
+the ramp node takes to come down. The limiter is silent up to limit_onset and
 holds the output current above current_limit at every corner and on every simulated die
-(limit_onset_mismatch, current_limit_mismatch). A short carries 0.70-0.73 of the limit
+(limit_onset_mismatch, current_limit_mismatch). A short carries about three quarters of the limit
 (limit_foldback), less than the soft-start ramp asks at the fast corners, so a released short
 restarts on the ramp (release_inrush, release_inrush_mismatch, release_settle). A start into a
 resistor of 45 Ohm or more reaches regulation within the settling row (startup_resistive_settle).
 A load that draws a fixed current at any output voltage and more than the short's current (43.5 mA
 at ss_hot, `signoff sim signoff/shrivo.toml limit --corner ss_hot` on commit a03a900) can
 hold the output down; resistive and supply-following loads cannot. The
-limit loop (limiter_stability) and the main loop while limiting (limit_main_gain_margin) keep
-their margins.
+limit loop (limiter_stability, over samples limiter_stability_mismatch) and the main loop while
+limiting (limit_main_phase_margin, limit_main_gain_margin) keep their margins, and the limiter's
+input error at the limit stays near zero (limit_balance). A load above the limit but below the
+fast clamp's level (~1.7 times the limit) is held for the time the limiter's sink takes to bring
+the ramp node from VIN to ss's level, tens of microseconds for a load just above the limit.
 
 ## Electrical characteristics
 
