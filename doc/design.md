@@ -21,8 +21,8 @@ The top cell wires the blocks in the order of the block diagram in README.md.
 | TRIM0..TRIM3 | input | the trim code, CMOS levels of 0 or VIN |
 
 Two 0 V sources break the loops where Tian's injection goes in: vprb_fb between the divider tap
-and the amplifier's fb input (the main loop), vprb_lim between the limiter's output and vea (the
-limit loop, R13). They are wires in the product and in the layout. vg and fb carry wire
+and the amplifier's fb input (the main loop), vprb_lim between the limiter's sink and the
+soft-start's ramp node (the limit loop, R13, R19). They are wires in the product and in the layout. vg and fb carry wire
 estimates until these nets are drawn: 0.1 pF for ~600 um of met2/met3 from the follower to the
 pass array and the replica, and 0.05 pF for ~300 um from the divider tree to the input pair.
 
