@@ -531,3 +531,45 @@ diffusions, with XMN5 between the XMN4 fingers across the break, since da, db, n
 have an odd count of fingers and each odd count needs a diffusion end. XMPT2's six fingers and
 XMZP share one W=6 L=16 diffusion across the top, over the spines, XMZP at its end since it is one
 finger. The replica that the drain hold serves is drawn in the pass array (shrivo_pass).
+
+## Rows over samples
+
+A row that mismatch can move is judged over 30 samples at the corner where an 8-sample reading at
+the five corners shows it binds (R19, R20, R23). The reading: `signoff sim` with shrivo_ss and
+shrivo_ilim from their schematics and the other leaves extracted, on the cells of de37624, limitloop
+at 1 and 10 Ohm, startup, release and limit, `--samples 8` at each corner (one seed). Each cell
+gives the least and greatest figure over the 8 samples; the binding corner is in bold.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| limit loop's phase margin, 1 Ohm (deg) | 86.9-92.5 | 80.0-87.1 | 81.6-85.4 | 84.3-88.4 | 93.9-97.8 |
+| limit loop's phase margin, 10 Ohm (deg) | 81.3-83.1 | 70.8-83.9 | 94.2-96.0 | **70.9-74.2** | 80.1-81.9 |
+| main loop's phase margin while limiting, 1 / 10 Ohm (deg) | 136-145 / 153-158 | 157-176 / 123-159 | 128-135 / 135-151 | 165-174 / 150-156 | 120-126 / 149-156 |
+| start, no load, settling (us) | 37.2-38.5 | 45.4-47.1 | **52.7-54.8** | 26.8-27.7 | 31.5-32.6 |
+| start, no load, input current (mA) | 63.6-67.7 | 56.7-61.1 | 42.3-44.0 | **92.7-101.2** | 68.8-75.3 |
+| released short, input current (mA) | 63.6-70.2 | 58.3-65.2 | 53.4-58.5 | **75.8-84.2** | 69.2-75.5 |
+| released short, settling (us) | 42.2-45.3 | 45.8-49.5 | 57.4-61.0 | 31.9-34.7 | 39.8-42.4 |
+| limit's onset (mA) | 82.0-88.7 | 75.2-82.3 | **69.1-74.2** | 96.7-105.4 | 88.1-94.5 |
+| limit, VOUT 2 % low (mA) | 84.3-91.4 | 75.2-82.3 | **69.8-75.1** | 100.8-110.2 | 93.6-99.8 |
+
+The limit loop's margin binds at ff_cold into 10 Ohm; ss_cold's wider spread (sigma 4.4 deg)
+stays 26 deg above the row. The main loop's margin while limiting is over 119 deg everywhere and is
+judged over samples in the same runs. The start into 45 Ohm was not in the reading; it is judged at
+ss_hot, where the no-load start binds and the limit is lowest. The released short's settling has
+no row over samples; one sample at ss_hot read 61.0 us against the nominal row's 60.
+
+Each set's budget, in simulations of the sign-off's benches on this machine's 8 threads (per-run
+times from the reading's runs):
+
+| row over samples | corner | runs | s a run | budget (min of 8 threads) |
+|---|---|---|---|---|
+| limiter_stability_mismatch, limit_main_phase_margin_mismatch | ff_cold, 1 and 10 Ohm | 60 | ~15 | 2 |
+| startup_settle_mismatch, startup_inrush_mismatch | ss_hot; ff_cold | 60 | ~20 | 2.5 |
+| startup_resistive_settle_mismatch | ss_hot, 45 Ohm | 30 | ~20 | 1.5 |
+| release_inrush_mismatch | ff_cold | 30 | ~25 | 1.5 |
+| limit_onset_mismatch, current_limit_mismatch | ss_hot | 30 | ~60 | 4 |
+| offset_operating_point, offset_mean, offset_sigma | tt | 30 | ~10 | 0.5 |
+| output_accuracy_mismatch | tt, -40, 27 and 125 C | 90 | ~25 | 5 |
+
+README.md gives what the last fresh-clone run took, set by set (scripts/ci_time.py).
+
