@@ -559,7 +559,7 @@ ss_hot, where the no-load start binds and the limit is lowest. The released shor
 no row over samples; one sample at ss_hot read 61.0 us against the nominal row's 60.
 
 Each set's budget, in simulations of the sign-off's benches on this machine's 8 threads (per-run
-times from the reading's runs):
+times from the reading's runs; those of the offset and trim benches estimated):
 
 | row over samples | corner | runs | s a run | budget (min of 8 threads) |
 |---|---|---|---|---|
