@@ -54,11 +54,12 @@ XR25 r24 gnd gnd sky130_fd_pr__res_high_po w=0.69 l=100
 * at ss_hot); the limiter's tail and dead zone are copies of this unit
 XMPR rampgate rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPO ramp rampgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ramp capacitor: 7 MIM units of 30 x 26 um, 11.0 pF. ss follows the ramp node through the
-* follower's body effect at ~0.77 of its slope, so T = 2 R_ss C_ss / 0.77 = 34 us at tt for ss to
-* reach ref. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read at each corner):
-* ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt
-XC ramp gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=26 m=7 mult=7
+* ramp capacitor: 7 MIM units of 30 x 25 um, 10.6 pF. ss follows the ramp node through the
+* follower's body effect at ~0.77 of its slope, so T = 2 R_ss C_ss / 0.77 = 33 us at tt for ss to
+* reach ref; 30 x 26 left the extracted start at ss_hot 3 us slower than the schematic's and a
+* released short there at 61 us. R C over the corners (res_high_po w=0.69 l=100, MIM 30 x 30, read
+* at each corner): ss_hot 1.33x, ss_cold 1.22x, ff_hot 0.81x, ff_cold 0.74x of tt
+XC ramp gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=7 mult=7
 * clamp: ss <= fb + ~45 mV
 * tail: one unit, 1 uA
 XMCT ct ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,7 +80,7 @@ XMNS ramp d gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=20 mult=20 ad=0.58 as
 * bgood inverter, minimum devices (static level, no speed need)
 XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reset: brings the ramp node's 11 pF from 3.6 V to z within the 5 us EN toggle (~1 mA when on)
+* reset: brings the ramp node's 10.6 pF from 3.6 V to z within the 5 us EN toggle (~1 mA when on)
 XMR ramp hold z gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ss follows the ramp node a Vgs lower

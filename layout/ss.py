@@ -188,10 +188,10 @@ def shrivo_ss():
     lay.box("li", tx0 + 0.04, ry0 + 0.1, tx0 + 0.46, ry1 - 0.1)
     head_to_bus(lay, "gnd", (tx0 + 0.25, ry1 - 0.3), y_top_bus, x)
 
-    # mim: C_ss as 7 units of 30 x 26 (top plates ramp) and the compensation cap of 22 x 22 (og)
+    # mim: C_ss as 7 units of 30 x 25 (top plates ramp) and the compensation cap of 22 x 22 (og)
     # in a 3 x 3 grid over the rows, og in the top left slot; the bottom plates are one met3 sheet
     # joined to the gnd spine
-    width, height, gap = 30.0, 26.0, 2.0
+    width, height, gap = 30.0, 25.0, 2.0
     mx0 = x_gnd + 2.0
     my0 = 0.0
     slots = [(i, j) for j in range(2) for i in range(3)] + [(1, 2)]
