@@ -666,3 +666,20 @@ extracted), release at ss_hot and limitloop at the five corners, 1 and 10 Ohm, o
    59.3 us at ss_hot, limit_foldback 0.74-0.78, limiter_stability 72-95 deg at the five corners.
    Kept.
 
+### A5. startup_inrush_mismatch at ff_cold (limit 100 mA over 30 samples): open
+The first start's raised threshold (R20) no longer clips the no-load start's input current at
+ff_cold, where the divider's trim inverters, fed from VOUT, switch at VOUT ~0.9 V and the loop rings
+~+-20 mA on the ramp's ~66 mA; the former limit held that peak at ~77 mA (run 13). Figures from
+`signoff sim` at ff_cold, the start bench.
+1. Threshold ra6 of the 8, 4 and 22 unit strings (1.29 vt), shrivo_ss and shrivo_ilim from their
+   schematics on the cells of d9850fb: 88.1 mA, the sink trimming part of the ring; but the start
+   into 45 Ohm at ss_hot read 61.0 us, the sink taking ~0.1 uA of the ramp (A4's knee).
+2. Threshold ra5 of those strings (1.44 vt), the same cells: 95.6 mA; the start into 45 Ohm at
+   ss_hot 54.9 us.
+3. Threshold ra6 of the 10, 6 and 45 unit strings (1.47 vt), on the extracted leaves of the commit
+   that sets C_ss to 30 x 25 um units: 93.5 mA nominal; over 8 samples of the schematic reading
+   (doc/design.md) 92.7-101.2 mA.
+Next: the ring's cause is in shrivo_fb: its VOUT-fed inverters switching the tree's PMOS gates
+kick fb; slower edges there, or gates that are already driven when the taps pass |Vth|, are the
+cure, not a lower limit, which would return the start into 45 Ohm to the limit.
+
