@@ -519,7 +519,7 @@ Every mirror is drawn of equal fingers, or as the unit's width at twice its leng
 current (F5); every array of kit devices carries mult equal to its m, so its mismatch is that of
 its fingers.
 
-Layout (layout/ilim.py, 158 x 186 um): the resistors stand between the spines and the
+Layout (layout/ilim.py, 180 x 187 um): the resistors stand between the spines and the
 transistor rows, the w=0.69 row (the Miller units and the seven sense units in parallel) and the
 w=0.35 threshold string with their tops aligned and dummies at both ends on gnd; C_c lies below
 the w=0.69 row, its edge over the string's vout end. Six rows stand beside them, between the
