@@ -7,40 +7,36 @@ below is made of rows of a command's spec/table.md, copied unchanged.
 
 ## Start, limit and short release
 
-The start, limit, limit-loop and short-release benches ran on commit f47a1cf, whose limiter holds
-the replica's drain with the NMOS half alone and a 0.1 uA pull-up (commit a03a900, doc/failures.md
-F20), with `signoff sim signoff/crossings.toml release limit limitloop startup --corner
-ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 2 --out
-build/crossings_limiter`; the table is that command's. The start bench runs the resistive-start row
+The start, limit, limit-loop and short-release benches ran on commit fb43ec2, with the limiter acting
+on the soft-start's ramp node and every leaf from its extraction, with `signoff sim
+signoff/crossings.toml release limit limitloop startup --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 6 --out
+build/crossings_r19`; the table is that command's. The start bench runs the resistive-start row
 at 45 and 90 Ohm, as that row's `at` gives, beside the 18 kOhm load of the other two rows.
-`--samples 0` leaves out the three mismatch rows, which the sign-off judges at their binding
-corners.
-These runs predate the drain string's clamp as a follower (commit 98b5dc1, doc/failures.md F22),
-which was not run at the crossings; at the five corners it moves the short's current by under 1 %
-and leaves the onset, the limit and the release as they were.
+`--samples 0` leaves out the mismatch rows, which the sign-off judges at their binding corners.
 
-Every row holds at every crossing. The release from a short, which missed its limit at ss_rclow_cold
-before the foldback, holds there: the current into 1 Ohm just before the release is 67.5 mA, against
-101.3 mA with the first limiter. No row judges the input current of the resistive starts; it peaks
-at 96.8 mA, into 45 Ohm at ss_rclow_cold with the load's own 40 mA included. At tt_rclow the
-limit-loop bench reaches its operating point only through the transient that .op falls back on, at
-both loads; both points check good.
+Every row holds at every crossing. The foldback's share is greatest at ff_3v0_cold, 0.786 against
+0.8, and the no-load start's input current at ss_rclow_cold, 95.3 mA. No row judges the input
+current of the resistive starts; it peaks at 105.3 mA, into 45 Ohm at tt_rclow with the load's own
+40 mA included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from enable until the output stays within 1.5% of 1.8 V | at most 60 | 47.728 | us | tt_rchigh | 27.549 | 47.728 | met on the schematic |
-| peak input current during start-up | at most 100 | 79.594 | mA | ss_rclow_cold | 44.259 | 79.594 | met on the schematic |
-| load current the limiter allows before the output falls out of regulation | at least 40 | 67.075 | mA | tt_rchigh | 67.075 | 95.023 | met on the schematic |
-| phase margin of the current-limit loop while it limits into 10 and 1 ohm | at least 45 | 70.949 | deg | ss_rclow_cold rload=1 | 70.949 | 75.949 | met on the schematic |
-| load at which the limiter first sources 0.1 uA into vea: silent over the whole load range | at least 44 | 62.947 | mA | tt_rchigh | 62.947 | 89.443 | met on the schematic |
-| R15: current into 1 Ohm over the load at 2 % low; the threshold folds back with VOUT to 0.65 of its value | at most 0.8 | 0.73607 |  | ff_3v0_cold | 0.70324 | 0.73607 | met on the schematic |
-| R9, R12: the limit bench starts regulating at 30 mA, from the bias's dead state as the solver's first guess | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
-| R9, R12: the limitloop bench is limiting (VOUT 2% low), the limiter sources into vea, bgood high | at least 1 | 1 |  | ss_rclow_cold rload=1 | 1 | 1 | met on the schematic |
-| R13: the main loop's gain (Tian's injection at fb) while limiting into 10 and 1 ohm stays this far below 0 dB at every frequency: a bound on any crossing, since the phase at the peak is within 20 deg of 0 and reaches -180 deg only some 50 dB down; where the gain crosses 0 dB the bench prints pm_main_deg instead and this row reads it as missing | at least 3 | 5.4778 | dB | ss_rclow_hot rload=10 | 5.4778 | 9.4203 | met on the schematic |
-| R11: the short-release bench regulated (VOUT within 1.5% of 1.8 V) before the short | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
-| R11: peak input current after a 1 Ohm short is removed (10 mA load, short held 50 us) | at most 100 | 84.084 | mA | ss_rclow_cold | 47.858 | 84.084 | met on the schematic |
-| R15: start into 45 and 90 Ohm (40 and 20 mA at 1.8 V): the foldback neither stops nor slows a start past the settling row | at most 60 | 52.448 | us | tt_rchigh rload=45 | 27.86 | 52.448 | met on the schematic |
-| R11: time from the removal of a 50 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 44.313 | us | tt_rchigh | 24.782 | 44.313 | met on the schematic |
+| time from enable until the output stays within 1.5% of 1.8 V | at most 60 | 48.951 | us | tt_rchigh | 28.288 | 48.951 | met |
+| peak input current during start-up | at most 100 | 95.342 | mA | ss_rclow_cold | 49.757 | 95.342 | met |
+| load current the limiter allows before the output falls out of regulation | at least 40 | 76.873 | mA | tt_rchigh | 76.873 | 103.58 | met |
+| phase margin of the current-limit loop while it limits into 10 and 1 ohm | at least 45 | 67.293 | deg | ff_3v0_cold rload=10 | 67.293 | 91.192 | met |
+| load at which the ramp node first falls 0.5 V below VIN, where the limiter's sink outgrows the ramp's 0.5 uA: silent over the whole load range | at least 44 | 74.71 | mA | tt_rchigh | 74.71 | 103.63 | met |
+| R15: current into 1 Ohm over the load at 2 % low; the threshold folds back with VOUT to 0.65 of its value | at most 0.8 | 0.78563 |  | ff_3v0_cold | 0.75598 | 0.78563 | met |
+| R9, R12: the limit bench starts regulating at 30 mA, from the bias's dead state as the solver's first guess | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met |
+| R9, R12: the limitloop bench is limiting (VOUT 2% low), the limiter sinks at least 0.1 uA from the ramp node, bgood high | at least 1 | 1 |  | ss_rclow_cold rload=1 | 1 | 1 | met |
+| R19: A2's input error (sense less threshold) while limiting into 10 and 1 ohm; zero by unit counts where the sink equals the ramp's current, so the limiter's state is drawn | at least -25, at most 25 | 5.677 | mV | ss_rclow_cold rload=1 | -0.17885 | 5.677 | met |
+| R13, R19: the main loop's phase margin (Tian's injection at fb) while limiting into 10 and 1 ohm, at its last 0 dB crossing; where the limit loop holds its gain just under 0 dB, at the gain's peak | at least 45 | 117.2 | deg | ff_3v0_hot rload=1 | 117.2 | 152.44 | met |
+| R13, R19: the main loop's gain margin while limiting into 10 and 1 ohm, where its phase first falls through -180 deg | at least 10 | 49.153 | dB | ff_3v0_cold rload=1 | 49.153 | 51.612 | met |
+| R11: the short-release bench regulated (VOUT within 1.5% of 1.8 V) before the short | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met |
+| R11: peak input current after a 1 Ohm short is removed (10 mA load, short held 50 us) | at most 100 | 81.148 | mA | ss_rclow_cold | 58.278 | 81.148 | met |
+| R15: start into 45 and 90 Ohm (40 and 20 mA at 1.8 V): the foldback neither stops nor slows a start past the settling row | at most 60 | 49.165 | us | tt_rchigh rload=45 | 28.321 | 49.165 | met |
+| R11: time from the removal of a 50 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 52.662 | us | tt_rchigh | 33.042 | 52.662 | met |
 
 ## Rejection and model
 
