@@ -2,8 +2,8 @@
 
 The regulator's benches also run at the crossings that the specification's ranges allow beyond its
 five corners (signoff/crossings.toml): ss and ff with res and cap low at -40 and 125 C (3.0 V), and
-tt with passives at both ends. They run outside CI, with the core from its extraction; each table
-below is made of rows of a command's spec/table.md, copied unchanged.
+tt with passives at both ends. They run outside CI; each table below is made of rows of a
+command's spec/table.md, copied unchanged, and says which leaves were extracted.
 
 ## Start, limit and short release
 
