@@ -38,7 +38,36 @@ current of the resistive starts; it peaks at 105.3 mA, into 45 Ohm at tt_rclow w
 | R15: start into 45 and 90 Ohm (40 and 20 mA at 1.8 V): the foldback neither stops nor slows a start past the settling row | at most 60 | 49.165 | us | tt_rchigh rload=45 | 28.321 | 49.165 | met |
 | R11: time from the removal of a 50 us, 1 Ohm short until VOUT stays within 1.5% of 1.8 V (10 mA load) | at most 60 | 52.662 | us | tt_rchigh | 33.042 | 52.662 | met |
 
-## Rejection and model
+## Rejection, model and loop
+
+The rejection, model and loop benches ran on commit 3bfd483, every leaf from its extraction, with
+`signoff sim signoff/crossings.toml psr model loop --corner
+ss_rclow_cold,ss_rclow_hot,ff_3v0_hot,ff_3v0_cold,tt_rchigh,tt_rclow --samples 0 -j 7 --out
+build/crossings_r19_psr`; the table is that command's. Every row holds. The phase margin is least
+at ff_3v0_cold with 5 mOhm at 40 mA, 46.9 deg (50.0 deg in the earlier run below, with only the
+core extracted), and the 2 MHz rejection there, 51.2 dB at 3.6 V with 50 mOhm. The trim bench was
+not run at the crossings on these cells.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply rejection at 10 kHz, 32 mA, 3.0 V input | at least 40 | 55.976 | dB | tt_rchigh esr=0.05 vdd=3.0 | 55.976 | 61.355 | met |
+| supply rejection at 2 MHz (the buck's ripple), 32 mA, 3.0 V input | at least 30 | 51.455 | dB | ff_3v0_cold esr=0.05 vdd=3.0 | 51.455 | 54.513 | met |
+| stretch: supply rejection at 10 kHz | at least 50 | 55.976 | dB | tt_rchigh esr=0.05 vdd=3.0 | 55.976 | 61.355 | met (stretch) |
+| loop phase margin from 0.1 to 40 mA, ESR 5 to 50 mOhm | at least 45 | 46.857 | deg | ff_3v0_cold esr=0.005 iload=0.04 | 46.857 | 62.771 | met |
+| the Python model's rejection at 10 kHz against the transistors' at the same corner | at most 3 | 1.166 | dB | ss_rclow_hot | 0.904 | 1.166 | met |
+| R9, R12: the psr bench's operating point regulates (VOUT within 1.5%, bgood high, bias current in its band) | at least 1 | 1 |  | ss_rclow_cold esr=0.005 vdd=3.0 | 1 | 1 | met |
+| R16: rejection of the buck's 2 MHz ripple at 32 mA, at both ends of the input and of the ESR | at least 45 | 51.15 | dB | ff_3v0_cold esr=0.05 vdd=3.6 | 51.15 | 54.513 | met |
+| stretch: rejection of the 2 MHz ripple | at least 50 | 51.15 | dB | ff_3v0_cold esr=0.05 vdd=3.6 | 51.15 | 54.513 | met (stretch) |
+| R9, R12: the loop bench's operating point regulates at every load | at least 1 | 1 |  | ss_rclow_cold esr=0.005 iload=0.0001 | 1 | 1 | met |
+| the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.4251 | 0.4253 | met |
+| R16: the Python model's rejection at 2 MHz against the transistors' at the same corner, at both ESRs | at most 1 | 0.072 | dB | ss_rclow_cold | 0.031 | 0.072 | met |
+
+## Earlier runs
+
+The sections below are the crossings' earlier runs, on the commits they name, before every leaf was
+drawn; the trim rows of the last one are the only crossing figures of the trim bench.
+
+### Rejection and model
 
 The rejection and model benches ran at the six crossings on commit 2acc30b, whose trim tree drives
 its open PMOS gates from VOUT (doc/failures.md F26), with `signoff sim signoff/crossings.toml psr
@@ -59,7 +88,7 @@ rejection is least there, 52.9 dB with 50 mOhm.
 | the model's largest output change between adjacent trim codes, (VREF + V_os) / beta(code) from the divider block | at most 0.45 | 0.4253 | % | ff_3v0_hot | 0.4248 | 0.4253 | met on the schematic |
 | R16: the Python model's rejection at 2 MHz against the transistors' at the same corner, at both ESRs | at most 1 | 0.596 | dB | ss_rclow_cold | 0.466 | 0.596 | met on the schematic |
 
-## Loop and trim
+### Loop and trim
 
 The loop bench ran at the six crossings on the benches of commit 654f415, whose Tian step reads its
 first ac plot by name (a transient operating point inside ac had left `ac1.vva` undefined at
