@@ -4,7 +4,7 @@ Design review table
 The table lists each finding of the plan's design review ("Shrivo design review of the plan":
 R1-R9 on the plan, R10-R14 on closing the corners and drawing the core, R15-R18 on the work after
 the specification stood, R19-R23 on every row on every die and the macro) and its second-review case, with the failing case, its severity, what
-the design does and the run that covers it. "Run 13" is the whole sign-off of both configurations
+the design does and the run that covers it. "Run 14" is the whole sign-off of both configurations
 on the commit that the README's tables name, every leaf extracted; its figures are in those tables. A finding of high severity loses a locked row at some corner,
 one of medium severity a project row or a measurement, and one of low severity a margin.
 
@@ -23,65 +23,65 @@ one of medium severity a project row or a measurement, and one of low severity a
      - pass device 14 mm (Vsg <= 1.30 V at 40 mA), follower 4 x W=12 L=0.5 in its own well,
        amplifier floor ~0.25 V
      - trim bench at ss_cold (prints vea and vg at 40 mA, 3.0 V); output_accuracy and
-       current_limit at ss_cold, run 13
+       current_limit at ss_cold, run 14
    * - R2 soft-start spread
      - inrush at ff_hot, settling at ss_cold
      - high
-     - ramp VREF / R_ss on res_high_po into MIM; ss clamped to fb + ~38 mV
-     - startup_settle and startup_inrush at every corner, run 13; the startup bench prints
+     - ramp VREF / R_ss on res_high_po into MIM; ss clamped to fb + ~45 mV
+     - startup_settle and startup_inrush at every corner, run 14; the startup bench prints
        limiter_engaged
    * - R3 EN sequencing
      - EN low with VIN present; EN toggle
      - high
      - bgood from the bias; vea and vg held at VIN and ss at 0 until bgood; start-up re-armed at
        each EN rise
-     - enable bench: enable_off, enable_toggle_inrush, enable_toggle_settle at every corner, run 13
+     - enable bench: enable_off, enable_toggle_inrush, enable_toggle_settle at every corner, run 14
    * - R4 limiter against the follower
      - limit and limitloop benches; a 1 Ohm short
      - high
-     - the limiter lifts vea (15 uA full scale against the amplifier's 12 uA); replica drain held
-       at the higher of VOUT and ~1.15 V
-     - current_limit and limiter_stability at every corner, run 13; short_ma into 1 Ohm
+     - the limiter acts on the soft-start's ramp node (R19) and its fast clamp lifts vea in a short
+       (17.5 uA against the amplifier's 12 uA); replica drain held at VOUT down to the sense node
+     - current_limit and limiter_stability at every corner, run 14; short_ma into 1 Ohm
    * - R5 margin at 0.1-3 mA
      - loop at 0.1-1 mA: 5-40 deg
      - high
      - R_p 1.0 MOhm across M_z; M_z of four L=0.5 units in series
-     - phase_margin at 0.1, 0.3, 1, 3 mA, both ESRs, every corner, run 13
+     - phase_margin at 0.1, 0.3, 1, 3 mA, both ESRs, every corner, run 14
    * - R6 margin at 10-40 mA, 5 mOhm
      - loop at 10-40 mA: 30-43 deg
      - high
      - vg, vea and fb poles budgeted together (doc/loop.md); C_ff 1.8 pF; Tian's injection with
        loading kept
-     - phase_margin at 10, 30, 40 mA, every corner, run 13, on the extracted leaves
+     - phase_margin at 10, 30, 40 mA, every corner, run 14, on the extracted leaves
    * - R7 rejection at 2 MHz
      - psr_2m at 50 mOhm, fast corners
      - high
      - 0.3 pF MIM from vea to VIN; crossover far from 2 MHz
-     - psr_2m at both ESRs, every corner, run 13, on the extracted leaves; R16 below
+     - psr_2m at both ESRs, every corner, run 14, on the extracted leaves; R16 below
    * - R8 order of the tracking branch
      - every load: no zero if C_z sits on VIN
      - high
      - VIN - (M_z || R_p) - x - C_z - vea; bottom plate on x over a met2 shield at VIN
-     - LVS of shrivo_track in run 13; the planted fault cz_plate_on_vea (bottom plate on vea) is
+     - LVS of shrivo_track in run 14; the planted fault cz_plate_on_vea (bottom plate on vea) is
        refused by LVS
    * - R9 dead regulator passes
      - psr, loop, noise, limit, limitloop, offset with the bias dead
      - high
      - a start-up whose dead state needs no DC solution to escape; every .ac, .noise, .op deck prints
        op_ok; no fully-on NMOS in the fb path in regulation (R11)
-     - the ``*_operating_point`` rows at every corner, run 13; fault dead_startup fails
+     - the ``*_operating_point`` rows at every corner, run 14; fault dead_startup fails
        psr_operating_point
    * - R10 pre-charge of vea
      - startup at ss_hot (settling) and ff_cold (inrush)
      - high
      - a start-only pull-down brings vea to a replica of the pass and follower thresholds with x
        held at VIN, then a latch releases ss and x together (cells/shrivo_ss.spice)
-     - startup_inrush and startup_settle at every corner, run 13; doc/failures.md A1 step 9
+     - startup_inrush and startup_settle at every corner, run 14; doc/failures.md A1 step 9
    * - R11 trim tree after the start
      - a 1 Ohm short released at ss_cold
      - high
      - the tree's NMOS halves are on only while ss < ref + ~0.1 V (the start flag), no latch
-     - release bench (release_inrush, release_settle) at every corner, run 13; the noise bench's
+     - release bench (release_inrush, release_settle) at every corner, run 14; the noise bench's
        operating point has every NMOS gate line at ~0 V
    * - R12 planted dead start-up
      - psr at tt with the bias's kick removed
@@ -89,34 +89,34 @@ one of medium severity a project row or a measurement, and one of low severity a
      - op_ok printed and judged by rows; .nodeset on the dead state; the bias's zero-current state
        is unstable at DC (loop gain ~4 at zero current), so .op still finds the running state and
        the psr bench starts the regulator from EN low before its .op
-     - fault dead_startup, run 13: psr_operating_point fails at every corner
+     - fault dead_startup, run 14: psr_operating_point fails at every corner
    * - R13 limit loop's probe
      - limitloop at 1 Ohm once the limit acts elsewhere
      - high
-     - the limiter still acts on vea, so the probe vprb_lim is in the path that closes the limit
-       loop; the main loop's margin is measured while limiting
-     - limiter_stability and limit_main_gain_margin (the main loop's gain while limiting stays
-       3 dB below 0 dB at every frequency) at 1 and 10 Ohm, every corner, run 13 (the clamp's
-       diode as two fingers, doc/failures.md A3); the fast clamp's
-       short transient in benches/blocks/ilim_short_release.sp at ff_hot
+     - the limiter acts on the soft-start's ramp node, and the probe vprb_lim sits between its
+       sink and that node, in the path that closes the limit loop; the main loop's phase and gain
+       margins are measured while limiting
+     - limiter_stability, limit_main_phase_margin and limit_main_gain_margin at 1 and 10 Ohm,
+       every corner, run 14; the fast clamp's short transient in
+       benches/blocks/ilim_short_release.sp at ff_hot (on the limiter of run 13)
    * - R14 flat gain cut
      - limit at ff_cold
      - high
-     - a dominant pole of the limit loop's own (476 kOhm into 3.64 pF, 92 kHz) with the DC gain and
-       knee unchanged; limit_onset >= 44 mA
-     - current_limit, limit_onset and limiter_stability at every corner, run 13
+     - the outer-integrator form: the limit loop integrates on the soft-start's ramp node, so its
+       limit is where the sink meets the ramp's current and its knee is the sink's (doc/failures.md
+       A4); limit_onset >= 44 mA
+     - current_limit, limit_onset and limiter_stability at every corner, run 14
    * - R15 limit window over mismatch
      - limit_onset at ss_hot and release_inrush at ff_cold over mismatch; ss_rclow_cold
      - high
      - the replica's drain follows VOUT to the sense node (NMOS hold); the threshold folds back
-       linearly with VOUT to 0.65, so a released short restarts on the soft-start's ramp; onset
-       set by vt / RS with a 7 % knee; mult on every kit array; the mismatch table in
-       doc/design.md
+       linearly with VOUT to 0.75, so a released short restarts on the soft-start's ramp; the limit
+       where A2's sink meets the ramp's current (R19); mult on every kit array; the onset's
+       mismatch table in doc/design.md (on the limiter of run 13)
      - limit_onset_mismatch and current_limit_mismatch over 30 samples at ss_cold and ss_hot,
        release_inrush_mismatch over 30 samples at ff_cold and ff_hot, limit_foldback (fault
        drain_hold_fixed fails it) and startup_resistive_settle at 45 and 90 Ohm, every corner,
-       run 13 (a sample that did not start in run 12 starts with the clamp's change, F33);
-       the crossings in doc/crossings.md (earlier runs, with the core alone extracted)
+       run 14; the crossings in doc/crossings.md, every leaf extracted
    * - R16 k as a phasor at 2 MHz
      - psr_2m at tt, 3.0 V, 32 mA
      - high
@@ -124,7 +124,7 @@ one of medium severity a project row or a measurement, and one of low severity a
        regulation; k = 0.97-0.99 at -3.0 to -3.7 deg from the admittances at vea and vg, with no
        load added on vea (doc/loop.md); the model solves fb with the input pair's current
      - psr_2m_margin and psr_2m_margin_stretch at every corner, 3.0 and 3.6 V, both ESRs (the
-       bench prints k and 1 + L at 2 MHz), and model_psr_2m at every corner, run 13
+       bench prints k and 1 + L at 2 MHz), and model_psr_2m at every corner, run 14
    * - R17 one pass finger geometry
      - the limiter's rows once the pass device is drawn with wider fingers
      - high
@@ -133,14 +133,14 @@ one of medium severity a project row or a measurement, and one of low severity a
        regulator simulates every leaf from the project's own extraction with parallel fingers merged
        (m and mult), so the array's spread is the drawn one's
      - pass_ratio_40m and pass_ratio_short on the array's extraction (signoff/shrivo_leaves.toml) and
-       every limiter row on the extracted leaves, run 13
+       every limiter row on the extracted leaves, run 14
    * - R18 the 2 MHz figure before its parasitics exist
      - psr_2m and the phase margin once the divider and the monitor are drawn
      - high
      - the divider drawn with no VIN-level line across its taps (F29) and fb's wire a short strap to
        C_ff; the model holds the soft-start's load on vea (F34); the monitor is not built yet
      - fb_vin_share_2m on the divider's extraction, psr_2m_margin, psr_2m_margin_stretch,
-       phase_margin and model_psr_2m on the extracted leaves at every corner, run 13
+       phase_margin and model_psr_2m on the extracted leaves at every corner, run 14
    * - R19 limit-mode gains on the clamp's offset
      - limiter_stability and the main loop's margin while limiting over samples
      - high
@@ -182,4 +182,4 @@ one of medium severity a project row or a measurement, and one of low severity a
      - high (held for the plan)
      - C_z 25.5 pF with R_z ~60 kOhm at 32 mA, sized from the vea pole; the plate estimate
        (XCPAR) is replaced by the extraction (1.27 pF x to VIN)
-     - phase_margin and psr rows on the extracted leaves, run 13
+     - phase_margin and psr rows on the extracted leaves, run 14
