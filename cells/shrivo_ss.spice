@@ -68,8 +68,10 @@ XMCA gnd ss ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 XMCB d fb ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ref device: four of the same fingers, so with fb = ref the fb side carries 1/5 of the tail
 XMCC gnd ref ct ct sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* dead zone: 0.6 uA sink on d (0.6 of the NMOS diode's W=4): the fb side's first 0.6 uA goes here
-XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* dead zone: 0.7 uA sink on d (0.7 of the NMOS diode's W=4): the fb side's first 0.7 uA goes here.
+* At 0.6 the clamp's balance (~45 mV, ~14 mV sigma) sat near 0 on some dies, and with ss
+* following fb the clamp then sank the ramp
+XMNZ d vbn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * the excess into the diode MND, mirrored 1:10 into ss by MNS (twenty fingers, MND two of the
 * same); 0.05 uA over the dead zone sinks the whole ramp. Two diode fingers, not one, double d's
 * pole (its 22 gates and ~0.1 pF of wire): at 1:20 it lagged the main loop while the clamp holds ss

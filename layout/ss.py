@@ -69,7 +69,7 @@ def shrivo_ss():
         # clamp diode (two fingers) and its 20 copies between the follower's sink and the ota tail
         (2, 2, ["d", "gnd", "d"], ["d"] * 2),
         (2, 2, ["ss"] + ["gnd", "ramp"] * 10 + ["gnd", "ot"], ["vbn"] + ["d"] * 20 + ["vbn"]),
-        (2.4, 2, ["d", "gnd"], ["vbn"]),
+        (2.8, 2, ["d", "gnd"], ["vbn"]),
         # ota pair ABBA, W=8 a side in two fingers
         (4, 2, ["oa", "ot", "og", "ot", "oa"], ["ref", "r", "r", "ref"]),
         (4, 1, ["rampgate", "r"], ["og"]),

@@ -265,7 +265,7 @@ same unit, so the limit loop's balance follows the ramp's current over the corne
 
 Clamp (R2): ss is held to at most fb + ~45 mV. A PMOS pair compares fb (MPCB) with the lower of
 ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
-zone of 0.6 of the 1 uA tail (MNZ), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into the ramp node.
+zone of 0.7 of the 1 uA tail (MNZ, 0.6 until F43), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into the ramp node.
 benches/blocks/ss_clamp.sp at tt puts the sink's onset at ss - fb = 29 mV and its balance with
 the ramp current at 45 mV: ss waits for fb. The diode is two fingers so that d's pole, set by its
 22 gates and ~0.1 pF of wire, is twice that of a single finger: at 1:20 it lagged the main loop

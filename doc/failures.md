@@ -512,6 +512,18 @@ bench at one corner.
   53.4 us at ss_hot and startup_inrush 95.9 mA at ff_cold, with the schematics of shrivo_ss and
   shrivo_ilim of 9b839d8.
 
+### F43. The soft-start clamp sank the ramp on some dies
+- Figure: run 14 (`bash .ci/run` on a fresh clone of aace3cf): startup_settle_mismatch 53.0-67.9 us
+  at ss_hot over 30 samples, 4 over 60; startup_resistive_settle_mismatch 53.7-70.4 us. Sample 4's
+  deck (ngspice, the sign-off's compatibility mode): ss rose at ~7 mV/us for the first 13 us
+  against ~26 mV/us later, with ss - fb under 1 mV and the clamp's mirror node d at 0.5 V.
+- Cause: with the amplifier holding fb at ss, the clamp's pair is balanced, and its dead zone of
+  0.6 of the tail left a sink on dies whose balance (~45 mV nominal, ~14 mV sigma from the dead
+  zone's and the tail's draws, doc/design.md) fell near 0; the 1:10 mirror then sank the ramp.
+- Fix: the dead zone at 0.7 of the tail (MNZ W=2.8), which raises the balance by ~30 mV. `signoff sim
+  signoff/shrivo.toml startup --corner ss_hot,ff_cold --samples 30` on the commit of this fix:
+  52.9-56.6 us with no load and 53.6-57.0 us into 45 Ohm at ss_hot.
+
 ### F40. The redrawn soft-start shorted hold to release
 - Figure: `signoff run signoff/shrivo_leaves.toml --only drc,lvs,pex` on the first redraw of
   layout/ss.py for the ramp node (not kept): LVS of shrivo_ss failed with XHN's drain on release
@@ -678,7 +690,8 @@ ff_cold, where the divider's trim inverters, fed from VOUT, switch at VOUT ~0.9 
    ss_hot 54.9 us.
 3. Threshold ra6 of the 10, 6 and 45 unit strings (1.47 vt), on the extracted leaves of the commit
    that sets C_ss to 30 x 25 um units: 93.5 mA nominal; over 8 samples of the schematic reading
-   (doc/design.md) 92.7-101.2 mA.
+   (doc/design.md) 92.7-101.2 mA, over 30 samples on the extracted leaves 71.3-104.4 mA (run 14)
+   and, after F43, 87.6-106.7 mA.
 Next: the ring's cause is in shrivo_fb: its VOUT-fed inverters switching the tree's PMOS gates
 kick fb; slower edges there, or gates that are already driven when the taps pass |Vth|, are the
 cure, not a lower limit, which would return the start into 45 Ohm to the limit.
