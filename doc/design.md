@@ -266,8 +266,10 @@ same unit, so the limit loop's balance follows the ramp's current over the corne
 Clamp (R2): ss is held to at most fb + ~45 mV. A PMOS pair compares fb (MPCB) with the lower of
 ss (MPCA, the same size) and ref (MPCC, four times wider); the fb side's current, less a dead
 zone of 0.7 of the 1 uA tail (MNZ, 0.6 until F43), is mirrored 1:10 (MND, two fingers, to MNS, twenty) into the ramp node.
-benches/blocks/ss_clamp.sp at tt puts the sink's onset at ss - fb = 29 mV and its balance with
-the ramp current at 45 mV: ss waits for fb. The diode is two fingers so that d's pole, set by its
+benches/blocks/ss_clamp.sp at tt (the ramp node driven, on the cells of the commit that adds this
+line) puts the sink's onset at ss - fb = 58 mV and its balance with the ramp current at 76 mV: ss
+waits for fb. At 0.6 of the tail (29 and 45 mV) the balance's ~14 mV sigma let the clamp sink the
+ramp on some dies while the amplifier held fb at ss (F43). The diode is two fingers so that d's pole, set by its
 22 gates and ~0.1 pF of wire, is twice that of a single finger: at 1:20 it lagged the main loop
 while the clamp holds ss in a limit (doc/failures.md A3). In regulation fb = ref against the wider MPCC: the
 fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
@@ -552,7 +554,9 @@ gives the least and greatest figure over the 8 samples; the binding corner is in
 | limit's onset (mA) | 82.0-88.7 | 75.2-82.3 | **69.1-74.2** | 96.7-105.4 | 88.1-94.5 |
 | limit, VOUT 2 % low (mA) | 84.3-91.4 | 75.2-82.3 | **69.8-75.1** | 100.8-110.2 | 93.6-99.8 |
 
-The limit loop's margin binds at ff_cold into 10 Ohm; ss_cold's wider spread (sigma 4.4 deg)
+The reading ran with the soft-start clamp's dead zone at 0.6 of its tail; over 30 samples on the
+extracted leaves (run 14) the start at ss_hot read 53.0-67.9 us, the clamp sinking the ramp on four
+dies, which this 8-sample reading had not drawn (doc/failures.md F43). The limit loop's margin binds at ff_cold into 10 Ohm; ss_cold's wider spread (sigma 4.4 deg)
 stays 26 deg above the row. The main loop's margin while limiting is over 119 deg everywhere and is
 judged over samples in the same runs. The start into 45 Ohm was not in the reading; it is judged at
 ss_hot, where the no-load start binds and the limit is lowest. The released short's settling has

@@ -12,7 +12,8 @@ a57cdff (the model, the faster trim bench); "run 6" the same on the commit that 
 tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on 3d98aa8; "run 9" the
 same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the same on 08065db; "run
 12" the same on 5f7788f, the first with every leaf extracted (SIGNOFF OPEN, three rows pending);
-"run 13" the same on b264de1; "run 14" the same on the commit that the README's tables name. Block benches
+"run 13" the same on b264de1; "run 14" the same on aace3cf (SIGNOFF FAIL, F43); "run 15" the same
+on the commit that the README's tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
