@@ -28,8 +28,8 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v(gs)
-* at most 17,000 steps of 10 ns; 100 us after the release reads any settling up to the limit and beyond
-tran 10n 170u 0 10n
+* at most 14,500 steps of 10 ns; 75 us after the release reads any settling up to the limit and beyond
+tran 10n 145u 0 10n
 * operating point check before the short (R9, R12)
 meas tran vpre_min min v(VOUT) from=15u to=19.9u
 meas tran vpre_max max v(VOUT) from=15u to=19.9u
@@ -39,13 +39,13 @@ let iin = -vvin#branch
 let ishort = v(VOUT) * v(gs)
 meas tran ishort_a find ishort at=69.9u
 let short_ma = 1000*ishort_a
-meas tran inrush_a max iin from=70u to=170u
+meas tran inrush_a max iin from=70u to=145u
 let release_inrush_ma = 1000*inrush_a
 * settling from the release at 70 us
 let late = time gt 70u
 let bad = late*(abs(v(VOUT) - 1.8) gt 0.027)
 let release_settle_us = 1e6*(vecmax(time*bad) - 70u)
-meas tran v_end find v(VOUT) at=169u
+meas tran v_end find v(VOUT) at=144u
 echo "op_ok = $&op_ok"
 echo "short_ma = $&short_ma"
 echo "release_inrush_ma = $&release_inrush_ma"

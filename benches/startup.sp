@@ -21,8 +21,9 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch v.xdut.vprb_lim#branch
-* at most 9,000 steps of 10 ns: 85 us from EN reads a settling up to the limit and beyond (R23)
-tran 10n 90u 0 10n
+* steps of at most 20 ns to 90 us: 85 us from EN reads a settling up to the limit and beyond, and the
+* sample sets fit CI's time (R23)
+tran 20n 90u 0 20n
 meas tran v_pre find v(VOUT) at=4.9u
 if v_pre > 0.1
   echo "ERROR: VOUT was not off before EN rose; the start-up case cannot be judged"

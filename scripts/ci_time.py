@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Run time of the last `signoff run`, by check, by bench and by sample set, read from its folder.
-
-report.json holds one time a check; a simulation's time is read from its run folder, from the
-command file written just before ngspice starts to the last file written in the folder.
-"""
 import json
 import os
 import re
@@ -15,6 +10,8 @@ SAMPLE = re.compile(r"_sample_\d+$")
 
 
 def run_span(folder):
+    # report.json times only whole checks: a run's time is read from its folder, from the command
+    # file written just before ngspice starts to the last file written
     starts = [os.path.getmtime(os.path.join(folder, f)) for f in os.listdir(folder)
               if f.endswith(".log.cmd")]
     if not starts:

@@ -15,6 +15,11 @@ build/crossings_r19`; the table is that command's. The start bench runs the resi
 at 45 and 90 Ohm, as that row's `at` gives, beside the 18 kOhm load of the other two rows.
 `--samples 0` leaves out the mismatch rows, which the sign-off judges at their binding corners.
 
+These runs predate the soft-start clamp's dead zone at 0.7 of its tail (doc/failures.md F43), which
+was not run at the crossings; at the five corners it left the nominal start, limit-loop and
+release figures within 0.5 us and 2 deg of these cells' (`signoff sim` at the five corners before
+and after it).
+
 Every row holds at every crossing. The foldback's share is greatest at ff_3v0_cold, 0.786 against
 0.8, and the no-load start's input current at ss_rclow_cold, 95.3 mA. No row judges the input
 current of the resistive starts; it peaks at 105.3 mA, into 45 Ohm at tt_rclow with the load's own
