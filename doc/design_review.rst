@@ -89,7 +89,9 @@ one of medium severity a project row or a measurement, and one of low severity a
      - op_ok printed and judged by rows; .nodeset on the dead state; the bias's zero-current state
        is unstable at DC (loop gain ~4 at zero current), so .op still finds the running state and
        the psr bench starts the regulator from EN low before its .op
-     - fault dead_startup, run 15: psr_operating_point fails at every corner
+     - fault dead_startup, run 15: noise_operating_point fails (at ss_hot; the psr bench's twenty
+       runs under the fault check's one thread took ~23 minutes in run 15, so the fault is aimed at
+       the noise bench's five)
    * - R13 limit loop's probe
      - limitloop at 1 Ohm once the limit acts elsewhere
      - high
