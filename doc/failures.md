@@ -13,7 +13,9 @@ tables named before (b4f87bc); "run 7" the same on f90dbb1; "run 8" the same on 
 same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the same on 08065db; "run
 12" the same on 5f7788f, the first with every leaf extracted (SIGNOFF OPEN, three rows pending);
 "run 13" the same on b264de1; "run 14" the same on aace3cf (SIGNOFF FAIL, F43); "run 15" the same
-on the commit that the README's tables name. Block benches
+on fe019ba (its spec check 1479 s, stopped in the fault check, whose dead_startup ran the psr bench's
+twenty runs on one thread at ~70 s each; F44); "run 16" the same on the commit that the README's
+tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -524,6 +526,17 @@ bench at one corner.
 - Fix: the dead zone at 0.7 of the tail (MNZ W=2.8), which raises the balance by ~30 mV. `signoff sim
   signoff/shrivo.toml startup --corner ss_hot,ff_cold --samples 30` on the commit of this fix:
   52.9-56.6 us with no load and 53.6-57.0 us into 45 Ohm at ss_hot.
+
+### F44. CI outgrew its 30 minutes
+- Figure: run 15: the regulator's spec check took 1479 s on 8 threads, and the planted fault
+  dead_startup, whose psr rows run on one thread, was still running 8 minutes later (~70 s a run,
+  20 runs).
+- Cause: the new sample sets (limit loop at ff_cold, starts at ss_hot and ff_cold) added ~3,000
+  s of simulation, the start and release benches ran at 10 ns steps to 90 and 170 us, and the
+  fault check gives each fault one thread.
+- Fix: the start bench at 20 ns steps (startup_settle and inrush within 0.1 us and 0.1 mA at ss_hot
+  and ff_cold), the release bench to 145 us, and dead_startup judged on noise_operating_point (five
+  runs), which it fails at ss_hot. README.md gives run 16's time set by set.
 
 ### F40. The redrawn soft-start shorted hold to release
 - Figure: `signoff run signoff/shrivo_leaves.toml --only drc,lvs,pex` on the first redraw of
