@@ -132,7 +132,9 @@ Other targets: `make merged` writes the project's own extraction of every leaf t
 build/extracted_merged/, parallel fingers merged into one device (m and mult), which both
 sign-offs simulate; `make curves` and `make ripple` remake the datasheet's plots (doc/plots/),
 `make datasheet` its tables and the tables above from the last sign-off run
-(scripts/results_table.py), `make plot` the layout picture and `make tables` the gm/ID tables.
+(scripts/results_table.py), `make times` the last sign-off runs' time by check, bench and sample
+set (scripts/ci_time.py; `make test` prints it last), `make plot` the layout picture and `make
+tables` the gm/ID tables.
 
 <!-- timing:begin -->
 The tables above come from run 13 of doc/failures.md: `bash .ci/run` on a fresh clone of commit
