@@ -119,6 +119,11 @@ XMPD pd k gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=40 mult=40 ad=0.29 as=0
 * the corners (nfet_L4 at Vgs = vin): the bias overshoots several times at bgood, and 40 x that
 * dragged x down through C_z faster than the hold switch could supply it
 XMEN vea enable pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor: 0.5 uA into k after the pre-charge and while start is high
+XMIS2 floortop chargedb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIS3 floorsource startb floortop vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 k ib floorsource vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMEN2 vea charged pd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pre-charge: trip at 0.5 uA of replica current (det falls)
 * 0.5 uA: the unit at twice its length
 XMDS det ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

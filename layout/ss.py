@@ -61,7 +61,8 @@ def shrivo_ss():
          ["rq"] + ["k"] * 40 + ["k", "rq", "rq"]),
         (1, 1, ["fs", "gnd"], ["fo"]),
         (1, 0.5, ["rs", "rq"], ["start"]),
-        (1, 4, ["vea", "pd"], ["enable"]),
+        # pre-charge and floor switches
+        (1, 4, ["vea", "pd", "vea"], ["enable", "charged"]),
         (1, 2, ["gnd", "fo", "gnd", "fa"], ["fa", "fa", "fa"]),
     ]
     analog_n = [
@@ -101,6 +102,8 @@ def shrivo_ss():
                 (6, 16, ["vin", "rampgate"], ["rampgate"])]
     logic_p = [
         (4, 2, ["k", "ia"], ["ib"]),
+        (4, 4, ["k", "floorsource"], ["ib"]),
+        (1, 0.5, ["vin", "floortop", "floorsource"], ["chargedb", "startb"]),
         (1, 0.5, ["ia", "vin", "bgb"], ["charged", "bgood"]),
         (1, 0.5, ["trip", "vin", "hold"], ["det", "charged"]),
         (1, 0.5, ["release", "vin", "startb"], ["hold", "fs"]),
