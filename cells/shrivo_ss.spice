@@ -84,7 +84,10 @@ XIP bgb bgood vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XIN bgb bgood gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset: brings the ramp node's 10.6 pF from 3.6 V to z within the 5 us EN toggle (~1 mA when on)
 XMR ramp hold z gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 ss hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ss held at fb, not at ground: the amplifier then stays balanced during the pre-charge with VOUT
+* pre-biased, where ss at 0 made it drive vea up against the pull-down and on some dies at ss_cold
+* held the replica short of its trip
+XMR2 ss hold fb gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ss follows the ramp node a Vgs lower
 * follower: the ramp capacitor then sits >= ~0.9 V, where the clamp's and the limiter's sinks stay
 * saturated even with VOUT shorted; 0.5 uA in W=4 L=1 (gm/ID ~18, nfet_L1)

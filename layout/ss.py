@@ -87,7 +87,7 @@ def shrivo_ss():
         (0.42, 2, ["start", "gnd"], ["keep"]),
         # ramp and ss resets
         (2, 0.5, ["ramp", "z"], ["hold"]),
-        (0.42, 0.5, ["ss", "gnd"], ["hold"]),
+        (0.42, 0.5, ["ss", "fb"], ["hold"]),
     ]
     analog_p = [
         (4, 2, ["ib", "vin", "vbn"], ["ib", "ib"]),
