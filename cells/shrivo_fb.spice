@@ -39,8 +39,14 @@ XN6 tnn tp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * Minimum devices: up to 16 switch gates (~0.5 pF), static signal
 XN7 tqn tp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP7 tqn tp vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN8 tq tqn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XN8 takes tn, the vin-level complement, not tqn: tq is then held low from VOUT = 0, before tqn is up
+XN8 tq tn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP8 tq tqn vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* high lines follow vout up from 0 V: an NMOS from vout, gated by the pin's vin-level copy, passes it
+* below the PMOS's |Vth|; otherwise the lines jumped at VOUT ~0.9 V, where XP7 and XP8 turn on, and
+* kicked fb through the switches' gates
+XN9 tqn tn vout gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN10 tq tp vout gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends shrivo_fb_buf
 
 * five divider units in series (the shared unit, w=0.69 l=10, ~4.9 kOhm each; body at gnd)

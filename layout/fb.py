@@ -8,7 +8,7 @@ from core import (BUS_PITCH, R_HEAD, R_PITCH, R_W, SPINE_PITCH, TRACK, Layout, c
 CELL = 12.0       # selector pitch: two taps of the divider
 COLUMN = 0.4      # met3 column width
 BUFFER_GAP = 2.5  # from a buffer's last spine to its rows
-BUFFER_WIDTH = 14.5
+BUFFER_WIDTH = 16.5
 
 
 def via_stack(lay, x, y):
@@ -64,7 +64,7 @@ def buffer(lay, k, x, y):
     nmos = [(0.42, 0.5, [n, "gnd", p], [t, n]),
             (0.42, 0.5, [pn, "start", nn], [p, n]),
             (0.42, 0.5, [pn, "gnd", nn], [n, p]),
-            (0.42, 0.5, [q, "gnd", qn], [qn, p])]
+            (0.42, 0.5, [q, "gnd", qn, "vout", q], [n, p, n, p])]
     start_p = [(1, 0.5, [pn, "start", nn], [n, p])]
     vin_p = [(1, 0.5, [n, "vin", p], [t, n])]
     return stacked(lay, x, y, [(vout_p, "p", "vout"), (nmos, "n", "gnd"), (start_p, "p", "start"),
