@@ -185,3 +185,8 @@ one of medium severity a project row or a measurement, and one of low severity a
      - C_z 25.5 pF with R_z ~60 kOhm at 32 mA, sized from the vea pole; the plate estimate
        (XCPAR) is replaced by the extraction (1.27 pF x to VIN)
      - phase_margin and psr rows on the extracted leaves, run 16
+   * - pre-biased start
+     - EN rising with VOUT still at 0.3-1.5 V
+     - high
+     - ss held at fb through the pre-charge; its pull-down kept as a floor while start is high
+     - prebias_inrush and prebias_settle at every corner and over 30 samples, run 17

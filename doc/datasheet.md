@@ -55,7 +55,9 @@ it a follower's Vgs lower, and the amplifier follows the lower of ss and VREF, s
 limit at every corner (startup_inrush, startup_settle). Until the start flag first falls after EN,
 the limit is raised to ~1.45 times its value, so that a start into a full resistive load runs on
 the ramp and not on the limit (startup_resistive_settle); a later short and its release see the
-ordinary limit.
+ordinary limit. If VOUT still holds part of its charge when EN rises, ss is held at the divided
+output during the pre-charge and vea waits at the pass device's edge until the ramp reaches it, so
+the start goes on from the charge left on the output (prebias_inrush, prebias_settle).
 
 **Enable.** EN low turns every bias current off and pulls vg to VIN, holding VOUT off with VIN
 present (enable_off). A short EN toggle with VOUT charged restarts through the same sequence

@@ -183,8 +183,11 @@ well is tied to a tap. With the gates at vin, the fifteen open switches put VIN'
 divider through ~0.47 pF: fb carried 0.145 of it at 2 MHz, twelve times the 2/3 of VOUT's ripple
 (benches/blocks/psr_nodes.sp at tt on the cells of b436486), and the rejection at 2 MHz fell to
 35.9 dB (doc/failures.md F26). From vout the open gates carry only
-VOUT's ripple and still sit above their taps (2/3 of VOUT) in a start. Below ~1 V of VOUT the vout
-inverters do not switch; the PMOS switches are then off anyway, their taps below |Vth|.
+VOUT's ripple and still sit above their taps (2/3 of VOUT) in a start. The vout inverters' PMOS
+conduct only above ~0.9 V of VOUT, so each line that they drive high also has an NMOS from vout,
+gated by the pin's vin-level copy (tn or tp), and the second inverter's pull-down takes tn: the
+lines follow VOUT from 0 V. Without them the high lines jumped to VOUT at the PMOS's |Vth| and
+their switch gates kicked fb, which rang the start at ff_cold (doc/failures.md A5).
 
 Layout (layout/fb.py, 245 x 157 um): the 155 units (93 unit-equivalents and a shorted dummy at
 each end) in one row on the substrate, from the left 29 units from vout, the 15 quads, the bottom
@@ -232,7 +235,7 @@ the pull-up chain folded over two rows.
 |---|---|---|
 | vin | supply | VIN |
 | gnd | supply | ground |
-| bgood | input | from shrivo_bias; low holds ss at 0 and clears the pre-charge latch |
+| bgood | input | from shrivo_bias; low holds ss at fb and clears the pre-charge latch |
 | ib | input | 1 uA sink from shrivo_bias (ib_ss), biasing the OTA and the clamp |
 | ref | input | VREF |
 | fb | input | the divider tap, for the clamp |
@@ -274,9 +277,10 @@ ramp on some dies while the amplifier held fb at ss (F43). The diode is two fing
 while the clamp holds ss in a limit (doc/failures.md A3). In regulation fb = ref against the wider MPCC: the
 fb side carries 0.2 uA, and the sink starts only once fb is ~110 mV below ref (a short or a
 current limit); ss then falls to the clamp's level above fb and VOUT comes back on a ramp; in a
-limit the limiter's sink then takes ss down to fb. ss is held at 0 while bgood is low (R3) and
-until the pre-charge is done; after start-up the ramp node charges on to vin and ss to a
-follower's Vgs below it, far above ref.
+limit the limiter's sink then takes ss down to fb. ss is held at fb while bgood is low (R3) and
+until the pre-charge is done, so the amplifier sees no input error while the pull-down works,
+however far VOUT is still charged (doc/failures.md F46); with VOUT at 0 that is ground. After
+start-up the ramp node charges on to vin and ss to a follower's Vgs below it, far above ref.
 
 Pre-charge (R10): from bgood, a pull-down brings vea to where a replica stack (one pass finger
 as a diode, then a follower copy with its gate on vea) carries 0.5 uA, i.e. the pass device at
@@ -285,6 +289,16 @@ pull-down is 40 x (1 uA - replica current), capped at 31-60 uA, so it tapers as 
 level. A reset-dominant latch (charged) then releases ss and x together; only bgood low clears
 it. Held, the pre-charge is not a DC solution: the pull-down's equilibrium (replica >= 0.7 uA
 against the amplifier's 12 uA) is past the trip. The stack stays closed while start is high.
+
+Floor (pre-biased start): after the latch, and while start is high, the pull-down stays on through
+its own switch (XMEN2, gate charged) from a 0.5 uA unit (XMI2, switched by chargedb and startb):
+40 x (0.5 uA less the replica's current). In a start from 0 V the replica carries more than 0.5 uA
+once the pre-charge trips, and the floor is idle. With VOUT still charged above the ramp, the
+amplifier drives vea up at 12 uA until ss reaches fb; the floor holds vea where the replica
+carries ~0.2 uA (40 x 0.3 uA = 12 uA), the pass device at its edge, and the loop takes the ramp
+from there as it does from 0 V. Left free, vea went to VIN and slewed past its working level when
+ss reached fb (doc/failures.md F45). In regulation start is low: the unit is off and the 40
+fingers carry nothing.
 
 Start flag (R11): a PMOS pair, ss side four fingers against ref's one with a 1:2 mirror, trips at
 ss = ref + nUT ln 8 (~0.1 V at tt); start enables the trim tree's NMOS halves during a start, a
@@ -296,8 +310,8 @@ at tt), and passed it to the NMOS gate lines and the
 taps. The keeper is weak against the start's pull-up (W=2 L=0.5), so a new start still rises.
 
 Budget (tt): NMOS bias 1 + OTA 0.5 + R_ss 1 + ramp 0.5 + clamp 1 + start flag 1.5 = 5.5 uA from
-vin, and 0.5 uA in the follower XMFL; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, and its
-stack tens of uA while start is high.
+vin, and 0.5 uA in the follower XMFL; the pre-charge draws 1.5 uA plus its pull-down only between bgood and charged, its
+stack tens of uA while start is high, and the floor 0.5 uA while start is high after charged.
 
 Layout (layout/ss.py, 146 x 185 um): transistors in rows on their own wells (the clamp's, the
 start flag's and the replica's PMOS at ct, ft and n1), in six bands; the pre-charge pull-downs,
@@ -307,7 +321,7 @@ clamp ref-ref | ss fb | ref-ref and the start pair ss | ref | ss; the ramp mirro
 output | diode at W=6 L=16 in one row, each finger on its own diffusion, since a shared one would
 put a fourth device beside the output's drain. The clamp's band sits just above the NMOS row that
 holds its diode and the twenty sink fingers, which keeps d at ~95 fF and vea at ~48 fF of wiring;
-XMZD (W=16) and XMRP (W=14) stand at the left of the top band. The seven ramp MIM units (30 x 26
+XMZD (W=16) and XMRP (W=14) stand at the left of the top band. The seven ramp MIM units (30 x 25
 um) and XCO lie in a 3 x 3 grid over the wide rows, their bottom plates one met3 sheet on gnd.
 
 ## shrivo_ilim

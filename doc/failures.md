@@ -565,6 +565,44 @@ bench at one corner.
   only; XMZP at the row's left end put nz's only contact left of its spine.
 - Fix: XMZP at the row's right end.
 
+### F45. A start into a pre-biased output drew 122 mA
+- Figure: `signoff sim signoff/shrivo.toml prebias --corner ff_cold` on 2b41e09 (EN rising with
+  VOUT still at 0.3, 0.9 and 1.5 V, the 0.1 mA load): 122.1, 115.1 and 105.1 mA; the start bench
+  refuses a charged output and the enable toggle keeps VOUT at 1.8 V, so no row had seen it.
+- Cause: the pre-charge brought vea to the replica's level and the latch released ss from ~0 V,
+  below fb; the amplifier then drove vea to VIN, undoing the pre-charge, and when the ramp reached
+  fb vea slewed from VIN past its working level (to ~1.2 V against ~1.3 V on the ramp), ~120 mA
+  for a microsecond before the loop settled onto the ramp's ~70 mA.
+- Fix: the pre-charge's pull-down stays on after the latch as a floor, 40 x (0.5 uA less the
+  replica's current), while start is high (XMI2, XMEN2): vea waits near the pass device's edge and
+  the loop takes the ramp from there. 89.9, 82.4 and 73.8 mA on 9284ce9; the no-load start and
+  the enable, release and limit rows read as before at the five corners.
+
+### F46. With VOUT pre-biased the pre-charge stopped short of its trip at ss_cold
+- Figure: the 8-sample reading of the pre-biased start at the five corners on 9284ce9
+  (`signoff sim signoff/shrivo.toml prebias --samples 8 --at vpre=0.3,1.5`): at ss_cold from 1.5 V
+  sample 7 never started (settling 85 us, the bench's end; input current 0.19 mA). The die fails the
+  same way on 2b41e09, before F45's floor.
+- Cause: ss was held at 0 V during the pre-charge, so with fb at 1.0 V the amplifier drove vea up
+  with its whole output current against the pull-down, 40 x (1 uA less the replica's). On this die
+  vea came to rest at 0.95 V, where the replica's current stood at the trip's level (det at
+  1.9-2.1 V against VIN's 3.0 V, the ngspice deck of the run with its internal nodes saved), and
+  the latch was never set.
+- Fix: ss is held at fb, not at ground, until the pre-charge is done (XMR2's source on fb): the
+  amplifier sees no input error, as in a start from 0 V. 45.8-51.1 us over the 8 samples at
+  ss_cold on 57c4aaa; with VOUT at 0 fb is at ground and the start is unchanged.
+
+### F47. A start bench step of 20 ns dropped the start flag at once on one schematic die
+- Figure: `signoff sim signoff/shrivo.toml startup --corner ff_cold --samples 30 --schematic` on
+  57c4aaa with the NMOS from vout on the divider's high lines (A5 step 4, before XN8 took tn): sample 27 settled at 78.4 us, VOUT 26 mV high; start fell from VIN to 0
+  within one 20 ns step at the end of the ramp, where it falls over ~10 us on the other dies, and
+  the tree's NMOS gates kicked fb. The same deck with `tran 5n 60u 0 5n` settles at 26.4 us.
+- Cause: the integration, not the circuit: the bench's 20 ns steps (F44) let the start flag's
+  inverter and its keeper switch in one step.
+- Fix: none in the product. The sign-off simulates the extracted leaves, on which the 30-sample
+  sets at ff_cold and ss_hot settle within 27.2-29.5 and 53.1-55.7 us on the same cells; a late
+  settling on one die of those sets is to be rerun at 5 ns before it is taken as the circuit's.
+
 ## Attempts at missed limits
 
 ### A1. startup_inrush at ff_cold (limit 100 mA): closed (step 9)
@@ -692,7 +730,7 @@ extracted), release at ss_hot and limitloop at the five corners, 1 and 10 Ohm, o
    59.3 us at ss_hot, limit_foldback 0.74-0.78, limiter_stability 72-95 deg at the five corners.
    Kept.
 
-### A5. startup_inrush_mismatch at ff_cold (limit 100 mA over 30 samples): open
+### A5. startup_inrush_mismatch at ff_cold (limit 100 mA over 30 samples): closed (step 4)
 The first start's raised threshold (R20) no longer clips the no-load start's input current at
 ff_cold, where the divider's trim inverters, fed from VOUT, switch at VOUT ~0.9 V and the loop rings
 ~+-20 mA on the ramp's ~66 mA; the former limit held that peak at ~77 mA (run 13). Figures from
@@ -706,7 +744,13 @@ ff_cold, where the divider's trim inverters, fed from VOUT, switch at VOUT ~0.9 
    that sets C_ss to 30 x 25 um units: 93.5 mA nominal; over 8 samples of the schematic reading
    (doc/design.md) 92.7-101.2 mA, over 30 samples on the extracted leaves 71.3-104.4 mA (run 14)
    and, after F43, 87.6-106.7 mA.
-Next: the ring's cause is in shrivo_fb: its VOUT-fed inverters switching the tree's PMOS gates
-kick fb; slower edges there, or gates that are already driven when the taps pass |Vth|, are the
-cure, not a lower limit, which would return the start into 45 Ohm to the limit.
+4. F45 and F46 add four devices to shrivo_ss and change none of the no-load start's operation
+   (with the floor's unit switched off the per-die figures moved under 1 mA), but every device
+   expanded after them draws its mismatch anew: over 30 samples 88.9-112.6 mA on 57c4aaa. The
+   cure is in shrivo_fb: each line that the vout inverters drive high also has an NMOS from vout
+   gated by the pin's vin-level copy, and the low line's pull-down takes the vin-level
+   complement, so the lines follow VOUT from 0 V instead of jumping to it at the PMOS's |Vth|
+   (~0.9 V). `signoff sim signoff/shrivo.toml startup --corner ff_cold,ss_hot --samples 30` on the
+   extracted leaves of 8a00c80: 73.1 mA nominal and 71.8-74.9 mA over 30 samples at ff_cold; the
+   start at ss_hot 53.1-55.7 us, into 45 Ohm 53.7-56.3 us. Closed.
 
