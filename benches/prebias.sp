@@ -25,8 +25,9 @@ set num_threads=1
 * run the fallback transient operating point for 300 us, since its 10 us default ends mid-start
 optran 1 1 1 100n 300u 0
 save v(VOUT) vvin#branch
-* steps of at most 20 ns to 90 us, as on the start bench
-tran 20n 90u 0 20n
+* steps of at most 20 ns, as on the start bench, to 70 us: 65 us from EN reads a settling up to the
+* limit and beyond
+tran 20n 70u 0 20n
 meas tran v_edge find v(VOUT) at=5u
 let edge_error = abs(v_edge - vpre)
 if edge_error > 0.01
@@ -34,7 +35,7 @@ if edge_error > 0.01
   quit 3
 end
 let iin = -vvin#branch
-meas tran inrush_a max iin from=5u to=90u
+meas tran inrush_a max iin from=5u to=70u
 let prebias_inrush_ma = 1000*inrush_a
 * settling from EN's rise at 5 us
 let bad = abs(v(VOUT) - 1.8) gt 0.027

@@ -62,7 +62,8 @@ def shrivo_ss():
         (1, 1, ["fs", "gnd"], ["fo"]),
         (1, 0.5, ["rs", "rq"], ["start"]),
         # pre-charge and floor switches
-        (1, 4, ["vea", "pd", "vea"], ["enable", "charged"]),
+        (1, 4, ["vea", "pd", "floordrain"], ["enable", "charged"]),
+        (1, 0.5, ["floordrain", "vea"], ["start"]),
         (1, 2, ["gnd", "fo", "gnd", "fa"], ["fa", "fa", "fa"]),
     ]
     analog_n = [
