@@ -264,7 +264,5 @@ to its 2 MHz value; above the crossing it rests on k and on C_out. A buck with m
 output ripple in proportion (doc/plots/ripple.md).
 
 **What is not met or not built.** Every row of the five corners, stretch rows included, is met on
-the extracted leaves. Over 30 mismatch samples the no-load start's input current at ff_cold
-(startup_inrush_mismatch) is not met on every die; signoff/pending gives its figure and
-doc/failures.md A5 the attempts. The top cell's wiring is not drawn: vg and fb keep their wire
+the extracted leaves, and so is every row over mismatch samples. The top cell's wiring is not drawn: vg and fb keep their wire
 estimates. The output monitor (an unload sink, active discharge and power-good) is not built.

@@ -576,6 +576,24 @@ judged over samples in the same runs. The start into 45 Ohm was not in the readi
 ss_hot, where the no-load start binds and the limit is lowest. The released short's settling has
 no row over samples; one sample at ss_hot read 61.0 us against the nominal row's 60.
 
+A second reading, on the extracted leaves of 01426a9 (the soft-start's floor and held ss, the
+divider's lines that follow VOUT): `signoff sim signoff/shrivo.toml prebias --samples 8 --at
+vpre=0.3,1.5` and `signoff sim signoff/shrivo.toml startup --samples 8` at the five corners. The
+start rows of the table above predate it: the divider's lines no longer ring the start at ff_cold
+(doc/failures.md A5).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| start, no load, settling (us) | 38.3-40.1 | 46.3-48.7 | **53.8-56.4** | 27.7-29.0 | 32.5-34.0 |
+| start, no load, input current (mA) | 51.6-53.7 | 42.0-44.6 | 38.3-39.6 | **69.7-73.6** | 63.0-65.1 |
+| start into 45 Ohm, settling (us) | 38.5-40.2 | 46.4-48.8 | **54.5-56.8** | 28.0-29.1 | 33.8-34.9 |
+| start into 45 Ohm, input current (mA) | 83.7-86.0 | 76.4-78.5 | 68.8-71.2 | 101.8-105.6 | 87.5-90.9 |
+| start from VOUT 0.3 V, input current (mA) | 56.4-60.2 | 45.6-47.6 | 43.0-45.5 | **77.0-80.1** | 69.2-74.4 |
+| start from VOUT 1.5 V, settling (us) | 38.7-40.5 | 46.7-49.1 | **54.6-57.2** | 28.0-29.3 | 32.8-34.4 |
+
+The start into 45 Ohm draws its 40 mA load on top of the ramp's current; no row limits that input
+current, and it passes 100 mA at ff_cold.
+
 Each set's budget, in simulations of the sign-off's benches on this machine's 8 threads (per-run
 times from the reading's runs; those of the offset and trim benches estimated):
 
@@ -583,6 +601,7 @@ times from the reading's runs; those of the offset and trim benches estimated):
 |---|---|---|---|---|
 | limiter_stability_mismatch, limit_main_phase_margin_mismatch | ff_cold, 1 and 10 Ohm | 60 | ~15 | 2 |
 | startup_settle_mismatch, startup_inrush_mismatch | ss_hot; ff_cold | 60 | ~20 | 2.5 |
+| prebias_inrush_mismatch, prebias_settle_mismatch | ff_cold, 0.3 V; ss_hot, 1.5 V | 60 | ~15 | 2 |
 | startup_resistive_settle_mismatch | ss_hot, 45 Ohm | 30 | ~20 | 1.5 |
 | release_inrush_mismatch | ff_cold | 30 | ~25 | 1.5 |
 | limit_onset_mismatch, current_limit_mismatch | ss_hot | 30 | ~60 | 4 |
