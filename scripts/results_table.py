@@ -15,6 +15,19 @@ REGULATOR = ("signoff/shrivo.limits.toml", "signoff/shrivo.toml")
 LEAVES = ("signoff/shrivo_leaves.toml",)
 
 
+# the conditions that a locked row holds under, where its words in the limits file leave them out
+CONDITIONS = {
+    "startup_settle": "EN rising with VIN already present, into 1 uF and the 0.1 mA load",
+    "startup_inrush": "EN rising with VIN already present, into 1 uF and the 0.1 mA load",
+}
+
+
+def conditions(spec):
+    about = spec.get("about", "")
+    extra = CONDITIONS.get(spec["name"])
+    return f"{about}; {extra}" if extra else about
+
+
 def rows(paths):
     out = []
     for path in paths:
@@ -119,11 +132,11 @@ def characteristics(values, stamp, paths):
         source = "model" if source == "model" and spec["name"].startswith("model") else "extracted leaves"
         unit = spec.get("unit", "")
         if s is None:
-            lines.append(f"| {name_of(spec)} | {limit_text(spec)} | not measured | | | {unit} | {spec.get('about', '')} | {source} |")
+            lines.append(f"| {name_of(spec)} | {limit_text(spec)} | not measured | | | {unit} | {conditions(spec)} | {source} |")
             continue
         _, _, tt_bad, least, greatest, _ = s
         lines.append(f"| {name_of(spec)} | {limit_text(spec)} | {least:.4g} | {fmt(tt_bad)} | {greatest:.4g} | "
-                     f"{unit} | {spec.get('about', '')} | {source} |")
+                     f"{unit} | {conditions(spec)} | {source} |")
     return lines
 
 

@@ -38,7 +38,7 @@ reasoning of each block, with its ports, is in doc/design.md.
 | VIN | supply | 3.0-3.6 V | input from the buck converter, with its ripple |
 | GND | supply | 0 V | ground |
 | VOUT | output | 1.8 V | regulated output, 0.1-40 mA, into 1 uF with 5-50 mOhm ESR |
-| VREF | input | 1.2 V | reference; the regulator draws no DC current from it |
+| VREF | input | 1.2 V | reference; it draws about 0.43 uA (the limiter's threshold string, doc/design.md), so a source resistance R lowers VOUT by 1.5 x 0.43 uA x R |
 | EN | input | 0 or VIN | high enables; low holds the pass device off |
 | TRIM0-TRIM3 | input | 0 or VIN | trim code 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0; code 8 is nominal |
 
@@ -60,7 +60,10 @@ output during the pre-charge and vea waits at the pass device's edge until the r
 the start goes on from the charge left on the output (prebias_inrush, prebias_settle).
 
 **Enable.** EN low turns every bias current off and pulls vg to VIN, holding VOUT off with VIN
-present (enable_off). A short EN toggle with VOUT charged restarts through the same sequence
+present (enable_off). The start rows hold for EN rising after VIN is present. With EN tied to VIN
+and a fast VIN ramp the ramp node starts from 0 V rather than its reset level, and at ss_hot the
+output settles later than 60 us after VIN reaches 3.0 V: that start fails the settling row, and no
+bench of the project runs it. A short EN toggle with VOUT charged restarts through the same sequence
 (enable_toggle_inrush, enable_toggle_settle).
 The toggle's inrush is the peak of the input current's mean over 200 ns; halving the bench's
 maximum time step from 20 to 10 ns moves it 0.06% at ff_cold and 5% at tt (`signoff sim
@@ -88,6 +91,9 @@ holds the output current above current_limit at every corner and on every simula
 (limit_foldback), less than the soft-start ramp asks at the fast corners, so a released short
 restarts on the ramp (release_inrush, release_inrush_mismatch, release_settle). A start into a
 resistor of 45 Ohm or more reaches regulation within the settling row (startup_resistive_settle).
+Its input current, which includes the load's 40 mA, fails the 100 mA of startup_inrush at ff_cold:
+105.9 mA into 45 Ohm there, 89.1 mA at ff_hot (`signoff sim signoff/shrivo.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8` at commit 01426a9, the nominal dies).
 A load that draws a fixed current at any output voltage and more than the short's current (43.5 mA
 at ss_hot, `signoff sim signoff/shrivo.toml limit --corner ss_hot` on commit a03a900) can
 hold the output down; resistive and supply-following loads cannot. The
