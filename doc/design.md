@@ -294,9 +294,11 @@ Floor (pre-biased start): after the latch, and while start is high, the pull-dow
 its own switch (XMEN2, gate charged) from a 0.5 uA unit (XMI2, switched by chargedb and startb):
 40 x (0.5 uA less the replica's current). In a start from 0 V the replica carries more than 0.5 uA
 once the pre-charge trips, and the floor is idle. With VOUT still charged above the ramp, the
-amplifier drives vea up at 12 uA until ss reaches fb; the floor holds vea where the replica
-carries ~0.2 uA (40 x 0.3 uA = 12 uA), the pass device at its edge, and the loop takes the ramp
-from there as it does from 0 V. Left free, vea went to VIN and slewed past its working level when
+amplifier drives vea up at 12 uA until ss reaches fb; the floor holds vea where its pull-down
+meets that current (40 x 0.3 uA, the replica at ~0.2 uA by design), the pass device at its edge,
+and the loop takes the ramp from there as it does from 0 V. On the prebias bench at tt from 1.5 V
+(01426a9, the run's deck with its nodes saved) vea waits at 1.67 V, the input current is 0.096 mA
+and VOUT falls slowly with the load, so the floor does not charge a full output. Left free, vea went to VIN and slewed past its working level when
 ss reached fb (doc/failures.md F45). In regulation start is low: the unit is off and the 40
 fingers carry nothing.
 
