@@ -14,8 +14,8 @@ same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the 
 12" the same on 5f7788f, the first with every leaf extracted (SIGNOFF OPEN, three rows pending);
 "run 13" the same on b264de1; "run 14" the same on aace3cf (SIGNOFF FAIL, F43); "run 15" the same
 on fe019ba (its spec check 1479 s, stopped in the fault check, whose dead_startup ran the psr bench's
-twenty runs on one thread at ~70 s each; F44); "run 16" the same on the commit that the README's
-tables name. Block benches
+twenty runs on one thread at ~70 s each; F44); "run 16" the same on be3c0d7 (exit 2: dead_startup not caught, F44); "run 17" the same on the
+commit that the README's tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
