@@ -69,8 +69,8 @@ one of medium severity a project row or a measurement, and one of low severity a
      - high
      - a start-up whose dead state needs no DC solution to escape; every .ac, .noise, .op deck prints
        op_ok; no fully-on NMOS in the fb path in regulation (R11)
-     - the ``*_operating_point`` rows at every corner, run 17; the planted fault dead_startup is not
-       caught within CI's time and is listed in signoff/pending (doc/failures.md F44)
+     - the ``*_operating_point`` rows at every corner, run 17; the planted fault dead_startup
+       (doc/failures.md F48)
    * - R10 pre-charge of vea
      - startup at ss_hot (settling) and ff_cold (inrush)
      - high
@@ -89,9 +89,8 @@ one of medium severity a project row or a measurement, and one of low severity a
      - op_ok printed and judged by rows; .nodeset on the dead state; the bias's zero-current state
        is unstable at DC (loop gain ~4 at zero current), so .op still finds the running state and
        the psr bench starts the regulator from EN low before its .op
-     - fault dead_startup, aimed at noise_operating_point (the psr bench's twenty runs under the
-       fault check's one thread took ~23 minutes in run 15); not caught in runs 16 and 17, listed in
-       signoff/pending (doc/failures.md F44)
+     - fault dead_startup, aimed at startup_settle: from EN low the output never rises (85 us at
+       every corner, doc/failures.md F48)
    * - R13 limit loop's probe
      - limitloop at 1 Ohm once the limit acts elsewhere
      - high

@@ -25,7 +25,10 @@ def net(word):
 
 
 def rewrite(cell, text):
-    out = []
+    # Magic writes the coupling capacitors in its hash order, which changes from run to run and
+    # moves every figure in its last digits: write them sorted by their nets, so that each
+    # extraction of one layout is the same netlist
+    out, capacitors = [], []
     for line in text.splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
@@ -44,7 +47,11 @@ def rewrite(cell, text):
             words = [re.sub(r"^M=(\d+)$", r"m=\1 mult=\1", w) for w in words]
             line = " ".join(words)
         elif words and words[0][0] in "Cc":
-            line = " ".join(net(w) for w in words)
+            capacitors.append(sorted(net(w) for w in words[1:3]) + words[3:])
+            continue
+        elif words[:1] == [".ends"]:
+            out += ["C%d %s" % (i, " ".join(c)) for i, c in enumerate(sorted(capacitors))]
+            capacitors = []
         out.append(line)
     return "\n".join(out) + "\n"
 

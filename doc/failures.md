@@ -14,8 +14,9 @@ same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the 
 12" the same on 5f7788f, the first with every leaf extracted (SIGNOFF OPEN, three rows pending);
 "run 13" the same on b264de1; "run 14" the same on aace3cf (SIGNOFF FAIL, F43); "run 15" the same
 on fe019ba (its spec check 1479 s, stopped in the fault check, whose dead_startup ran the psr bench's
-twenty runs on one thread at ~70 s each; F44); "run 16" the same on be3c0d7 (exit 2: dead_startup not caught, F44); "run 17" the same on the
-commit that the README's tables name. Block benches
+twenty runs on one thread at ~70 s each; F44); "run 16" the same on be3c0d7 (exit 2: dead_startup not caught, F44); "run 17" the same on df27536;
+"run 18" the same on b89923b, in a clone beside ../shared (SIGNOFF OPEN, F48); "run 19" the same on
+the commit that the README's tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -471,7 +472,7 @@ bench at one corner.
 - Fix: the bench reports the peak of the input current's mean over 200 ns, taken from its charge,
   and integrates by gear at a 20 ns maximum step (44 s a corner against 19 s). On 8bcb547 a 10 ns
   step moves the figure 0.06% at ff_cold and 5% at tt, and four builds of the extraction read
-  within 0.07% at ff_cold and 1% at tt. The merged extraction's element order is not sorted yet.
+  within 0.07% at ff_cold and 1% at tt. The capacitors are written sorted since F48.
 
 ### F36. A limiter sink with a linear pair moved the limit with the bias
 - Figure: the first cut of the limiter acting on ss (A2: 3 uA tail of bias units, pair W=4 L=10 at
@@ -602,6 +603,25 @@ bench at one corner.
 - Fix: none in the product. The sign-off simulates the extracted leaves, on which the 30-sample
   sets at ff_cold and ss_hot settle within 27.2-29.5 and 53.1-55.7 us on the same cells; a late
   settling on one die of those sets is to be rerun at 5 ns before it is taken as the circuit's.
+
+### F48. Two runs of one commit disagreed on a release sample and on the planted dead start-up
+- Figure: CI's fresh-clone run of b89923b ended SIGNOFF FAIL: release_inrush_mismatch read
+  248.46 mA at ff_cold sample 3 (81.04 mA in run 17, on the same cells), and the planted fault
+  dead_startup failed noise_operating_point, which run 17 had not seen, so its pending row had
+  nothing under it. Run 18 read 81.04 mA on that sample again and missed the fault again; the
+  offset_mean read -0.1301162 mV in run 17, -0.1301406 in CI's run and -0.1304047 in run 18.
+- Cause: Magic writes the coupling capacitors in its hash order, different on every extraction
+  (F35), so each run's netlists, and with them the matrix order and every solution within
+  Newton's tolerance, differ. The .op of a patched bias that has two DC states lands on either
+  of them. The 248 mA reading was not reproduced: sample 3 read 81.04-81.05 mA in eight shuffled
+  capacitor orders, with .op forced onto the transient fallback, at a 9 ns maximum step, at 3.6 V
+  less 0.1 mV and at -39.9 C, and three whole 30-sample sets on fresh extractions (one at a 7 ns
+  step, one at reltol 5e-4) read 72.58-86.47 mA. Its cause is not known. On that die the
+  limiter cycles between 120 and 290 mA for the first 10 us of the short, until ss reaches fb;
+  no row reads that interval.
+- Fix: layout/merged.py writes the capacitors sorted by their nets, so two extractions of one
+  layout give one netlist; dead_startup is judged on startup_settle, a start from EN low, which no
+  .op decides: its output never rises (85 us at every corner on the patched cells).
 
 ## Attempts at missed limits
 
