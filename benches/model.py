@@ -74,19 +74,38 @@ def regulator_deck(header, netlist, vdd):
         ".endc", ".end", ""])
 
 
-def blocks_deck(header, netlist, vdd, op):
-    v = dict(zip(["vout", "vin", "vea", "vg", "fb", "ss", "release", "start"], op[:8]))
-    bits = [f"bd{i} d_t{i} 0 v = v(d_vin) * (floor(v(d_code) / {2 ** i} + 0.01) - "
-            f"2 * floor(v(d_code) / {2 ** (i + 1)} + 0.01))" for i in range(4)]
-    return "\n".join([
-        "Shrivo model bench: the blocks at the regulator's operating point",
-        f".include {header}", f".include {netlist}",
+def operating_point(op):
+    return dict(zip(["vout", "vin", "vea", "vg", "fb", "ss", "release", "start"], op[:8]))
+
+
+def amplifier(v, vdd):
+    return [
         "* amplifier: vea held, fb and VIN driven; its own bias, spare bias outputs on VIN",
         f"va_vin a_vin 0 dc {vdd} ac 0",
         "xa_bias a_vin 0 a_vin a_bgood a_ib a_vin a_vin a_vin shrivo_bias",
         "xa_ea a_vin 0 a_bgood a_ib a_ref a_ss a_fb a_vea shrivo_ea",
         "va_ref a_ref 0 dc 1.2", f"va_ss a_ss 0 dc {v['ss']:.6f}",
-        f"va_fb a_fb 0 dc {v['fb']:.6f} ac 0", f"va_vea a_vea 0 dc {v['vea']:.6f} ac 0",
+        f"va_fb a_fb 0 dc {v['fb']:.6f} ac 0", f"va_vea a_vea 0 dc {v['vea']:.6f} ac 0"]
+
+
+def divider(v, vdd):
+    bits = [f"bd{i} d_t{i} 0 v = v(d_vin) * (floor(v(d_code) / {2 ** i} + 0.01) - "
+            f"2 * floor(v(d_code) / {2 ** (i + 1)} + 0.01))" for i in range(4)]
+    return [
+        "* divider at code 8 and swept over the codes; the top cell's 0.05 pF fb wire estimate",
+        f"vd_vin d_vin 0 dc {vdd} ac 0", f"vd_vout d_vout 0 dc {v['vout']:.6f} ac 0",
+        f"vd_start d_start 0 dc {v['start']:.6f}", "vd_code d_code 0 dc 8", *bits,
+        "id_fb 0 d_fb dc 0 ac 0",
+        "xd_fb d_vin 0 d_vout d_start d_t0 d_t1 d_t2 d_t3 d_fb shrivo_fb",
+        "cd_fb d_fb 0 0.05p"]
+
+
+def blocks_deck(header, netlist, vdd, op):
+    v = operating_point(op)
+    return "\n".join([
+        "Shrivo model bench: the blocks at the regulator's operating point",
+        f".include {header}", f".include {netlist}",
+        *amplifier(v, vdd),
         "* amplifier noise: a noiseless 1 kOhm to vea keeps the output at its operating point",
         f"vn_vin n_vin 0 dc {vdd}",
         "xn_bias n_vin 0 n_vin n_bgood n_ib n_vin n_vin n_vin shrivo_bias",
@@ -117,12 +136,7 @@ def blocks_deck(header, netlist, vdd, op):
         "vs_ref s_ref 0 dc 1.2", f"vs_fb s_fb 0 dc {v['fb']:.6f}",
         f"vs_vea s_vea 0 dc {v['vea']:.6f} ac 0",
         f".nodeset v(xs_ss.charged)={vdd} v(xs_ss.chargedb)=0 v(xs_ss.keep)={vdd} v(s_start)=0",
-        "* divider at code 8 and swept over the codes; the top cell's 0.05 pF fb wire estimate",
-        f"vd_vin d_vin 0 dc {vdd} ac 0", f"vd_vout d_vout 0 dc {v['vout']:.6f} ac 0",
-        f"vd_start d_start 0 dc {v['start']:.6f}", "vd_code d_code 0 dc 8", *bits,
-        "id_fb 0 d_fb dc 0 ac 0",
-        "xd_fb d_vin 0 d_vout d_start d_t0 d_t1 d_t2 d_t3 d_fb shrivo_fb",
-        "cd_fb d_fb 0 0.05p",
+        *divider(v, vdd),
         ".control", "set num_threads=1",
         "op",
         "write blocks_op.raw v(a_bgood) v(n_bgood) v(f_bgood) i(vf_vout)",
@@ -145,7 +159,21 @@ def blocks_deck(header, netlist, vdd, op):
         "setplot previous", "write amplifier_noise.raw inoise_spectrum",
         f"noise v(d_fb) vd_vout dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
         "setplot previous", "write divider_noise.raw onoise_spectrum",
-        f"dc va_fb {v['fb'] - 4e-3:.6f} {v['fb'] + 4e-3:.6f} 0.1m",
+        ".endc", ".end", ""])
+
+
+def sweeps_deck(header, netlist, vdd, op):
+    # the .dc sweeps in a deck of their own: ngspice's HSPICE mode solves every point from the
+    # rails, so each point costs a solve of the whole deck
+    v = operating_point(op)
+    return "\n".join([
+        "Shrivo model bench: the amplifier's offset and the divider's codes",
+        f".include {header}", f".include {netlist}",
+        *amplifier(v, vdd),
+        *divider(v, vdd),
+        ".control", "set num_threads=1",
+        "* 0.5 mV steps: the current is linear across one to well under a microvolt",
+        f"dc va_fb {v['fb'] - 4e-3:.6f} {v['fb'] + 4e-3:.6f} 0.5m",
         "write amplifier_offset.raw i(va_vea)",
         "dc vd_code 0 15 1",
         "write divider_codes.raw v(d_fb) v(d_vout)",
@@ -171,6 +199,7 @@ def main():
     print("op_ok = 1")
 
     simulate(folder, "blocks", blocks_deck(header, netlist, vdd, op))
+    simulate(folder, "sweeps", sweeps_deck(header, netlist, vdd, op))
     bgood = [float(np.real(vector(folder, "blocks_op", n)[1][0])) for n in ("v(a_bgood)", "v(n_bgood)", "v(f_bgood)")]
     if min(bgood) < vdd - 0.3:
         fail(f"a block's bias did not start: bgood {bgood}")
