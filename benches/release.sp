@@ -39,6 +39,9 @@ let iin = -vvin#branch
 let ishort = v(VOUT) * v(gs)
 meas tran ishort_a find ishort at=69.9u
 let short_ma = 1000*ishort_a
+* the short's own peak, for the datasheet: no row limits it
+meas tran short_peak_a max iin from=20u to=70u
+let short_peak_ma = 1000*short_peak_a
 meas tran inrush_a max iin from=70u to=145u
 let release_inrush_ma = 1000*inrush_a
 * settling from the release at 70 us
@@ -48,6 +51,7 @@ let release_settle_us = 1e6*(vecmax(time*bad) - 70u)
 meas tran v_end find v(VOUT) at=144u
 echo "op_ok = $&op_ok"
 echo "short_ma = $&short_ma"
+echo "short_peak_ma = $&short_peak_ma"
 echo "release_inrush_ma = $&release_inrush_ma"
 echo "release_settle_us = $&release_settle_us"
 .endc

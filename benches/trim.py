@@ -109,6 +109,14 @@ def settle(temp, seeds, **fixed):
         ["op"] + capture(seeds)
 
 
+def approach(start, end):
+    """the supplies that a settle passes through from start to end: down in 0.1 V steps, up at once"""
+    if end >= start - 1e-9:
+        return [end]
+    count = round((start - end) / 0.1)
+    return [round(start - 0.1 * (i + 1), 6) for i in range(count - 1)] + [end]
+
+
 def table(folder, tag, count):
     path = os.path.join(folder, f"{tag}.txt")
     if not os.path.exists(path):
@@ -186,11 +194,14 @@ def main():
             control += settle(temp, seeds, vvin=vdd, vload=ten_ma, vcode=SEED_CODE)
             control += sweep("span", temp, "dc vcode 0 15 1", vvin=vdd, vload=ten_ma, vcode=SEED_CODE)
             at = vdd
-        # nearest supply first, and 3.0 V last where it can be: from nodesets 0.3 V or more above
-        # it, its operating point takes gmin stepping
-        for vin in sorted(VINS, key=lambda v: (abs(v - at), -v)):
-            control += settle(temp, seeds, vvin=vin, vload=ten_ma, vcode="$best")
+        # the supplies below the pick's first, each reached in 0.1 V steps: from nodesets 0.3 V
+        # above it, the 3.0 V operating point fails every DC method and takes the 300 us transient
+        previous = at
+        for vin in sorted(VINS, key=lambda v: (v > at, abs(v - at))):
+            for step in approach(previous, vin):
+                control += settle(temp, seeds, vvin=step, vload=ten_ma, vcode="$best")
             control += sweep(f"hold_{vin}", temp, hold_sweep, vvin=vin, vcode="$best")
+            previous = vin
         simulate(header, netlist, folder, "trim", control, seeds)
         rows = table(folder, "pick", len(window))
         if not all(alive(r) for r in rows):
