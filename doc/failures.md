@@ -16,7 +16,7 @@ same on 98b5dc1; "run 10" the same on 90b2312 (SIGNOFF FAIL, F28); "run 11" the 
 on fe019ba (its spec check 1479 s, stopped in the fault check, whose dead_startup ran the psr bench's
 twenty runs on one thread at ~70 s each; F44); "run 16" the same on be3c0d7 (exit 2: dead_startup not caught, F44); "run 17" the same on df27536;
 "run 18" the same on b89923b, in a clone beside ../shared (SIGNOFF OPEN, F48); "run 19" the same on
-the commit that the README's tables name. Block benches
+ef5e07b (30 min 59 s); "run 20" the same on the commit that the README's tables name. Block benches
 are `python3 benches/blocks/run.py DECK CORNER` on the commit named; `signoff sim` runs are one
 bench at one corner.
 
@@ -620,8 +620,10 @@ bench at one corner.
   limiter cycles between 120 and 290 mA for the first 10 us of the short, until ss reaches fb;
   no row reads that interval.
 - Fix: layout/merged.py writes the capacitors sorted by their nets, so two extractions of one
-  layout give one netlist; dead_startup is judged on startup_settle, a start from EN low, which no
-  .op decides: its output never rises (85 us at every corner on the patched cells).
+  layout give one netlist: runs 19 and 20 read the same offset_mean, -0.1306202 mV.
+  dead_startup is judged on startup_settle, a start from EN low, which no .op decides: in run 20
+  its output never rises, and startup_settle reads 85 us, the bench's whole window, at every
+  corner.
 
 ## Attempts at missed limits
 
