@@ -172,7 +172,7 @@ def sweeps_deck(header, netlist, vdd, op):
         *amplifier(v, vdd),
         *divider(v, vdd),
         ".control", "set num_threads=1",
-        "* 0.5 mV steps: the current is linear across one to well under a microvolt",
+        "* 0.5 mV steps: interpolating the zero between two points errs by well under a microvolt",
         f"dc va_fb {v['fb'] - 4e-3:.6f} {v['fb'] + 4e-3:.6f} 0.5m",
         "write amplifier_offset.raw i(va_vea)",
         "dc vd_code 0 15 1",
